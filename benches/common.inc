@@ -8,12 +8,25 @@
 .param trim2={trim} trim3={trim} trimat2=1 trimat3=1
 .func bit(code, n) {floor(code/pow(2, n)) - 2*floor(code/pow(2, n+1))}
 
-* supplies through their package resistance, ramped up from supply0 x nominal and cycled to 0 at dip
+* supplies, ramped up from supply0 x nominal and cycled to 0 at dip
 VSUPA vdda_s 0 pwl(0 {vdd*supply0} {ramp} {vdd} {dip} {vdd} {dip+ramp} 0 {dip+2*ramp} 0 {dip+3*ramp} {vdd})
-RSUPA vdda_s vdda 0.2
 VSUPD vddd_s 0 pwl(0 {vddd*supply0} {ramp} {vddd} {dip} {vddd} {dip+ramp} 0 {dip+2*ramp} 0 {dip+3*ramp} {vddd})
-RSUPD vddd_s vddd 0.2
 VSUPL vddl 0 pwl(0 {vddd*supply0} {ramp} {vddd} {dip} {vddd} {dip+ramp} 0 {dip+2*ramp} 0 {dip+3*ramp} {vddd})
+
+* Package and chip grid, one estimate for every supply and ground pin of the
+* macro: bond wire, lead and grid of 0.5 nH and 0.5 ohm each, with the chip's
+* own decoupling across each supply pair at the pins. The 1.2 ohm in series with
+* the 200 pF damps the 1 nH loop to about Q = 1.
+XPKGA vdda_s 0 vdda vssa package
+XPKGD vddd_s 0 vddd vssd package
+.subckt package SUPPLY GROUND PIN GROUNDPIN
+RS SUPPLY SUPPLYR 0.5
+LS SUPPLYR PIN 0.5n
+RG GROUND GROUNDR 0.5
+LG GROUNDR GROUNDPIN 0.5n
+CDEC PIN DECAP 200p
+RDEC DECAP GROUNDPIN 1.2
+.ends package
 
 * reference through a real source impedance
 VREFS vref_s 0 0.6
@@ -36,4 +49,4 @@ RT2 trim2_s trim2 1k
 RT1 trim1_s trim1 1k
 RT0 trim0_s trim0 1k
 
-XDUT vdda vddd 0 0 vddl clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 vref outp outn yerix
+XDUT vdda vddd vssa vssd vddl clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 vref outp outn yerix

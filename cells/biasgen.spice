@@ -12,12 +12,12 @@ XMSW IREF VSSA CREF CREF sg13_lv_pmos w=10u l=0.3u ng=2 ; always-on switch of we
 XRF IREF VBP VSSA rppd w=2u l=2u b=0 ; about 300 ohm, small against the 20 pF of array gates so the diode loop stays single-pole
 XCBP VDDA VBP cap_cmim w=20u l=20u ; 0.6 pF, holds VBP to VDDA
 
-* VBC diode, a weak PMOS that sits one source VSD plus one cascode VSG below VDDA
-XMBC VBC VBC VDDA VDDA sg13_lv_pmos w=1u l=3u ; source VSD 0.30 V and cascode VSD 0.24 V at ss_cold
-XMNS VBC NB VSSA VSSA sg13_lv_nmos w=2u l=2u ; 4 uA sink, low VDSAT for VBC near 0.25 V
-XCBC VDDA VBC cap_cmim w=20u l=20u ; 0.6 pF, holds VBC to VDDA
+* VBC diode, one PMOS that sits one source VSD plus one cascode VSG below VDDA
+XMBC VBC VBC VDDA VDDA sg13_lv_pmos w=10u l=3u ; 26 to 42 uA, balances source and cascode margins (108 and 104 mV at ss_hot) with gm near 150 uS
+XMNS VBC NB VSSA VSSA sg13_lv_nmos w=32u l=2u ; four times XMND, wide so it stays saturated with VBC near 0.23 V at ss
+XCBC VDDA VBC cap_cmim w=40u l=40u ; 2.4 pF against about 0.6 pF of cascode gate-drain charge from the C nodes
 
 * sink bias, a half unit source from VBP into an NMOS diode
 XMPB NB VBP VDDA VDDA sg13_lv_pmos w=3u l=1.33u ; half unit, about 4 uA
-XMND NB NB VSSA VSSA sg13_lv_nmos w=2u l=2u ; mirror for XMNS
+XMND NB NB VSSA VSSA sg13_lv_nmos w=8u l=2u ; mirror for XMNS, low VGS
 .ends biasgen

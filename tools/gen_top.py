@@ -13,6 +13,12 @@ WIRE_OUT = 25.0          # switch drain to the output bus
 WIRE_CLOCK = 100.0       # CLKD tree to 19 latch drivers
 WIRE_BIAS = 250.0        # VBP and VBC over the array
 
+# A full-scale transition takes about 2.3 pC of switch gate charge from VDDD in
+# tens of ps, which the package cannot deliver. Four 10 pF MIM capacitors hold
+# the droop near 60 mV.
+DECAP_COUNT = 4
+DECAP_SIDE_UM = 81.6
+
 
 def cell_lines(name, node, data, weight):
     return [
@@ -46,6 +52,12 @@ def main(path):
         "* clock to the latch drivers",
         "XCLK CLK CLKD VDDD VSSD clkbuf",
         "XWCLK CLKD VSSD cparasitic c=%gf" % WIRE_CLOCK,
+        "",
+        "* VDDD decoupling",
+    ]
+    lines += ["XCDD%d VDDD VSSD cap_cmim w=%gu l=%gu" % (index, DECAP_SIDE_UM, DECAP_SIDE_UM)
+              for index in range(1, DECAP_COUNT + 1)]
+    lines += [
         "",
         "* unary cells, ON[i] steers cell C(i+1)",
     ]
