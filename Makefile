@@ -10,14 +10,12 @@ LOGIC_LIBRARY := $(LOGIC_DIR)/$(LOGIC_TOP).so
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/yerix.toml
-BENCHES := loop headroom startup trim ramp step sine glitch
-
-PYTHON ?= python3
-SIGNOFF ?= signoff
-CONFIG := signoff/yerix.toml
 BENCHES := loop refgen_dc latchdrv headroom startup trim ramp step sine glitch
 
-.PHONY: all logic generated characterise plots test clean
+CROSSING_BENCHES := loop refgen_dc latchdrv headroom
+CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
+
+.PHONY: all logic generated characterise crossings plots test clean
 
 all: logic characterise plots
 
@@ -47,6 +45,13 @@ generated:
 # typical characterisation, one bench after another
 characterise: logic
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+
+# each block's shortest bench at the crossing corners, failures kept in the record
+crossings: logic
+	{ echo "make crossings: $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 2 2>&1; \
+	  echo "signoff sim exit status $$?"; } > doc/crossings.txt
+	cat doc/crossings.txt
 
 plots:
 	$(PYTHON) tools/plots.py doc/plots

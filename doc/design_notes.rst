@@ -34,6 +34,18 @@ joins that logic to ``yerix_analog`` under the macro's pin names, and every
 macro-level bench includes ``benches/common.inc``, which holds the supplies,
 the reference, the clock and the trim inputs.
 
+Supplies and package
+--------------------
+
+VSSA and VSSD are separate nets up to the bench. Every supply and ground pin
+of the macro reaches its bench source through one package and grid estimate
+in ``benches/common.inc``: 0.5 ohm and 0.5 nH in each of supply and ground,
+with 200 pF of the chip's own decoupling across each supply pair at the pins.
+The decoupling carries 1.2 ohm in series, which damps the 1 nH loop to a Q of
+about 1. The macro decouples VDDD with 40 pF of MIM capacitance
+(``XCDD1`` to ``XCDD4`` in ``yerix_analog``), because a full-scale
+transition takes about 2.3 pC of switch gate charge from VDDD in tens of ps.
+
 Simulation time
 ---------------
 
@@ -98,6 +110,10 @@ Design failures
 **biasgen.** Second pole inside the diode loop of the bias stack (first cut, found before simulation).
   Cause: A 10 kohm filter resistor between IREF and the 20 pF of array gates on VBP.
   Fix: 300 ohm, so that IREF and VBP act as one node.
+
+**biasgen.** Cascode margin 16.8 mV (headroom, ss_hot), first attempt at a stiffer VBC.
+  Cause: The VBC diode was widened to 4u/3u and its sink to 8u/2u for four times the current. The sink sat in triode at VBC near 0.2 V and the diode near weak inversion, so VBC fell to 0.13 V and took the cascode VSD with it.
+  Fix: A 10u/3u diode on a 32u/2u sink mirrored from an 8u/2u diode. The sink stays saturated, the diode carries 26 to 42 uA with a gm near 150 uS, and VBC sits where source and cascode margins balance: 108 and 104 mV (headroom, ss_hot). The decoupling of VBC grew from 0.6 to 2.4 pF.
 
 **latchdrv.** Weight 1 was 16 ps slower than weight 16 (latchdrv, tt).
   Cause: The kit's junction-area formula gives a one-finger device 1.8 times the drain area per width of a multi-finger one.
