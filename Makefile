@@ -17,7 +17,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/yerix.toml
 BENCHES := loop refgen_dc latchdrv headroom startup trim ramp step sine glitch
 
-.PHONY: all logic generated characterise plots test clean
+.PHONY: all logic layout generated characterise plots test clean
 
 all: logic characterise plots
 
@@ -36,13 +36,23 @@ $(LOGIC_LIBRARY): $(LOGIC_RTL)
 		< /dev/null
 	test -f $@
 
-# generated netlists and stimulus
+# source array layout, Magic in batch, written to build/layout only
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csarray.tcl < /dev/null
+	test -f build/layout/csarray.mag && test -f build/layout/csarray.gds
+
+# generated netlists, layout script and stimulus
 generated:
-	$(PYTHON) tools/gen_csarray.py cells/csarray.spice
+	$(PYTHON) tools/gen_csarray.py cells/csarray.spice layout/csarray.tcl
 	$(PYTHON) tools/gen_trimladder.py cells/trimladder.spice
 	$(PYTHON) tools/gen_top.py cells/yerix_analog.spice
 	$(PYTHON) tools/gen_stimulus.py benches
-	git diff --exit-code -- cells benches/ramp_codes.txt benches/sine_codes.txt
+	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt
 
 # typical characterisation, one bench after another
 characterise: logic
