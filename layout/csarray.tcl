@@ -57,8 +57,9 @@ set strap_map {
     {}
 }
 
-# top-level ports in order
+# top-level ports in order, and the units whose inner node is labelled for probes
 set ports {VDDA VBP VBC C15 C14 C13 C12 C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 B3 B2 B1 B0}
+set probed {xu0_0 xu5_10}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -77,7 +78,7 @@ proc pmos {w l top viagate} {
 # Draw one unit with its tile's lower left corner at x, y. Dummies and the spare get
 # gate contacts without a via, so the bias rails pass over them untouched.
 proc unit {name net x y} {
-    global devices source_x cascode_x device_y
+    global devices source_x cascode_x device_y probed
     set xs [expr {$x + $source_x}]
     set xc [expr {$x + $cascode_x}]
     set yd [expr {$y + $device_y}]
@@ -92,6 +93,9 @@ proc unit {name net x y} {
 
     # join the inner node, and take the source up to the VDDA rail
     rect metal1 [expr {$xs + 0.725}] [expr {$yd - 2.835}] [expr {$xc - 0.26}] [expr {$yd + 3.025}]
+    if {[string tolower $name] in $probed} {
+        label [string tolower $name]_s c metal1
+    }
     rect metal1 [expr {$xs - 0.985}] [expr {$yd + 3.025}] [expr {$xs - 0.725}] [expr {$yd + 4.45}]
     if {$kind eq "active"} return
 
@@ -209,7 +213,12 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set net [lindex $nets $column]
         set x [expr {$column * $pitch_x}]
-        unit U${row}_$column $net $x $y
+        if {$net eq "dummy"} {
+            set name XD${row}_$column
+        } else {
+            set name XU[expr {$row - 1}]_[expr {$column - 1}]
+        }
+        unit $name $net $x $y
         if {$net ni {dummy spare}} {
             output_via $x $strap_y($net)
         }

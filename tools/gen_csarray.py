@@ -53,8 +53,9 @@ set strap_map {
 @STRAPS@
 }
 
-# top-level ports in order
+# top-level ports in order, and the units whose inner node is labelled for probes
 set ports {VDDA VBP VBC @PORTS@}
+set probed {@PROBED@}
 
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -73,7 +74,7 @@ proc pmos {w l top viagate} {
 # Draw one unit with its tile's lower left corner at x, y. Dummies and the spare get
 # gate contacts without a via, so the bias rails pass over them untouched.
 proc unit {name net x y} {
-    global devices source_x cascode_x device_y
+    global devices source_x cascode_x device_y probed
     set xs [expr {$x + $source_x}]
     set xc [expr {$x + $cascode_x}]
     set yd [expr {$y + $device_y}]
@@ -88,6 +89,9 @@ proc unit {name net x y} {
 
     # join the inner node, and take the source up to the VDDA rail
     rect metal1 [expr {$xs + 0.725}] [expr {$yd - 2.835}] [expr {$xc - 0.26}] [expr {$yd + 3.025}]
+    if {[string tolower $name] in $probed} {
+        label [string tolower $name]_s c metal1
+    }
     rect metal1 [expr {$xs - 0.985}] [expr {$yd + 3.025}] [expr {$xs - 0.725}] [expr {$yd + 4.45}]
     if {$kind eq "active"} return
 
@@ -205,7 +209,12 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set net [lindex $nets $column]
         set x [expr {$column * $pitch_x}]
-        unit U${row}_$column $net $x $y
+        if {$net eq "dummy"} {
+            set name XD${row}_$column
+        } else {
+            set name XU[expr {$row - 1}]_[expr {$column - 1}]
+        }
+        unit $name $net $x $y
         if {$net ni {dummy spare}} {
             output_via $x $strap_y($net)
         }
@@ -330,6 +339,15 @@ def write_spice(path, grid):
     print("wrote %s" % path)
 
 
+def probed_units(grid):
+    """The first unit of C1 and the one unit of B0, whose inner nodes the headroom bench reads."""
+    units = []
+    for net in ("C1", "B0"):
+        row, column = next((r, c) for r in range(SIZE) for c in range(SIZE) if grid[r][c] == net)
+        units.append("xu%d_%d" % (row, column))
+    return units
+
+
 def tcl_list(items):
     return "{%s}" % " ".join(items)
 
@@ -343,7 +361,8 @@ def write_tcl(path, grid, straps):
             rows.append(["dummy"] + [net.lower() if net == "SPARE" else net for net in grid[row]] + ["dummy"])
     body = (LAYOUT.replace("@MAP@", "\n".join("    %s" % tcl_list(row) for row in rows))
             .replace("@STRAPS@", "\n".join("    %s" % tcl_list(nets) for nets in [[]] + straps + [[]]))
-            .replace("@PORTS@", " ".join(PORTS)))
+            .replace("@PORTS@", " ".join(PORTS))
+            .replace("@PROBED@", " ".join(probed_units(grid))))
     Path(path).write_text(body)
     print("wrote %s" % path)
 
