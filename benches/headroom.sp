@@ -16,21 +16,27 @@ RD6 data_s d6 50
 RD7 data_s d7 50
 
 .control
+* The extracted array renumbers its devices, so VDSAT of source and cascode comes from
+* their replicas in biasgen, which have the same W, L and current density. The inner
+* nodes of the two probed units are labelled in the layout.
 save v(vdda) v(outp) v(xdut.xanalog.c1) v(xdut.xanalog.bc0)
-+ v(xdut.xanalog.xarray.xu0_0.s) v(xdut.xanalog.xarray.xu7_8.s)
-+ @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[vdss] @n.xdut.xanalog.xarray.xu0_0.xmc.nsg13_lv_pmos[vdss]
-+ @n.xdut.xanalog.xarray.xu7_8.xms.nsg13_lv_pmos[vdss] @n.xdut.xanalog.xarray.xu7_8.xmc.nsg13_lv_pmos[vdss]
++ v(xdut.xanalog.xarray.xu0_0_s) v(xdut.xanalog.xarray.xu5_10_s)
++ @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[vdss] @n.xdut.xanalog.xbias.xmc1.nsg13_lv_pmos[vdss]
 + @n.xdut.xanalog.xsu1.xmp.nsg13_lv_pmos[vdss] @n.xdut.xanalog.xsb0.xmp.nsg13_lv_pmos[vdss]
 tran 0.5n 40n
 
 * margins of a unary unit (C1) and the single binary unit (B0) at the end
 let tend = length(time) - 1
 let vdda = v(vdda)[tend]
-let src_c1 = vdda - v(xdut.xanalog.xarray.xu0_0.s)[tend] - @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[vdss][tend]
-let cas_c1 = v(xdut.xanalog.xarray.xu0_0.s)[tend] - v(xdut.xanalog.c1)[tend] - @n.xdut.xanalog.xarray.xu0_0.xmc.nsg13_lv_pmos[vdss][tend]
+let vdsat_source = @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[vdss][tend]
+let vdsat_cascode = @n.xdut.xanalog.xbias.xmc1.nsg13_lv_pmos[vdss][tend]
+let inner_c1 = v(xdut.xanalog.xarray.xu0_0_s)[tend]
+let inner_b0 = v(xdut.xanalog.xarray.xu5_10_s)[tend]
+let src_c1 = vdda - inner_c1 - vdsat_source
+let cas_c1 = inner_c1 - v(xdut.xanalog.c1)[tend] - vdsat_cascode
 let sw_c1 = v(xdut.xanalog.c1)[tend] - v(outp)[tend] - @n.xdut.xanalog.xsu1.xmp.nsg13_lv_pmos[vdss][tend]
-let src_b0 = vdda - v(xdut.xanalog.xarray.xu7_8.s)[tend] - @n.xdut.xanalog.xarray.xu7_8.xms.nsg13_lv_pmos[vdss][tend]
-let cas_b0 = v(xdut.xanalog.xarray.xu7_8.s)[tend] - v(xdut.xanalog.bc0)[tend] - @n.xdut.xanalog.xarray.xu7_8.xmc.nsg13_lv_pmos[vdss][tend]
+let src_b0 = vdda - inner_b0 - vdsat_source
+let cas_b0 = inner_b0 - v(xdut.xanalog.bc0)[tend] - vdsat_cascode
 let sw_b0 = v(xdut.xanalog.bc0)[tend] - v(outp)[tend] - @n.xdut.xanalog.xsb0.xmp.nsg13_lv_pmos[vdss][tend]
 let source_mv = 1000 * min(src_c1, src_b0)
 let cascode_mv = 1000 * min(cas_c1, cas_b0)

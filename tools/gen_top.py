@@ -7,18 +7,15 @@ UNARY = 15
 BINARY = [(3, 8), (2, 4), (1, 2), (0, 1)]
 
 # wire estimates in fF, from a 16 x 16 array of 14 x 12 um units
-WIRE_CELL_NODE = 60.0    # node C strap through four quadrants, per 16 units
 WIRE_GATE = 15.0         # latch driver to switch gate
 WIRE_OUT = 25.0          # switch drain to the output bus
 WIRE_CLOCK = 100.0       # CLKD tree to 19 latch drivers
-WIRE_BIAS = 250.0        # VBP and VBC over the array
 
 
 def cell_lines(name, node, data, weight):
     return [
         "XL%s %s CLKD GP%s GN%s VDDD VSSD latchdrv weight=%d" % (name, data, name, name, weight),
         "XS%s %s GP%s GN%s OUTP OUTN VDDA swpair weight=%d" % (name, node, name, name, weight),
-        "XWC%s %s VDDA cparasitic c=%gf" % (name, node, WIRE_CELL_NODE * weight / 16.0),
         "XWP%s GP%s VSSD cparasitic c=%gf" % (name, name, WIRE_GATE),
         "XWN%s GN%s VSSD cparasitic c=%gf" % (name, name, WIRE_GATE),
     ]
@@ -37,8 +34,6 @@ def main(path):
         "* reference and bias",
         "XREF VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF refgen",
         "XBIAS VDDA VSSA IREF VBP VBC biasgen",
-        "XWBP VBP VDDA cparasitic c=%gf" % WIRE_BIAS,
-        "XWBC VBC VDDA cparasitic c=%gf" % WIRE_BIAS,
         "",
         "* source array",
         "XARRAY VDDA VBP VBC %s BC3 BC2 BC1 BC0 csarray" % cells,
