@@ -72,7 +72,8 @@ proc pmos {w l top viagate} {
 }
 
 # Draw one unit with its tile's lower left corner at x, y. Dummies and the spare get
-# gate contacts without a via, so the bias rails pass over them untouched.
+# gate contacts without a via, so the bias rails pass over them untouched. The offsets
+# are those of the generator's contact strips and gate pads for these W and L.
 proc unit {name net x y} {
     global devices source_x cascode_x device_y probed
     set xs [expr {$x + $source_x}]
