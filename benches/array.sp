@@ -8,6 +8,13 @@ Source array cell currents against their weights
 .include $ROOT/cells/loads.spice
 .option reltol=1e-5 abstol=1e-13
 
+* Start the operating point near the bias loop's own solution at tt. Without it the
+* first Newton run and both stepping methods failed at one mismatch sample.
+.nodeset v(iref)=0.648 v(vbp)=0.648 v(vbc)=0.341 v(xref.pg)=0.70 v(xref.top)=0.60
+.nodeset v(xref.xamp.n1)=0.80 v(xref.xamp.nb)=0.30 v(xref.xamp.tail)=0.45
+.nodeset v(xbias.nb)=0.38 v(xbias.cref)=0.67 v(outp)=0.204 v(outn)=0
+.nodeset v(c1)=0.47 v(c2)=0.47 v(c3)=0.47 v(c4)=0.47 v(c5)=0.47 v(c6)=0.47 v(c7)=0.47 v(c8)=0.47 v(c9)=0.47 v(c10)=0.47 v(c11)=0.47 v(c12)=0.47 v(c13)=0.47 v(c14)=0.47 v(c15)=0.47 v(b3)=0.47 v(b2)=0.47 v(b1)=0.47 v(b0)=0.47
+
 * supply through its package resistance, reference through its source impedance
 VSUP vdda_s 0 {vdd}
 RSUP vdda_s vdda 0.2

@@ -119,6 +119,17 @@ proc output_via {x y} {
     via via2 $xd $y
 }
 
+# Via stack from a VDDA rail up to the Metal5 grid
+proc supply_stack {x y} {
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.22}] [expr {$y - 0.18}] [expr {$x + 0.22}] [expr {$y + 0.18}]
+    via via2 $x $y
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.18}] [expr {$x + 0.22}] [expr {$y + 0.18}]
+    via via3 $x $y
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via4 $x $y
+}
+
 # N-well tie row, nsc inside nsd, its metal joined to the VDDA rail below
 proc tie {y first} {
     global right tie_height
@@ -179,6 +190,7 @@ foreach net [lrange $ports 3 end] {
 }
 
 # units, rails and straps, row by row
+set rails {}
 for {set row 0} {$row < $rows} {incr row} {
     set y $row_y($row)
     set yd [expr {$y + $device_y}]
@@ -187,6 +199,7 @@ for {set row 0} {$row < $rows} {incr row} {
 
     # VDDA rail on top of the row
     rect metal1 -1.2 [expr {$yd + 4.45}] [expr {$right + 1.2}] [expr {$yd + 4.95}]
+    lappend rails [expr {$yd + 4.7}]
 
     # bias rails through the gate vias, into the bars
     if {[llength $straps] > 0} {
@@ -226,22 +239,36 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
+# The 2 mA of the array would drop about 10 mV down the side bars alone, so a Metal5
+# grid between the trunks, fed along the top and bottom edges, takes VDDA to every rail.
+set first [expr {-int(ceil($middle / $trunk_pitch))}]
+for {set index $first} {$index < -$first} {incr index} {
+    set x [expr {$middle + ($index + 0.5) * $trunk_pitch}]
+    if {$x < 0.3 || $x > $right - 0.3} continue
+    rect metal5 [expr {$x - 0.5}] -2.3 [expr {$x + 0.5}] [expr {$top + 2.3}]
+    foreach rail $rails {
+        supply_stack $x $rail
+    }
+}
+rect metal5 -1.2 -2.3 [expr {$right + 1.2}] -0.3
+rect metal5 -1.2 [expr {$top + 0.3}] [expr {$right + 1.2}] [expr {$top + 2.3}]
+
 # label the ports on metal
-set layers [dict create VDDA {metal1 -1.2 -0.2} VBP {metal3 -2.6 -2.0} VBC {metal3 -3.6 -3.0}]
+set layers [dict create VDDA {metal5 -1.2 1.2 2.3} VBP {metal3 -2.6 -2.0 -0.05} VBC {metal3 -3.6 -3.0 -0.05}]
 foreach net [lrange $ports 3 end] {
     set x [dict get $trunk_x $net]
-    dict set layers $net [list metal4 [expr {$x - 0.15}] [expr {$x + 0.15}]]
+    dict set layers $net [list metal4 [expr {$x - 0.15}] [expr {$x + 0.15}] -0.05]
 }
 foreach net $ports {
-    lassign [dict get $layers $net] layer x1 x2
-    box ${x1}um [expr {$top - 0.65}]um ${x2}um [expr {$top - 0.05}]um
+    lassign [dict get $layers $net] layer x1 x2 y2
+    box ${x1}um [expr {$top + $y2 - 0.6}]um ${x2}um [expr {$top + $y2}]um
     label $net c $layer
     port make
 }
 
 # save the cell and its GDS
 select top cell
-puts "csarray: [format %.2f [expr {$right + 7.2}]] x [format %.2f [expr {$top + 0.6}]] um"
+puts "csarray: [format %.2f [expr {$right + 7.2}]] x [format %.2f [expr {$top + 4.6}]] um"
 writeall force
 gds write csarray.gds
 quit -noprompt
