@@ -305,10 +305,10 @@ def check(grid):
     if counts != WEIGHTS:
         sys.exit("unit counts wrong: %s" % counts)
 
-    # every split cell must have its centroid at the array centre
+    # every cell but B0 must have its centroid at the array centre
     centre = (SIZE - 1) / 2
     for net in NETS:
-        if net in ("B0",):
+        if net == "B0":
             continue
         places = [(r, c) for r in range(SIZE) for c in range(SIZE) if grid[r][c] == net]
         row = sum(r for r, _ in places) / len(places)
@@ -343,7 +343,7 @@ def write_spice(path, grid):
         "XMC D VBC S VDDA sg13_lv_pmos w=8u l=0.4u ; VDSAT 0.12 V fits the 0.15 V cascode budget at ss_cold",
         ".ends csunit",
         "",
-        "* Every node of a dummy is on VDDA, inner node too, so LVS drops it in both netlists",
+        "* Every node of a dummy is on VDDA, inner node too, as drawn",
         ".subckt csdummy VDDA",
         "XMS VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=1.33u",
         "XMC VDDA VDDA VDDA VDDA sg13_lv_pmos w=8u l=0.4u",
