@@ -10,12 +10,13 @@ LOGIC_LIBRARY := $(LOGIC_DIR)/$(LOGIC_TOP).so
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/yerix.toml
+CONFIGS := signoff/csarray.toml signoff/yerix.toml
 BENCHES := loop refgen_dc latchdrv headroom startup trim ramp step sine glitch
 
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
 
-.PHONY: all logic generated characterise crossings plots test clean
+.PHONY: all logic layout generated characterise crossings plots test clean
 
 all: logic characterise plots
 
@@ -34,20 +35,30 @@ $(LOGIC_LIBRARY): $(LOGIC_RTL)
 		< /dev/null
 	test -f $@
 
-# generated netlists and stimulus
+# source array layout, Magic in batch, written to build/layout only
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csarray.tcl < /dev/null
+	test -f build/layout/csarray.mag && test -f build/layout/csarray.gds
+
+# generated netlists, layout script and stimulus
 generated:
-	$(PYTHON) tools/gen_csarray.py cells/csarray.spice
+	$(PYTHON) tools/gen_csarray.py cells/csarray.spice layout/csarray.tcl
 	$(PYTHON) tools/gen_trimladder.py cells/trimladder.spice
 	$(PYTHON) tools/gen_top.py cells/yerix_analog.spice
 	$(PYTHON) tools/gen_stimulus.py benches
-	git diff --exit-code -- cells benches/ramp_codes.txt benches/sine_codes.txt
+	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt
 
 # typical characterisation, one bench after another
-characterise: logic
+characterise: logic layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # each block's shortest bench at the crossing corners, failures kept in the record
-crossings: logic
+crossings: logic layout
 	{ echo "make crossings: $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; \
 	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 2 2>&1; \
 	  echo "signoff sim exit status $$?"; } > doc/crossings.txt
@@ -56,10 +67,12 @@ crossings: logic
 plots:
 	$(PYTHON) tools/plots.py doc/plots
 
-# tests, then the whole sign-off
-test: logic
+# tests, then the whole sign-off of every configuration
+test: logic layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do echo "sign-off of $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 clean:
-	rm -rf $(LOGIC_DIR) build/signoff
+	rm -rf $(LOGIC_DIR) build/signoff build/layout
