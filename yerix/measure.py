@@ -212,3 +212,82 @@ def read_wrdata(path, vectors=None, header=False):
     if time.size > 1 and np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not strictly increasing")
     return time, table[:, 1::2].T.copy()
+
+
+# Static transfer, one level a step
+
+def step_levels(t, v, ends, window):
+    time, value = _waveform(t, v)
+    end = _vector("ends", ends, minimum=1)
+    window = _scalar("window", window)
+    if window <= 0:
+        raise ValueError(f"window must be positive, got {window:g}")
+    if end.size > 1 and np.any(np.diff(end) <= window):
+        raise ValueError("steps are not longer than the window")
+    slack = 1e-9 * (time[-1] - time[0])
+    if end[0] - window < time[0] - slack or end[-1] > time[-1] + slack:
+        raise ValueError(f"steps {end[0] - window:g} to {end[-1]:g} fall outside the record "
+                         f"{time[0]:g} to {time[-1]:g}")
+
+    # Read each level at its step's end, and its drift over the window before
+    levels = np.interp(end, time, value)
+    drift = np.abs(levels - np.interp(end - window, time, value))
+    return levels, drift
+
+
+def cell_currents(t, currents, ends):
+    time = _vector("t", t, minimum=2)
+    end = _vector("ends", ends, minimum=1)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("t is not strictly increasing")
+    if currents is None:
+        raise ValueError("currents is missing")
+    table = np.asarray(currents)
+    if table.dtype.kind not in "iuf" or table.ndim != 2:
+        raise ValueError(f"currents must be a numeric table of cells by time, got shape {table.shape}")
+    if table.shape != (end.size, time.size):
+        raise ValueError(f"currents has shape {table.shape}, expected {(end.size, time.size)}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError("currents holds NaN or inf")
+    slack = 1e-9 * (time[-1] - time[0])
+    if end.min() < time[0] - slack or end.max() > time[-1] + slack:
+        raise ValueError("a step end falls outside the record")
+
+    # Take each cell's current at the end of its own step
+    values = np.array([np.interp(instant, time, row) for instant, row in zip(end, table.astype(float))])
+    if np.any(values <= 0):
+        raise ValueError(f"cell currents {values[values <= 0]} are not positive, current sign reversed?")
+    return values
+
+
+# Operating-point values printed by ngspice as NAME = VALUE
+
+def read_printed(text, names):
+    if text is None:
+        raise ValueError("no ngspice output")
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        key = name.strip().lower()
+        if equals and key in (wanted.lower() for wanted in names):
+            try:
+                found[key] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise ValueError(f"cannot read {line.strip()!r}") from None
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise ValueError(f"no value printed for {', '.join(missing)}")
+    values = np.array([found[name.lower()] for name in names])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a printed value is NaN or inf")
+    return values
+
+
+def branch_current(device_currents):
+    current = _vector("device currents", device_currents)
+    if np.any(current < 0):
+        raise ValueError(f"device currents {current[current < 0]} flow out of the output, sign reversed?")
+    total = float(np.sum(current))
+    if total <= 0:
+        raise ValueError("no current flows into the output")
+    return total

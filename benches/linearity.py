@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Linearity bench: static transfer of the signal path at all 256 codes, and each cell alone."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from yerix import measure  # noqa: E402
+import static_path  # noqa: E402
+
+CODES = 256
+STEP = 4e-9              # one code a step, gates moved in EDGE
+UNARY_STEP = 10e-9       # a step that switches a unary cell rings for longer
+EDGE = 0.1e-9
+DRIFT_WINDOW = 1e-9      # each level must be flat over the last ns of its step
+DRIFT_LIMIT = 0.01       # LSB
+TRIM = 16
+SOURCE_OHM = 50
+
+# Trapezoidal steps at reltol 1e-3 read every level within 0.001 LSB of a run
+# at reltol 1e-4 for less than half its CPU time. The no-mismatch run at tt
+# checks that floor.
+OPTIONS = "method=trap reltol=1e-3"
+
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
+                    r"timestep too small|is not available|no such vector")
+
+
+def steps(cells, order):
+    # codes 0 to 255, then each cell alone
+    patterns = [static_path.data_levels(code, order) for code in range(CODES)]
+    for cell in cells:
+        alone = {port: 0 for port in patterns[0]}
+        alone[cell.data] = 1
+        patterns.append(alone)
+    return patterns
+
+
+def durations(patterns):
+    unary = [tuple(level for port, level in sorted(pattern.items()) if port.startswith("ON")) for pattern in patterns]
+    return [STEP] + [UNARY_STEP if now != before else STEP for before, now in zip(unary, unary[1:])]
+
+
+def data_source(port, levels, starts):
+    volts = ["0", "{vddd}"]
+    points = ["0 %s" % volts[levels[0]]]
+    for start, before, after in zip(starts[1:], levels, levels[1:]):
+        if after != before:
+            points.append("%.6gn %s %.6gn %s" % (start * 1e9, volts[before], (start + EDGE) * 1e9, volts[after]))
+    return ["V%s %s_s 0 pwl(%s)" % (port, port.lower(), " ".join(points)),
+            "R%s %s_s %s %d" % (port, port.lower(), port.lower(), SOURCE_OHM)]
+
+
+def deck(header, netlist, top, ports, patterns, ends, probes, record):
+    lines = ["* Yerix static transfer"] + static_path.includes(header, netlist) + top
+    lines += static_path.fixture(ports, TRIM)
+
+    # data inputs of the driver cells
+    for port in static_path.data_ports(ports):
+        lines += data_source(port, [pattern[port] for pattern in patterns], [0.0] + list(ends[:-1]))
+
+    stop = ends[-1]
+    vectors = "v(outp) v(outn) " + " ".join(probes)
+    lines += [".option %s" % OPTIONS, ".control", "save %s" % vectors,
+              "tran 0.5n %.6gn 0 1n" % (stop * 1e9), "wrdata %s %s" % (record, vectors), "rusage all", ".endc", ".end"]
+    return lines
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header = os.environ["SIGNOFF_HEADER"]
+
+    # build the path and its stimulus
+    top, ports, cells = static_path.static_top(Path(netlist).read_text())
+    devices = static_path.outp_devices(Path(netlist).read_text())
+    patterns = steps(cells, static_path.switching_order())
+    probes = static_path.probes(cells, devices)
+    record = "linearity.txt"
+    ends = np.cumsum(durations(patterns))
+    text = deck(header, netlist, top, ports, patterns, ends, [name for cell in cells for name in probes[cell.name]], record)
+    (folder / "linearity.sp").write_text("\n".join(text) + "\n")
+    print("linearity: %d steps in %.1f ns, %d cells" % (len(patterns), ends[-1] * 1e9, len(cells)), file=sys.stderr)
+
+    # simulate
+    result = subprocess.run(["ngspice", "-b", "linearity.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "linearity.log").write_text(log)
+    if result.returncode != 0 or ERRORS.search(log):
+        sys.exit("linearity: ngspice failed, see %s" % (folder / "linearity.log"))
+    cpu = re.search(r"(?im)^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)", log)
+    vectors = 2 + sum(len(probes[cell.name]) for cell in cells)
+    time, values = measure.read_wrdata(folder / record, vectors=vectors)
+    print("linearity: %d points, ngspice %s s" % (time.size, cpu.group(1) if cpu else "unknown"), file=sys.stderr)
+
+    # levels of the 256 codes
+    differential = values[0] - values[1]
+    levels, drift = measure.step_levels(time, differential, ends[:CODES], DRIFT_WINDOW)
+    inl, dnl = measure.inl_dnl(levels)
+    lsb = (levels[-1] - levels[0]) / (CODES - 1)
+    np.savetxt(folder / "linearity_levels.txt", levels)
+    if np.max(drift) / lsb > DRIFT_LIMIT:
+        sys.exit("linearity: code %d still moves %.4f LSB in its last ns"
+                 % (int(np.argmax(drift)), np.max(drift) / lsb))
+
+    # each cell alone, its OUTP-side drain currents summed
+    column, table = 2, []
+    for cell in cells:
+        count = len(probes[cell.name])
+        table.append(np.sum(values[column:column + count], axis=0))
+        column += count
+    currents = measure.cell_currents(time, table, ends[CODES:])
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("linearity: ngspice %.1f CPU s" % (usage.ru_utime + usage.ru_stime), file=sys.stderr)
+    print("lsb_mv = %.5f" % (lsb * 1e3))
+    print("drift_lsb = %.5f" % (np.max(drift) / lsb))
+    print("inl_lsb = %.5f" % np.max(np.abs(inl)))
+    print("dnl_lsb = %.5f" % np.max(np.abs(dnl)))
+    for cell, current in sorted(zip(cells, currents), key=lambda pair: (pair[0].name[0] == "b", int(pair[0].name[1:]))):
+        print("cell_%s_ua = %.5f" % (cell.name, current * 1e6))
+
+
+if __name__ == "__main__":
+    main()
