@@ -131,14 +131,13 @@ def main():
     # input from the trim store, so the part settles to this operating point
     # after any power-up; the startup bench covers the way there.
     try:
-        (v_force, _), (v_full, held) = reader.run([(result.code, False, True), (result.code, True, False)], header_text)
+        (_, held), = reader.run([(result.code, True, False)], header_text)
     except BenchError as error:
         sys.exit("trim: %s" % error)
     print("trim_code = %d" % result.code)
     print("fs_trim_ma = %.5f" % reader.delivered[result.code])
     print("tester_fs_ma = %.5f" % result.confirmed_ma)
     print("fs_hold_ma = %.5f" % held)
-    print("tester_hold_ma = %.5f" % trim.full_scale_from_pins(FORCE_MA, v_force, v_full))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("trim: %d ngspice runs, %.1f CPU s" % (reader.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
 
