@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim bench: the tester's trim at 27 C and 1.2 V through ngspice, then the code held at the run's own point."""
+"""Trim bench"""
 import os
 import re
 import resource
@@ -41,7 +41,8 @@ class BenchReader:
     The DAC code and TRIM are static inputs, so every reading is the operating
     point at its own trim code and DAC code. Beside each pin voltage the reader
     keeps the current that the part delivers into OUTP, summed over the
-    OUTP-side switch devices.
+    OUTP-side switch devices. Kit cells hold the switch gates at the rails
+    that the latch drivers hold, so no clock runs.
     """
 
     def __init__(self, folder, header_text, netlist):
