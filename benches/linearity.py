@@ -27,9 +27,9 @@ SOURCE_OHM = 50
 # Trapezoidal steps at reltol 1e-3 read every level within 0.001 LSB of a run
 # at reltol 1e-4 for less than half its CPU time. Plain trapezoidal steps of
 # 1 ns ring point to point on the 0.1 ns output pole, so xmu=0.2 damps them.
-# With the default pivrel some mismatch draws reorder the matrix into one that
-# takes 40 times longer to factor; pivrel=1e-2 keeps a sparse order.
-OPTIONS = "method=trap xmu=0.2 reltol=1e-3 pivrel=1e-2"
+# The default solver reorders the matrix of some mismatch draws into one that
+# takes 40 times longer to factor, so KLU is used.
+OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu"
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
                     r"timestep too small|is not available|no such vector")

@@ -123,7 +123,7 @@ def main():
     reader = BenchReader(folder, header_at(header_text, TESTER_TEMP, TESTER_VDD), netlist)
     try:
         result = trim.trim_at_pins(reader)
-    except BenchError as error:
+    except (BenchError, trim.TrimError) as error:
         sys.exit("trim: %s" % error)
     print("trim: code %d chosen, %.4f mA predicted, %.4f mA at the pins, %.4f mA delivered"
           % (result.code, result.predicted_ma, result.confirmed_ma, reader.delivered[result.code]), file=sys.stderr)
