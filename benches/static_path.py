@@ -32,10 +32,9 @@ def logical_lines(text):
     # join continuation lines and drop comments
     lines = []
     for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+        stripped = line.split(";")[0].strip()
+        if not stripped or stripped.startswith("*") or stripped == "+":
             continue
-        stripped = stripped.split(";")[0].rstrip()
         if stripped.startswith("+") and lines:
             lines[-1] += " " + stripped[1:].strip()
         else:

@@ -153,3 +153,27 @@ def test_data_levels_follow_the_order():
     expected = "ON%d" % (site - (site > binary_site))
     levels = static_path.data_levels(16, (rows, columns))
     assert [port for port, level in levels.items() if level] == [expected]
+
+
+# Static top level
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_static_top_replaces_every_driver():
+    switch = (ROOT / "cells" / "swpair.spice").read_text()
+    lines, ports, cells = static_path.static_top(switch)
+    assert len(cells) == 19 and {cell.name for cell in cells} >= {"c1", "c15", "b0", "b3"}
+    assert not any(line.split()[-1] == "latchdrv" for line in lines if line[0] in "xX")
+    assert sum(line.split()[-1] in (static_path.GP_CELL, static_path.GN_CELL) for line in lines) == 38
+    assert {cell.data for cell in cells} == {"ON%d" % i for i in range(15)} | {"BIN%d" % b for b in range(4)}
+    assert "OUTP" in ports and "OUTN" in ports
+
+
+def test_outp_devices_found_and_missing():
+    switch = (ROOT / "cells" / "swpair.spice").read_text()
+    assert static_path.outp_devices(switch) == [("xmp", "sg13_lv_pmos")]
+    with pytest.raises(static_path.PathError):
+        static_path.outp_devices(switch.replace("XMP OUTP", "XMP OUTN"))
+    with pytest.raises(static_path.PathError):
+        static_path.outp_devices("* no switch pair\n")
