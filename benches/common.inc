@@ -13,20 +13,10 @@ VSUPA vdda_s 0 pwl(0 {vdd*supply0} {ramp} {vdd} {dip} {vdd} {dip+ramp} 0 {dip+2*
 VSUPD vddd_s 0 pwl(0 {vddd*supply0} {ramp} {vddd} {dip} {vddd} {dip+ramp} 0 {dip+2*ramp} 0 {dip+3*ramp} {vddd})
 VSUPL vddl 0 pwl(0 {vddd*supply0} {ramp} {vddd} {dip} {vddd} {dip+ramp} 0 {dip+2*ramp} 0 {dip+3*ramp} {vddd})
 
-* Package and chip grid, one estimate for every supply and ground pin of the
-* macro: bond wire, lead and grid of 0.5 nH and 0.5 ohm each, with the chip's
-* own decoupling across each supply pair at the pins. The 1.2 ohm in series with
-* the 200 pF damps the 1 nH loop to about Q = 1.
+* package and chip grid on every supply and ground pin
+.include $ROOT/benches/package.inc
 XPKGA vdda_s 0 vdda vssa package
 XPKGD vddd_s 0 vddd vssd package
-.subckt package SUPPLY GROUND PIN GROUNDPIN
-RS SUPPLY SUPPLYR 0.5
-LS SUPPLYR PIN 0.5n
-RG GROUND GROUNDR 0.5
-LG GROUNDR GROUNDPIN 0.5n
-CDEC PIN DECAP 200p
-RDEC DECAP GROUNDPIN 1.2
-.ends package
 
 * reference through a real source impedance
 VREFS vref_s 0 0.6

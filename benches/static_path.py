@@ -184,9 +184,9 @@ def header_value(text, name):
 
 def fixture(ports, trim):
     """Supplies, reference, trim store and a stopped clock around XTOP; data inputs are the bench's own."""
-    lines = ["VSUPA vdda_s 0 {vdd}", "RSUPA vdda_s vdda 0.2",
-             "VSUPD vddd_s 0 {vddd}", "RSUPD vddd_s vddd 0.2",
-             "RGNDA vssa 0 0.2", "RGNDD vssd 0 0.2"]
+    lines = ["VSUPA vdda_s 0 {vdd}", "VSUPD vddd_s 0 {vddd}"]
+    lines += Path(ROOT, "benches", "package.inc").read_text().splitlines()
+    lines += ["XPKGA vdda_s 0 vdda vssa package", "XPKGD vddd_s 0 vddd vssd package"]
 
     # reference, trim store and clock through real source impedances
     lines += ["VREFS vref_s 0 0.6", "RREFS vref_s vref 1k", "CREFS vref 0 5p"]
