@@ -4,11 +4,11 @@
 * macro: bond wire, lead and grid of 0.5 nH and 0.5 ohm each, with the chip's
 * own decoupling across each supply pair at the pins. The 1.2 ohm in series with
 * the 200 pF damps the 1 nH loop to about Q = 1.
-.subckt package SUPPLY GROUND PIN GROUNDPIN
+.subckt package SUPPLY GROUND PIN GROUNDPIN inductance=0.5n
 RS SUPPLY SUPPLYR 0.5
-LS SUPPLYR PIN 0.5n
+LS SUPPLYR PIN {inductance}
 RG GROUND GROUNDR 0.5
-LG GROUNDR GROUNDPIN 0.5n
+LG GROUNDR GROUNDPIN {inductance}
 CDEC PIN DECAP 200p
 RDEC DECAP GROUNDPIN 1.2
 .ends package

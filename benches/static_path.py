@@ -186,7 +186,10 @@ def fixture(ports, trim):
     """Supplies, reference, trim store and a stopped clock around XTOP; data inputs are the bench's own."""
     lines = ["VSUPA vdda_s 0 {vdd}", "VSUPD vddd_s 0 {vddd}"]
     lines += Path(ROOT, "benches", "package.inc").read_text().splitlines()
-    lines += ["XPKGA vdda_s 0 vdda vssa package", "XPKGD vddd_s 0 vddd vssd package"]
+
+    # Take the package at DC. The static readings need only its resistance, and
+    # its inductance would ring on every step for longer than a step lasts.
+    lines += ["XPKGA vdda_s 0 vdda vssa package inductance=1p", "XPKGD vddd_s 0 vddd vssd package inductance=1p"]
 
     # reference, trim store and clock through real source impedances
     lines += ["VREFS vref_s 0 0.6", "RREFS vref_s vref 1k", "CREFS vref 0 5p"]
