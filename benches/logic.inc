@@ -1,5 +1,8 @@
 * yerix_logic_cosim
 
+* clock-to-output and decode delay of the logic, which a bench may alter
+.param logicdelay=1.0n
+
 .subckt yerix_logic_cosim CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0
 + ON14 ON13 ON12 ON11 ON10 ON9 ON8 ON7 ON6 ON5 ON4 ON3 ON2 ON1 ON0
 + BIN3 BIN2 BIN1 BIN0 VDDL VSSL
@@ -9,11 +12,11 @@ ainputs [CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0]
 + [clk_d rst_n_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] logic_in
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
-* Register and decoder. The 1.0 ns output delay stands in for the clock-to-output
-* and decode time of the gates, which must settle within 2.0 ns of the rising CLK.
+* Register and decoder. The output delay stands in for the clock-to-output and
+* decode time of the gates, which must settle within 2.0 ns of the rising CLK.
 alogic [clk_d rst_n_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + [on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d on1_d on0_d bin3_d bin2_d bin1_d bin0_d] logic_core
-.model logic_core d_cosim simulation="$ROOT/build/logic/yerix_cosim.so" delay=1.0n
+.model logic_core d_cosim simulation="$ROOT/build/logic/yerix_cosim.so" delay={logicdelay}
 
 * output bridges, 100 ps edges
 aoutputs [on14_d on13_d on12_d on11_d on10_d on9_d on8_d on7_d on6_d on5_d on4_d on3_d on2_d on1_d on0_d bin3_d bin2_d bin1_d bin0_d]

@@ -1,12 +1,15 @@
-Yerix full-scale step
+Yerix full-scale step with the next code registered
 .include $ROOT/benches/common.inc
 .option reltol=1e-4 method=gear itl4=100
 
-* reset, code 0, then 255 for four clocks and 0 again; launches at 8.5 and 12.5 periods
-.param start={4*period-period/2}
+* Codes change at 17.5 ns + n x period and launch on the falling edge 5 ns
+* later: 0, 0, 255, 0, 255, 255, 255, 0 and 0 from then on. The 255 launched
+* at 32.5 ns and the 0 at 37.5 ns each have a different code registered at
+* their rising edge. The 255 at 42.5 ns and the 0 at 57.5 ns are the same
+* steps with the code unchanged, for the held-output disturbance.
 VRST rst_s 0 pwl(0 0 {3*period+period/2} 0 {3*period+period/2+edge} {vddd})
 RRST rst_s rst_n 50
-VDATA data_s 0 pulse(0 {vddd} {start+4*period} {edge} {edge} {4*period-edge} {100*period})
+VDATA data_s 0 pwl(0 0 27.5n 0 {27.5n+edge} {vddd} 32.5n {vddd} {32.5n+edge} 0 37.5n 0 {37.5n+edge} {vddd} 52.5n {vddd} {52.5n+edge} 0)
 RD0 data_s d0 50
 RD1 data_s d1 50
 RD2 data_s d2 50
@@ -17,9 +20,27 @@ RD6 data_s d6 50
 RD7 data_s d7 50
 
 .control
-save v(outp) v(outn) v(clk)
-tran 0.05n 82n
+save v(outp) v(outn) v(clk) v(vddd) v(xdut.xanalog.vbc) v(xdut.xanalog.vbp)
++ @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gm] @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gds]
++ @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[ids]
+
+* nominal logic delay, with 40 ns of quiet output for the bias recovery
+tran 0.05n 100n
 let vdiff = v(outp) - v(outn)
-wrdata step.txt vdiff v(clk)
+let gm = @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[ids]
+wrdata step_nominal.txt vdiff v(clk) v(vddd) v(xdut.xanalog.vbc) v(xdut.xanalog.vbp) gm gds ids
+
+* Minimum logic delay. sg13g2_dfrbp_1 gives 119 ps from CLK to Q and
+* sg13g2_buf_2 41 ps (18.6 ps input slew, least load) in the kit's
+* sg13g2_stdcell_fast_1p32V_m40C Liberty. The buffer is simulated here, and
+* the input bridge and the 100 ps output ramp add 60 ps, so the logic itself
+* gets the remaining 59 ps.
+alterparam logicdelay=59p
+reset
+tran 0.05n 70n
+let vdiff = v(outp) - v(outn)
+wrdata step_minimum.txt vdiff v(clk) v(vddd)
 .endc
 .end

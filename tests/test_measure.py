@@ -228,3 +228,76 @@ def test_read_wrdata_rejects_bad_files(name):
 def test_read_wrdata_checks_the_vector_count():
     with pytest.raises(ValueError):
         read_wrdata(CASES / "wrdata_two_vectors.txt", vectors=3)
+
+
+# Excursion and aligned difference
+
+from yerix.measure import aligned_difference, excursion  # noqa: E402
+
+KICK_T = [0.0, 1.0, 1.1, 1.2, 1.5, 3.0]
+KICK_V = [0.0, 0.0, -0.3, -0.1, 0.8, 1.0]
+
+
+@pytest.mark.parametrize("sign, expected", [(-1, 0.3), (1, 1.0), (0, 1.0)])
+def test_excursion_of_a_kicked_step(sign, expected):
+    assert excursion(KICK_T, KICK_V, 1.0, 3.0, 0.0, sign) == pytest.approx(expected)
+
+
+def test_excursion_of_a_falling_step_is_upward():
+    falling = -np.array(KICK_V)
+    assert excursion(KICK_T, falling, 1.0, 3.0, 0.0, 1) == pytest.approx(0.3)
+    assert excursion(KICK_T, falling, 1.0, 3.0, 0.0, -1) == pytest.approx(1.0)
+
+
+def test_excursion_without_a_kick_is_zero():
+    assert excursion([0, 1, 2], [0.0, 0.5, 1.0], 0.0, 2.0, 0.0, -1) == 0.0
+
+
+def test_excursion_interpolates_the_window_edges():
+    assert excursion([0, 2], [0.0, -2.0], 0.0, 0.5, 0.0, -1) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("t, v, window, sign", [
+    (KICK_T, KICK_V, (1.0, 4.0), -1),
+    (KICK_T, KICK_V, (2.0, 1.0), -1),
+    (KICK_T, KICK_V[:-1], (1.0, 3.0), -1),
+    (KICK_T, KICK_V[:-1] + [np.nan], (1.0, 3.0), -1),
+    (KICK_T, KICK_V, (1.0, 3.0), 2),
+    (None, KICK_V, (1.0, 3.0), 0)])
+def test_excursion_rejects_bad_input(t, v, window, sign):
+    with pytest.raises(ValueError):
+        excursion(t, v, window[0], window[1], 0.0, sign)
+
+
+def held_record(edge, bump):
+    time = np.linspace(0, 10, 1001)
+    value = 1.0 - np.exp(-np.clip(time - edge, 0, None)) + bump * np.exp(-((time - edge - 3.0) / 0.2) ** 2)
+    return time, value
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.0), (0.0, 0.02), (0.05, -0.01)])
+def test_aligned_difference_sees_the_bump_in_either_record(first, second):
+    time, judged = held_record(1.0, first)
+    time_ref, reference = held_record(2.5, second)
+    found = aligned_difference(time, judged, 1.0, time_ref - 0.013, reference, 2.487, 1.5, 5.0)
+    assert found == pytest.approx(abs(first - second), rel=0.02)
+
+
+def test_aligned_difference_removes_an_offset():
+    time, judged = held_record(1.0, 0.0)
+    assert aligned_difference(time, judged + 0.3, 1.0, time, judged, 1.0, 1.5, 5.0) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edge, start, stop", [(1.0, 1.5, 9.5), (1.0, 2.0, 1.0), (-2.0, 1.5, 5.0)])
+def test_aligned_difference_rejects_bad_windows(edge, start, stop):
+    time, judged = held_record(1.0, 0.0)
+    with pytest.raises(ValueError):
+        aligned_difference(time, judged, edge, time, judged, 1.0, start, stop)
+
+
+def test_aligned_difference_rejects_nan():
+    time, judged = held_record(1.0, 0.0)
+    garbled = judged.copy()
+    garbled[500] = np.nan
+    with pytest.raises(ValueError):
+        aligned_difference(time, garbled, 1.0, time, judged, 1.0, 1.5, 5.0)

@@ -212,3 +212,45 @@ def read_wrdata(path, vectors=None, header=False):
     if time.size > 1 and np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not strictly increasing")
     return time, table[:, 1::2].T.copy()
+
+
+# Excursion and disturbance of a stepped output
+
+def excursion(t, v, start, stop, reference, sign=0):
+    time, value = _waveform(t, v)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    reference = _scalar("reference", reference)
+    if sign not in (-1, 0, 1):
+        raise ValueError(f"sign must be -1, 0 or 1, got {sign!r}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} is not inside the record {time[0]:g} to {time[-1]:g}")
+
+    # Largest departure from the reference in the asked direction, never below zero
+    _, inside = _window(time, value, start, stop)
+    error = inside - reference
+    if sign:
+        error = sign * error
+    else:
+        error = np.abs(error)
+    return max(0.0, float(error.max()))
+
+
+def aligned_difference(t, v, edge, t_reference, v_reference, edge_reference, start, stop):
+    time, value = _waveform(t, v)
+    time_ref, value_ref = _waveform(t_reference, v_reference)
+    edge = _scalar("edge", edge)
+    edge_ref = _scalar("edge_reference", edge_reference)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not start < stop:
+        raise ValueError(f"start {start:g} must come before stop {stop:g}")
+    for name, record, mark in (("record", time, edge), ("reference record", time_ref, edge_ref)):
+        if not (record[0] <= mark + start and mark + stop <= record[-1]):
+            raise ValueError(f"window {mark + start:g} to {mark + stop:g} is not inside the {name}")
+
+    # Compare both on the union of their time points, each from its own edge
+    offset = np.concatenate((time - edge, time_ref - edge_ref))
+    offset = np.unique(np.concatenate(([start, stop], offset[(offset > start) & (offset < stop)])))
+    difference = np.interp(edge + offset, time, value) - np.interp(edge_ref + offset, time_ref, value_ref)
+    return float(np.max(np.abs(difference - difference[0])))
