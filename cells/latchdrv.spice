@@ -6,16 +6,16 @@
 * load, and so the delay, the same at every weight.
 
 * local clock
-XCN CLKB CLK VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; drives 4.6 um of slave and master clock gate
-XCP CLKB CLK VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=4 ; twice N for a mid-rail threshold
+XCN CLKB CLK VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ; weak, so the slave's NMOS side opens well after its PMOS side
+XCP CLKB CLK VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=2 ; twice N for a mid-rail threshold
 
 * master, transparent while CLK is high, M is the complement of D
-XMDN MN D VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=2 ; data at the rail, settles M within 0.3 ns
-XMCN M CLK MN VSSD sg13_lv_nmos w=0.6u l=0.13u ng=2 ; clock next to M
-XMCP M CLKB MP VDDD sg13_lv_pmos w=1u l=0.13u ng=2 ; clock next to M
-XMDP MP D VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=2 ; data at the rail
-XMIN MB M VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=2 ; MB for the slave's second side
-XMIP MB M VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=2
+XMDN MN D VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ; data at the rail, slow edges on purpose for less VDDD droop, M settles within 0.5 ns
+XMCN M CLK MN VSSD sg13_lv_nmos w=0.3u l=0.13u ; clock next to M
+XMCP M CLKB MP VDDD sg13_lv_pmos w=0.5u l=0.13u ; clock next to M
+XMDP MP D VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ; data at the rail
+XMIN MB M VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ; MB for the slave's second side, as slow as M
+XMIP MB M VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u
 XMKN M MB VSSD VSSD sg13_lv_nmos w=0.15u l=1u ; long keeper that the clocked stacks overpower at ss_cold
 XMKP M MB VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ; long keeper that the clocked stacks overpower at ss_cold
 
@@ -23,14 +23,14 @@ XMKP M MB VDDD VDDD sg13_lv_pmos w=0.15u l=0.5u ; long keeper that the clocked s
 * so the master's next code reaches only the inner stack nodes while the
 * slave holds. The PMOS side opens on CLK and the NMOS side one gate later on
 * CLKB, so the rising side leads and the switch that turns on goes first.
-XSDPP SPP M VDDD VDDD sg13_lv_pmos w=3u l=0.13u ng=4 ; data at the rail
-XSCPP SP CLK SPP VDDD sg13_lv_pmos w=3u l=0.13u ng=4 ; clock at SP, lifts SP for the early GP fall
-XSCNP SP CLKB SNP VSSD sg13_lv_nmos w=1.5u l=0.13u ng=2 ; clock at SP
-XSDNP SNP M VSSD VSSD sg13_lv_nmos w=1.5u l=0.13u ng=2 ; data at the rail
-XSDPN SPN MB VDDD VDDD sg13_lv_pmos w=3u l=0.13u ng=4 ; matched to XSDPP
-XSCPN SN CLK SPN VDDD sg13_lv_pmos w=3u l=0.13u ng=4 ; matched to XSCPP
-XSCNN SN CLKB SNN VSSD sg13_lv_nmos w=1.5u l=0.13u ng=2 ; matched to XSCNP
-XSDNN SNN MB VSSD VSSD sg13_lv_nmos w=1.5u l=0.13u ng=2 ; matched to XSDNP
+XSDPP SPP M VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=4 ; data at the rail
+XSCPP SP CLK SPP VDDD sg13_lv_pmos w=4u l=0.13u ng=4 ; clock at SP, lifts SP for the early GP fall
+XSCNP SP CLKB SNP VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; clock at SP, weak for a late GN rise
+XSDNP SNP M VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; data at the rail
+XSDPN SPN MB VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=4 ; matched to XSDPP
+XSCPN SN CLK SPN VDDD sg13_lv_pmos w=4u l=0.13u ng=4 ; matched to XSCPP
+XSCNN SN CLKB SNN VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; matched to XSCNP
+XSDNN SNN MB VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; matched to XSDNP
 
 * slave keepers, a full cross-coupled pair so both held levels are driven
 XSKNP SP SN VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ; a fifth of the stacks that overpower it
@@ -39,15 +39,15 @@ XSKNN SN SP VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u
 XSKPN SN SP VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 
 * output stage, strong pull-down for a low crossing
-XONP GP SP VSSD VSSD sg13_lv_nmos w={0.6u*(weight+2)} l=0.13u ng={2*(weight+2)} ; falls in about 30 ps into 9 fF of gate per weight
-XOPP GP SP VDDD VDDD sg13_lv_pmos w={0.4u*(weight+2)} l=0.13u ng={2*(weight+2)} ; a third of the NMOS drive, later rise
-XONN GN SN VSSD VSSD sg13_lv_nmos w={0.6u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XONP
-XOPN GN SN VDDD VDDD sg13_lv_pmos w={0.4u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XOPP
+XONP GP SP VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; falls in about 30 ps into 9 fF of gate per weight
+XOPP GP SP VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; a quarter of the NMOS drive, later rise
+XONN GN SN VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XONP
+XOPN GN SN VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XOPP
 
 * Pad with an unloaded copy of the output stage. Weight 16 keeps one unit,
 * because ngspice takes no zero-width device.
-XDNP PADP SP VSSD VSSD sg13_lv_nmos w={0.6u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
-XDPP PADP SP VDDD VDDD sg13_lv_pmos w={0.4u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
-XDNN PADN SN VSSD VSSD sg13_lv_nmos w={0.6u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
-XDPN PADN SN VDDD VDDD sg13_lv_pmos w={0.4u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
+XDNP PADP SP VSSD VSSD sg13_lv_nmos w={1u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
+XDPP PADP SP VDDD VDDD sg13_lv_pmos w={0.3u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
+XDNN PADN SN VSSD VSSD sg13_lv_nmos w={1u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
+XDPN PADN SN VDDD VDDD sg13_lv_pmos w={0.3u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
 .ends latchdrv
