@@ -33,14 +33,14 @@ XSCNN SN CLKB SNN VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; matched to XSCNP
 XSDNN SNN MB VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=2 ; matched to XSDNP
 
 * slave keepers, a full cross-coupled pair so both held levels are driven
-XSKNP SP SN VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ; a fifth of the stacks that overpower it
+XSKNP SP SN VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ; the stacks overpower it at capture
 XSKPP SP SN VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 XSKNN SN SP VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u
 XSKPN SN SP VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 
 * output stage, strong pull-down for a low crossing
-XONP GP SP VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; falls in about 30 ps into 9 fF of gate per weight
-XOPP GP SP VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; a quarter of the NMOS drive, later rise
+XONP GP SP VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; GP falls in about 80 ps with a crossing near 25 mV
+XOPP GP SP VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; a seventh of the NMOS drive, later rise
 XONN GN SN VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XONP
 XOPN GN SN VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XOPP
 
