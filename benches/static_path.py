@@ -58,7 +58,7 @@ def instance(line):
 
 
 def outp_devices(netlist_text):
-    """Names of the swpair devices whose drain is OUTP, lower case."""
+    """Names of the swpair devices that carry current out through OUTP, lower case."""
     ports = subckt_ports(netlist_text, "swpair")
     inside, devices = False, []
     for line in logical_lines(netlist_text):
@@ -69,7 +69,9 @@ def outp_devices(netlist_text):
             inside = False
         elif inside and words[0][0] in "xX":
             name, nodes, model, _ = instance(line)
-            if model.lower() in ("sg13_lv_pmos", "sg13_lv_nmos") and nodes[0] == ports[ports.index("OUTP")]:
+            # skip the kick-cancelling dummies, whose drain and source are both on the output
+            outp = ports[ports.index("OUTP")]
+            if model.lower() in ("sg13_lv_pmos", "sg13_lv_nmos") and nodes[0] == outp and nodes[2] != outp:
                 devices.append((name.lower(), model.lower()))
     if not devices:
         raise PathError("swpair has no device with its drain on OUTP")

@@ -5,6 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it
 and worked from the requirements and the plan alone. Each finding is a
 concrete failing case, with the fix taken into the plan and the run or test
 that covers it. Findings R10 to R12 come from a second reading of the plan.
+Findings R13 to R20 come from a review of the built first cut, and R21 to R25
+from a review of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,7 @@ that covers it. Findings R10 to R12 come from a second reading of the plan.
      - A trim register that resets to code 16 brings a trimmed part back 3.4 to 12% off after any reset.
      - high
      - TRIM[4:0] is a static input from the chip's trim store, and the macro has no volatile trim register.
-     - ``trim`` bench: trim at 27 C and 1.2 V, then the supply cycled to 0 V and back at each supply and temperature with the code held (a power-up from 0 V where ngspice cannot converge through the dip), and the held code is read
+     - ``trim`` bench: trim at 27 C and 1.2 V, then the operating point at each supply and temperature of the row with the code held; ``startup`` bench for the way there from 0 V
      - yes
    * - R5
      - A straight line through FS readings picks a code one step off near the top of the range (1.66% low at 281 ohm/sq).
@@ -55,15 +57,15 @@ that covers it. Findings R10 to R12 come from a second reading of the plan.
    * - R7
      - Block runs and the whole-DAC run draw different mismatch, so model agreement passes or fails by luck.
      - high
-     - The model takes its cell currents from the same ngspice run as the ramp it is compared with.
-     - row ``model_agreement``, and the ramp stops when the model's cell currents miss its full scale by more than 0.05 LSB
+     - The model takes its cell currents from the same ngspice run as the static transfer it is compared with.
+     - ``linearity`` bench, which measures each cell's current alone in the run that sweeps all 256 codes; row ``model_agreement``
      - no, the model is not built
    * - R8
      - A schematic with one device per cell cannot match a layout of 16 separate stacks per cell, so LVS fails.
      - high
      - ``csarray`` is 256 instances of ``csunit``, unit for unit as drawn, with no m, and dummies tied to VDDA.
-     - LVS of the drawn core
-     - in the schematic; the layout is not drawn
+     - LVS of the drawn core in ``signoff/csarray.toml``
+     - yes
    * - R9
      - With no latch reset and the clock stopped through power-up, the output sits near code 255 while the radio is held in reset.
      - medium
@@ -88,3 +90,81 @@ that covers it. Findings R10 to R12 come from a second reading of the plan.
      - Codes 5, 18 and 25 give every TRIM bit a different pattern. The slope is bounded, identical readings are refused, and the chosen code is read again before it is accepted.
      - ``tests/test_trim.py`` (all ten swaps, stuck and garbled readings), confirmation reading in the ``trim`` bench
      - yes
+   * - R13
+     - The step bench held code 255 for four clocks, so the latch masters never toggled inside the judged period. With a different next code, settling at ff_cold read 3.74 ns against 3 ns.
+     - high
+     - The step bench registers a different code in the judged period (0, 255, 0, 255). The slave's clocked devices sit next to its outputs, and the master is isolated from its held nodes.
+     - ``step`` bench, row ``settling``, every corner
+     - LATCH_R13
+   * - R14
+     - The switch gates swing the full VDDD on 1,275 um of gate a side, which kicks the differential output 0.4 V the wrong way at tt and 0.57 V at ff_cold.
+     - high
+     - Cross-coupled dummy devices in ``swpair`` couple the opposite gate into each output with the switch's gate-drain overlap.
+     - ``step`` bench figure ``excursion_mv``, project row ``kick`` (at most 200 mV), every corner
+     - LATCH_R14
+   * - R15
+     - The latch-driver bench stood ideal current sources in for the array and left out the wires and loads, so the delay match it showed did not hold in the top level.
+     - high
+     - The bench loads the drivers with csunit stacks and their real bias, the top level's wire estimates and the loads cell.
+     - ``latchdrv`` bench
+     - LATCH_R15
+   * - R16
+     - CI took 326 CPU minutes, mostly ten clocked ramps of 20.8 minutes for INL and DNL and twenty trim runs of 4 to 5 minutes.
+     - high
+     - INL and DNL come from the static transfer of all 256 codes (``linearity``), the ramp runs once at tt, and each trim reading is an operating point.
+     - CPU table in the README, read from the run folders of the sign-off run
+     - yes
+   * - R17
+     - The trim rows printed the tester's own pins-only reading, so an error of the pin method would pass unseen.
+     - high
+     - ``fs_trim_ma`` and ``fs_hold_ma`` are the summed drain currents of the OUTP switches at code 255, and ``tester_fs_ma`` is printed beside them.
+     - ``trim`` bench; the load check and guard band of the procedure come with the finished procedure
+     - in part: the rows take the delivered current; the procedure's load check and guard band are not built
+   * - R18
+     - All grounds were one ideal node and the supplies had 0.2 ohm, so the VDDD droop of a full-scale transition and its effect on the latch delays were not seen.
+     - medium
+     - VSSA and VSSD are separate up to the bench, every supply and ground pin has one package estimate (``benches/package.inc``), and the macro decouples VDDD with 40 pF.
+     - ``step`` bench figure ``vddd_droop_mv``; ``sine`` bench
+     - LATCH_R18
+   * - R19
+     - A logic output that changes sooner than the slave's closing after the rising edge passes master and slave in one edge. The fixed 1.0 ns d_cosim delay hides it.
+     - medium
+     - The step bench runs once more with the shortest clock-to-output delay of the kit's flip-flop and buffer at the fast corner; the flow's hold bound comes with the flow.
+     - ``step`` bench (worse of the two delays)
+     - LATCH_R19
+   * - R20
+     - VBC came from a 4 uA diode against 0.85 pF while 256 cascode gate-drain capacitances tie it to the C nodes, which leaves a code-dependent memory of tens of ns.
+     - medium
+     - The VBC diode carries 26 to 42 uA with a gm near 150 uS, and VBC has 2.4 pF of decoupling.
+     - ``step`` bench figures ``vbc_excursion_mv``, ``vbp_excursion_mv`` and ``bias_recovery_ns``
+     - LATCH_R20
+   * - R21
+     - The CPU budget of the revised plan did not close at about 240 CPU minutes before DRC, LVS and extraction.
+     - high
+     - A budget for each bench, with the trim at 60 s and the linearity at 2 minutes a run.
+     - CPU table in the README
+     - yes
+   * - R22
+     - A reduced off level from a replica in biasgen cannot supply 1.5 pC in 50 ps, and still lifts OUTN by 62 to 74 mV.
+     - high
+     - VDDD stays the off level, and the kick is cancelled with dummy devices.
+     - ``step`` and ``headroom`` benches
+     - yes
+   * - R23
+     - A contact resistance in the force path or a part of the forced current lost ships a part 5% high or 15% low, and a guard band above 0.69% rejects good parts.
+     - high
+     - Separate force and sense contacts, both loads read, a 0.5% pair check and a tester accuracy of 0.69% or better.
+     - pytest cases and the ``trim`` bench
+     - no, comes with the finished trim procedure
+   * - R24
+     - A model fault aimed at ``model_agreement`` cannot fail it, because the model takes its parameters from the same patched netlist.
+     - medium
+     - ``fault_model`` is aimed at ``sfdr``.
+     - ``fault_model``
+     - no, comes with the model
+   * - R25
+     - A minimum-delay bound written against the falling edge checks nothing, and the step at minimum delay was only recorded.
+     - medium
+     - The step bench judges the worse of the nominal and the minimum delay; ``set_min_delay`` from the rising edge comes with the flow.
+     - ``step`` bench; flow hold slack
+     - in part: the step bench judges both delays; the flow is not built
