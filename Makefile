@@ -60,7 +60,7 @@ characterise: logic layout
 # each block's shortest bench at the crossing corners, failures kept in the record
 crossings: logic layout
 	{ echo "make crossings: $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)"; \
-	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 2 2>&1; \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings -j 4 2>&1; \
 	  echo "signoff sim exit status $$?"; } > doc/crossings.txt
 	cat doc/crossings.txt
 

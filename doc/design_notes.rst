@@ -39,12 +39,33 @@ Supplies and package
 
 VSSA and VSSD are separate nets up to the bench. Every supply and ground pin
 of the macro reaches its bench source through one package and grid estimate
-in ``benches/common.inc``: 0.5 ohm and 0.5 nH in each of supply and ground,
+in ``benches/package.inc``: 0.5 ohm and 0.5 nH in each of supply and ground,
 with 200 pF of the chip's own decoupling across each supply pair at the pins.
 The decoupling carries 1.2 ohm in series, which damps the 1 nH loop to a Q of
 about 1. The macro decouples VDDD with 40 pF of MIM capacitance
 (``XCDD1`` to ``XCDD4`` in ``yerix_analog``), because a full-scale
 transition takes about 2.3 pC of switch gate charge from VDDD in tens of ps.
+The static benches (``linearity``, ``trim``) take the same estimate at DC,
+with its inductance set to 1 pH, because they read settled levels only and
+the 1 nH loop rang for longer than a 4 ns code step. The step, sine, glitch,
+start-up and headroom benches keep the full estimate.
+
+Static path
+-----------
+
+The ``linearity`` and ``trim`` benches simulate the signal path without the
+latch drivers. ``benches/static_path.py`` reads ``cells/yerix_analog.spice``
+as generated and replaces each ``latchdrv`` with kit cells on VDDD and VSSD
+(``sg13g2_inv_4`` on GP, ``sg13g2_buf_4`` on GN), which hold the same rail
+levels as the driver's output stage. Everything else, wire estimates and
+decoupling included, stays as the generator wrote it. Every code is a level
+of its own in one transient, never a sum of cell currents. Codes step every
+4 ns, and every 10 ns where a unary cell switches, because such a step
+overshoots about 0.6 LSB and rings about 0.02 LSB for about 3 ns. A level that
+still moves more than 0.01 LSB in its last ns stops the run. The trim readings
+and the held code are operating points: TRIM is a static input from the trim
+store, so after any power-up the part settles to the operating point at its
+supply and temperature, and the start-up bench covers the way there.
 
 Simulation time
 ---------------
@@ -65,7 +86,7 @@ stopped wherever only static figures are read (start-up and trim).
 Open observations
 -----------------
 
-These meet every row but are weak points of the first cut.
+These meet every row but are weak points of the design.
 
 The switch gates swing the full VDDD, and their gate-drain capacitance couples
 that swing into the outputs. On a full-scale step the differential output
@@ -78,11 +99,29 @@ During start-up the full-scale current overshoots to about 3.7 mA for about
 0.2 us (startup, tt), because the op-amp slews and overdrives the pass device
 until the loop catches up. It settles within 1% by 2.2 us.
 
-The unit-to-cell map of ``csarray`` folds every site onto one quadrant, so
-each cell has four units in each quadrant and its centroid at the array
-centre, but the units of one cell are spread over the quadrant rather than
-grouped in the 4 by 4 site order of the logic. The drawn core will set that
-order, and the generator with it.
+The wrong-way kick of the switch gates is now cancelled by dummy devices in
+``swpair`` (6 to 14 mV against about 0.4 V before, step bench). The held
+output still moves by about 0.1 LSB at ff_cold when the 19 latch masters follow
+a different next code, which the model must carry.
+
+Drawn array
+-----------
+
+``tools/gen_csarray.py`` writes both ``cells/csarray.spice`` and
+``layout/csarray.tcl`` from one unit map. The array is the logic's 4 by 4
+site matrix in each quadrant, with each site 2 by 2 units. The two top
+quadrants are the same, and the bottom two are their images through the
+array centre, so every cell but B0 has its centroid at the centre. B1 sits in
+two opposite quadrants. B0 sits in the top-right quadrant, whose binary site
+is nearest the centre, and the spare takes its image. The top quadrants are
+copies rather than mirrors, so each cell needs four full-width straps instead
+of eight; a bowl-shaped gradient is then only partly cancelled. With
+gradients in unit pitches from the centre, the worst INL over the unary code
+is 0 for 0.1% per pitch along either axis, 0.116 LSB for a radial 0.01% per
+pitch squared and 0.026 LSB for a saddle of the same size. A Metal5 grid feeds
+VDDA, because 2 mA through the 1 um Metal1 side bars of the first drawing
+would drop about 12 mV from top to bottom (estimate by hand; the extraction
+is capacitance only and cannot show it).
 
 Design failures
 ---------------
@@ -114,6 +153,38 @@ Design failures
 **biasgen.** Cascode margin 16.8 mV (headroom, ss_hot), first attempt at a stiffer VBC.
   Cause: The VBC diode was widened to 4u/3u and its sink to 8u/2u for four times the current. The sink sat in triode at VBC near 0.2 V and the diode near weak inversion, so VBC fell to 0.13 V and took the cascode VSD with it.
   Fix: A 10u/3u diode on a 32u/2u sink mirrored from an 8u/2u diode. The sink stays saturated, the diode carries 26 to 42 uA with a gm near 150 uS, and VBC sits where source and cascode margins balance: 108 and 104 mV (headroom, ss_hot). The decoupling of VBC grew from 0.6 to 2.4 pF.
+
+**latchdrv.** Crossing of 0.33 V and 56 ps of delay mismatch (latchdrv, tt), first new driver.
+  Cause: The binary gates were padded with a switch pair held at VDDD, which loads them far more than a real switch near node C.
+  Fix: The output stage scales with W + 2 and is padded inside the driver.
+
+**latchdrv.** Crossing of 0.33 V (latchdrv, tt).
+  Cause: The slave's two sides opened about one fast inverter apart.
+  Fix: A weaker local clock inverter, a stronger slave pull-up, a weaker pull-down and an output stage of 1 um NMOS to 0.3 um PMOS a weight give 0.022 V.
+
+**latchdrv.** Held output moved 0.168 LSB when the masters followed a different next code (step, ff_cold).
+  Cause: The supply current of 19 masters switching at once.
+  Fix: Smaller, slower masters give 0.110 and then 0.109 LSB, against the plan's 0.1 LSB. Not yet met, and listed as pending.
+
+**benches.** The linearity bench read 0.0247 LSB of drift at code 240 and took 221 CPU s (linearity, tt, gear, reltol 1e-4, 3 ns steps).
+  Cause: Too short a step after a unary cell switches, and gear's cost.
+  Fix: Trapezoidal integration at reltol 1e-3 with 4 ns steps, and 10 ns where a unary cell switches.
+
+**benches.** Samples 7 and 8 failed the drift check, and sample 9 did not finish (linearity, tt).
+  Cause: Point-to-point trapezoidal ringing on the 0.1 ns output pole, and a pivot order that made every factorisation about 40 times dearer.
+  Fix: xmu=0.2 and the KLU solver; every sample then took 86 to 96 CPU s on the schematic.
+
+**benches.** Code 248 still moved 0.0214 LSB in its last ns (linearity, tt, extracted array, with the package estimate).
+  Cause: The 1 nH package loop with the VDDD decoupling rang past the 4 ns step.
+  Fix: The static benches take the package at DC. The no-mismatch run then read an INL of 0.0045 LSB and a drift of 0.0066 LSB in 88 CPU s.
+
+**benches.** The trim bench stopped at tt, -40 C and 1.08 V on a 'singular matrix' warning printed during gmin stepping, although the operating point converged.
+  Cause: The error pattern of the bench matched the warning.
+  Fix: It matches only real ngspice errors.
+
+**benches.** The array bench stopped at tt, sample 10, with 'timestep too small' after gmin and source stepping.
+  Cause: Newton from zero did not find the bias loop's solution.
+  Fix: A ``.nodeset`` near the bias solution; every sample and corner then converges.
 
 **latchdrv.** Weight 1 was 16 ps slower than weight 16 (latchdrv, tt).
   Cause: The kit's junction-area formula gives a one-finger device 1.8 times the drain area per width of a multi-finger one.

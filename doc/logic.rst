@@ -91,16 +91,17 @@ Event                                                  Time
 Input register takes D                                 rising CLK edge
 ON and BIN settled                                     2.0 ns after it
 Latch drivers capture                                  falling CLK edge
-GP and GN of all 19 cells cross, from the CLK pin      0.27 ns (tt),
-                                                       0.44 ns (ss_hot)
-Spread of the crossings over the 19 cells              under 8 ps
+GP and GN of all 19 cells cross, from the CLK pin      0.31 ns (tt)
+Delay match of weights 1 and 16                        5.5 ps (tt)
 =====================================================  =================
 
-All 19 cells therefore switch together, 2.5 ns after the register. A latch
-driver needs its D settled 0.2 ns before the falling edge at ss_hot, so the
-0.5 ns left by the logic leaves 0.3 ns of margin. The latch drivers hold
-their outputs while the decoder changes, so a decoder glitch never reaches a
-switch.
+All 19 cells therefore switch together, 2.5 ns after the register. The
+master is slow on purpose and its output settles within about 0.5 ns, so a
+latch driver needs its D settled about 0.5 ns before the falling edge. That
+uses the whole 0.5 ns that the logic's 2.0 ns budget leaves. The setup time
+of the new master has not been measured at ss_hot yet, and stands in the
+pending list. The latch drivers hold their outputs while the decoder changes,
+so a decoder glitch never reaches a switch.
 
 Reset
 -----
@@ -114,37 +115,61 @@ edge the output holds whatever state the latches took at power-up.
 Latch driver
 ------------
 
-``latchdrv D CLK GP GN VDDD VSSD weight=W`` is a master-slave latch. The
-master is transparent while CLK is high, and the slave while CLK is low, so
-the driver captures D on the falling edge. D = 1 steers the cell to OUTP, with
-GP low and GN high. Both outputs swing from VSSD to VDDD.
+``latchdrv D CLK GP GN VDDD VSSD weight=W`` is a master-slave latch of 30
+devices. The master is transparent while CLK is high, and the slave while CLK
+is low, so the driver captures D on the falling edge. D = 1 steers the cell to
+OUTP, with GP low and GN high. Both outputs swing from VSSD to VDDD.
 
-The falling output edge leads the rising one, so GP and GN cross near VSSD
-and both PMOS switches are on while they cross. The slave's pull-up is
-clocked one gate after its pull-down, the pre-driver has a strong pull-up and
-the output stage a strong pull-down, and each stage adds to that lead.
+The master is a clocked inverter with its clock devices next to its output,
+an inverter for the complement and a long, weak keeper. It is small and slow
+on purpose, because all 19 masters follow the next code at once while the
+slaves hold, and their supply current disturbs the held output.
 
-Only the output stage scales with W (1, 2, 4, 8 or 16), like the switch pair
-it drives. The latch, the local clock inverters and the pre-driver are the same
-in every cell, and the pre-driver is padded to a load of 17 weights, so every
-weight switches with the same delay. The CLK input is about 9 fF per driver.
+The slave's clocked devices sit next to its outputs SP and SN, and a full
+cross-coupled keeper pair holds both levels. A master that follows the next
+code therefore reaches only the slave's inner stack nodes. The slave's PMOS
+side opens on CLK and its NMOS side one weak inverter later, so the falling
+output edge leads the rising one, GP and GN cross near VSSD, and both PMOS
+switches are on while they cross.
 
-``benches/latchdrv.sp`` drives weights 1 and 16 into their switch pairs (node C
-fed with W x 8 uA, outputs on 100 ohm rppd loads), with a 40 ps clock edge
-from 50 ohm. Delay is from the falling CLK edge at the pin to the crossing of
-GP and GN. Edges are 10 to 90 %.
+The slave drives the output stage directly. The output stage scales with
+W + 2, because the 15 fF gate wire is about two weights of switch gate, and a
+pad stage of 17 - W keeps the slave's load, and so the delay, the same at every
+weight.
 
-=======================  ======  ======  =======  =======
-Figure                   tt      ss_hot  ss_cold  ff_cold
-=======================  ======  ======  =======  =======
-Delay, weight 16 (ps)    173     282     287      114
-Delay, weight 1 (ps)     178     293     299      117
-Delay match (ps)         5.4     11.3    12.5     3.0
-Crossing, weight 16 (V)  0.035   0.026   0.024    0.052
-Fall, weight 16 (ps)     33      51      47       23
-Rise, weight 16 (ps)     50      78      71       34
-Lift of node C (mV)      34      51      51       23
-=======================  ======  ======  =======  =======
+``benches/latchdrv.sp`` drives weights 1 and 16 into their switch pairs with
+the load of the top level: refgen and biasgen with their wire estimates,
+csunit stacks on node C, the clock buffer with idle drivers on CLKD, the gate
+wires, the output bus and the loads cell. Delay is from the falling CLKD edge
+to the crossing of GP and GN. Edges are 10 to 90 %. At tt (schematic) it
+reads:
+
+==================================  ======
+Figure                              tt
+==================================  ======
+Delay, weight 16 (ps)               227
+Delay, weight 1 (ps)                232
+Delay match (ps)                    5.5
+CLK pin to crossing (ps)            314
+Crossing, weight 16 (V)             0.022
+Fall and rise, weight 16 (ps)       81 and 150
+Lift of node C (mV)                 36
+==================================  ======
+
+The crossing corners of ``make crossings`` run the same bench; their figures
+are in ``doc/crossings.txt``.
+
+Kick cancellation
+-----------------
+
+Each switch's gate-drain overlap couples its gate edge into its output, and a
+full-scale step first kicked the differential output about 0.4 V the wrong
+way. ``swpair`` therefore carries two dummy devices of half the switch width,
+with drain and source both on an output and the gate on the opposite side's
+gate line (GN into OUTP, GP into OUTN). Their well is on node C and their VSG
+is at most 0.21 V, so they never conduct. The wrong-way excursion is printed
+by the step bench as ``excursion_mv`` and held to 200 mV by the project row
+``kick``.
 
 Clock buffer
 ------------
