@@ -20,16 +20,18 @@ RD6 data_s d6 50
 RD7 data_s d7 50
 
 .control
+* The extracted array renumbers its devices, so gm and gds of a unit source
+* come from its replica in biasgen, which has the same W, L, VSG and current.
 save v(outp) v(outn) v(clk) v(vddd) v(xdut.xanalog.vbc) v(xdut.xanalog.vbp)
-+ @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gm] @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gds]
-+ @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[ids]
++ @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[gm] @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[gds]
++ @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[ids]
 
 * nominal logic delay, with 40 ns of quiet output for the bias recovery
 tran 0.05n 100n
 let vdiff = v(outp) - v(outn)
-let gm = @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gm]
-let gds = @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[gds]
-let ids = @n.xdut.xanalog.xarray.xu0_0.xms.nsg13_lv_pmos[ids]
+let gm = @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[gm]
+let gds = @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[gds]
+let ids = @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[ids]
 wrdata step_nominal.txt vdiff v(clk) v(vddd) v(xdut.xanalog.vbc) v(xdut.xanalog.vbp) gm gds ids
 
 * Minimum logic delay. sg13g2_dfrbp_1 gives 119 ps from CLK to Q and
