@@ -11,7 +11,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/yerix.toml
 CONFIGS := signoff/csarray.toml signoff/yerix.toml
-BENCHES := loop refgen_dc latchdrv headroom startup trim ramp step sine glitch
+BENCHES := loop refgen_dc latchdrv headroom startup trim linearity ramp step sine glitch
 
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
