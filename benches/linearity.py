@@ -18,6 +18,7 @@ import static_path  # noqa: E402
 CODES = 256
 STEP = 4e-9              # one code a step, gates moved in EDGE
 UNARY_STEP = 10e-9       # a step that switches a unary cell rings for longer
+WIDE_STEP = 6e-9         # so does one that switches the 64 uA binary cell on the extracted array
 EDGE = 0.1e-9
 DRIFT_WINDOW = 1e-9      # each level must be flat over the last ns of its step
 DRIFT_LIMIT = 0.01       # LSB
@@ -47,7 +48,16 @@ def steps(cells, order):
 
 def durations(patterns):
     unary = [tuple(level for port, level in sorted(pattern.items()) if port.startswith("ON")) for pattern in patterns]
-    return [STEP] + [UNARY_STEP if now != before else STEP for before, now in zip(unary, unary[1:])]
+    widest = [pattern.get("BIN3", 0) for pattern in patterns]
+    lengths = [STEP]
+    for index in range(1, len(patterns)):
+        if unary[index] != unary[index - 1]:
+            lengths.append(UNARY_STEP)
+        elif widest[index] != widest[index - 1]:
+            lengths.append(WIDE_STEP)
+        else:
+            lengths.append(STEP)
+    return lengths
 
 
 def data_source(port, levels, starts):

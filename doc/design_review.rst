@@ -95,19 +95,19 @@ from a review of the revised plan.
      - high
      - The step bench registers a different code in the judged period (0, 255, 0, 255). The slave's clocked devices sit next to its outputs, and the master is isolated from its held nodes.
      - ``step`` bench, row ``settling``, every corner
-     - LATCH_R13
+     - no: the masters' disturbance is cut on ideal supplies (0.109 LSB at ff_cold), but with the package estimate settling reads 3.96 ns at ss_hot and 4.92 ns at ff_cold, and the row stands in the pending list
    * - R14
      - The switch gates swing the full VDDD on 1,275 um of gate a side, which kicks the differential output 0.4 V the wrong way at tt and 0.57 V at ff_cold.
      - high
      - Cross-coupled dummy devices in ``swpair`` couple the opposite gate into each output with the switch's gate-drain overlap.
      - ``step`` bench figure ``excursion_mv``, project row ``kick`` (at most 200 mV), every corner
-     - LATCH_R14
+     - yes: 4.7 mV at ss_hot and 13.4 mV at ff_cold (step, extracted array)
    * - R15
      - The latch-driver bench stood ideal current sources in for the array and left out the wires and loads, so the delay match it showed did not hold in the top level.
      - high
      - The bench loads the drivers with csunit stacks and their real bias, the top level's wire estimates and the loads cell.
      - ``latchdrv`` bench
-     - LATCH_R15
+     - yes
    * - R16
      - CI took 326 CPU minutes, mostly ten clocked ramps of 20.8 minutes for INL and DNL and twenty trim runs of 4 to 5 minutes.
      - high
@@ -125,19 +125,19 @@ from a review of the revised plan.
      - medium
      - VSSA and VSSD are separate up to the bench, every supply and ground pin has one package estimate (``benches/package.inc``), and the macro decouples VDDD with 40 pF.
      - ``step`` bench figure ``vddd_droop_mv``; ``sine`` bench
-     - LATCH_R18
+     - yes: the droop reads 93 mV at ss_hot and 301 mV at ff_cold, and it is the cause of the settling miss
    * - R19
      - A logic output that changes sooner than the slave's closing after the rising edge passes master and slave in one edge. The fixed 1.0 ns d_cosim delay hides it.
      - medium
      - The step bench runs once more with the shortest clock-to-output delay of the kit's flip-flop and buffer at the fast corner; the flow's hold bound comes with the flow.
      - ``step`` bench (worse of the two delays)
-     - LATCH_R19
+     - yes for the step bench; the flow's bound is not built
    * - R20
      - VBC came from a 4 uA diode against 0.85 pF while 256 cascode gate-drain capacitances tie it to the C nodes, which leaves a code-dependent memory of tens of ns.
      - medium
      - The VBC diode carries 26 to 42 uA with a gm near 150 uS, and VBC has 2.4 pF of decoupling.
      - ``step`` bench figures ``vbc_excursion_mv``, ``vbp_excursion_mv`` and ``bias_recovery_ns``
-     - LATCH_R20
+     - in part: the figures are printed, but with the package estimate VBC and VBP move 59 to 273 mV with the supply bounce and read as recovered only at the end of the record
    * - R21
      - The CPU budget of the revised plan did not close at about 240 CPU minutes before DRC, LVS and extraction.
      - high

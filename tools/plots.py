@@ -17,15 +17,17 @@ RUNS = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff"
 
 def run_folder(bench):
     # take the typical run of signoff sim, else that of the last signoff run
-    for folder in (RUNS / ("yerix.sim.%s" % bench) / "spec" / bench / "tt",
-                   RUNS / "yerix" / "spec" / bench / "tt"):
-        if folder.is_dir():
-            return folder
+    for config in ("yerix.sim.%s" % bench, "yerix"):
+        for corner in ("tt", "tt_sample_1"):
+            folder = RUNS / config / "spec" / bench / corner
+            if folder.is_dir():
+                return folder
     sys.exit("no typical run of %s in %s; run make characterise first" % (bench, RUNS))
 
 
-def ramp(out):
-    levels = np.loadtxt(run_folder("ramp") / "ramp_levels.txt")
+def linearity(out):
+    folder = run_folder("linearity")
+    levels = np.loadtxt(folder / "linearity_levels.txt")
     inl, dnl = measure.inl_dnl(levels)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(np.arange(256), inl, lw=1)
@@ -33,21 +35,24 @@ def ramp(out):
     bottom.plot(np.arange(255), dnl, lw=1)
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title("Code ramp at 200 MS/s, tt, schematic")
+    top.set_title("Static transfer, %s, extracted array" % folder.name.replace("_", " "))
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "ramp_inl_dnl.png", dpi=90)
+    figure.savefig(out / "linearity_inl_dnl.png", dpi=90)
 
 
 def step(out):
-    time, (vdiff, _) = measure.read_wrdata(run_folder("step") / "step.txt", vectors=2)
-    window = (time > 40e-9) & (time < 52e-9)
+    record = measure.read_wrdata(run_folder("step") / "step_nominal.txt", vectors=8)
+    time, vdiff = record[0], record[1][0]
+
+    # the step from code 0 to 255 with code 0 registered in its period
+    window = (time > 31.5e-9) & (time < 37.5e-9)
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot((time[window] - 42.5e-9) * 1e9, vdiff[window] * 1e3, lw=1)
+    axis.plot((time[window] - 32.5e-9) * 1e9, vdiff[window] * 1e3, lw=1)
     axis.set_xlabel("time from the falling CLK edge (ns)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title("Full-scale step, code 0 to 255, tt, schematic")
+    axis.set_title("Full-scale step, code 0 to 255, next code 0, tt, extracted array")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "step.png", dpi=90)
@@ -60,7 +65,7 @@ def startup(out):
     axis.plot(time * 1e6, vdiff * 10, lw=1, label="(OUTP - OUTN) / 100 ohm")
     axis.set_xlabel("time from the start of the supply ramp (us)")
     axis.set_ylabel("current (mA)")
-    axis.set_title("Start-up, supplies ramped in 1 us, tt, schematic")
+    axis.set_title("Start-up, supplies ramped in 1 us, tt, extracted array")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -70,7 +75,7 @@ def startup(out):
 def main(out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (ramp, step, startup):
+    for plot in (linearity, step, startup):
         plot(out)
         print("plots: %s drawn" % plot.__name__)
 

@@ -41,36 +41,42 @@ CPU time on one ngspice thread, at tt: the ramp (1,305 ns, reltol 1e-3) took 20.
 
 ## Using it
 
-Two commands do all the set-up on a fresh machine:
+These commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, runs every bench once at tt (`signoff sim`), and draws the plots in `doc/plots/` |
-| `make test` | runs the Python tests, then the whole sign-off, `signoff run signoff/yerix.toml` |
+| `make` | builds the logic for d_cosim and the array layout, runs every bench once at tt (`signoff sim`), and draws the plots in `doc/plots/` |
+| `make test` | runs the Python tests, then the whole sign-off of both configurations, `signoff/csarray.toml` and `signoff/yerix.toml` |
+| `make layout` | draws the source array with Magic into `build/layout/` (`layout/csarray.tcl`) |
+| `make crossings` | runs each block's shortest bench at the crossing corners and writes the record, failures included, to `doc/crossings.txt` |
+| `make generated` | rewrites the generated netlists, the layout script and the stimulus from `tools/` and fails if they differ from the committed files |
 
-`make generated` rewrites the generated netlists and stimulus (`cells/csarray.spice`, `cells/trimladder.spice`, `cells/yerix_analog.spice`, `benches/ramp_codes.txt`, `benches/sine_codes.txt`) from `tools/` and fails if they differ from the committed files.
-
-The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row of `signoff/yerix.toml` at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`), Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `yerix_analog.spice` is the analog top level with its wire estimates |
+| `layout/` | the Magic script of the drawn source array, written with `cells/csarray.spice` from one unit map |
 | `rtl/` | the logic in SystemVerilog, and the one-vector wrapper for d_cosim |
-| `benches/` | ngspice decks, their Python post scripts, and the trim bench |
+| `benches/` | ngspice decks, their Python post scripts, the command benches (trim, linearity), the package estimate and the crossing corners |
 | `yerix/` | measurement code and the trim procedure (`yerix/trim.py`) |
-| `tools/` | generators of the netlists and stimulus, and the plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design notes, the design review, the logic and the plots |
+| `tools/` | generators of the netlists, layout script and stimulus, the plots and the CPU table |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review, the logic, the crossing record and the plots |
 
 ## Trim
 
-The tester trims each part once at 27 C and 1.2 V, from the pins alone. It forces 2 mA into OUTP at code 0 to measure the load, so the reading does not depend on the sheet resistance that the ladder and the loads share. It then reads the full-scale voltage at trim codes 5, 18 and 25, in which every TRIM bit has a different pattern, fits 1/FS as a straight line in the code, and picks the nearest code to 2.04 mA. A slope outside the ladder law's range, a residual above a quarter step, identical or falling readings, or a confirmation reading at the chosen code more than 0.5% from the fit, reject the part. The chip's trim store then holds the code as the static input TRIM[4:0]. The trim bench runs this procedure through ngspice at 27 C and 1.2 V, then cycles the supply to 0 V and back at each supply and temperature of the row with the code held, and reads full scale at the pins. Where ngspice cannot converge through the dip (the kit's ESD diode at OUTP), the bench powers the part up from 0 V instead and says so in its log.
+The tester trims each part once at 27 C and 1.2 V, from the pins alone. It forces 2 mA into OUTP at code 0 to measure the load, so the reading does not depend on the sheet resistance that the ladder and the loads share. It then reads the full-scale voltage at trim codes 5, 18 and 25, in which every TRIM bit has a different pattern, fits 1/FS as a straight line in the code, and picks the nearest code to 2.04 mA. A slope outside the ladder law's range, a residual above a quarter step, identical or falling readings, or a confirmation reading at the chosen code more than 0.5% from the fit, reject the part. The chip's trim store then holds the code as the static input TRIM[4:0].
+
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's pins-only reading is printed beside it (`tester_fs_ma`). The procedure does not yet force and sense through separate contacts, compare both loads or keep a guard band for the meter; that work stands in `signoff/pending`.
 
 ## Documents
 
 - `doc/design_notes.rst`: departures from the block plan, and every design failure with its cause and fix.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/logic.rst`: the logic, the switching order, the latch drivers and the clock buffer.
-- `doc/plots/`: INL and DNL of the ramp, the full-scale step and the start-up, all at tt on the schematic, drawn by `make plots` (`tools/plots.py`) from the typical runs.
+- `doc/crossings.txt`: the record of `make crossings`.
+- `doc/plots/`: INL and DNL of the static transfer, the full-scale step and the start-up, at tt on the extracted array, drawn by `tools/plots.py` from the run folders of the sign-off run named in the results, and the array layout (`tools/plot_csarray.py`).
