@@ -83,6 +83,12 @@ therefore costs about 0.4 s of CPU time per ns at reltol 1e-3 and twice that
 at 1e-4, plus about 13 s for the operating point. Benches keep the clock
 stopped wherever only static figures are read (start-up and trim).
 
+The new latch driver has 30 devices against 38, which takes the 19 drivers
+from 798 to 570 devices. The package estimate works the other way, because
+every clock edge now rings on the supplies. In the first clean-clone run of
+this circuit a sine run took about 10 minutes and the ramp 33.5 minutes
+(wall time of loaded runs, see the README).
+
 Open observations
 -----------------
 
@@ -185,6 +191,18 @@ Design failures
 **benches.** The array bench stopped at tt, sample 10, with 'timestep too small' after gmin and source stepping.
   Cause: Newton from zero did not find the bias loop's solution.
   Fix: A ``.nodeset`` near the bias solution; every sample and corner then converges.
+
+**step.** Settling 3.96 ns at ss_hot and 4.92 ns at ff_cold, not settled at tt (step, extracted array, first clean-clone run).
+  Cause: With the package estimate the switch gates move charge between the VDDD and VDDA domains on a full-scale step, and it returns through the 1 nH package loop. VDDD, VBP and VBC bounce by up to 0.3 V for about 1.5 ns. The same circuit on 0.2 ohm ideal supplies settled in 1.73 ns at ff_cold, and without the package inductance the bounce was gone.
+  Fix: Not built. A 2 ohm substrate tie between VSSA and VSSD in the fixture gave 4.85 ns and was not kept. The circuit needs a local return for the gate charge between the domains, or a gate drive whose charge stays in one domain. The row stands in the pending list.
+
+**benches.** Step at ss_cold, glitch at ff_cold and start-up at ss_cold stopped with 'timestep too small' (first clean-clone run).
+  Cause: The package inductors at the first time point (step, glitch) and the ESD diode of OUTP during the supply ramp (start-up).
+  Fix: Not found yet; the rows stand in the pending list.
+
+**benches.** Nine of ten linearity samples stopped on the drift check at codes 8 and 40 (linearity, tt, extracted array, first clean-clone run).
+  Cause: The step that switches the 64 uA binary cell rings longer on the extracted array.
+  Fix: Such steps last 6 ns; all ten samples then passed with a drift of 0.0098 LSB at most.
 
 **latchdrv.** Weight 1 was 16 ps slower than weight 16 (latchdrv, tt).
   Cause: The kit's junction-area formula gives a one-finger device 1.8 times the drain area per width of a multi-finger one.

@@ -10,8 +10,11 @@ from pathlib import Path
 # had a core of its own.
 
 
+COMMANDS = ("run.log.cmd", "command.log.cmd")
+
+
 def run_seconds(folder):
-    start = (folder / "run.log.cmd").stat().st_mtime
+    start = min((folder / name).stat().st_mtime for name in COMMANDS if (folder / name).exists())
     end = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
     return max(0.0, end - start)
 
@@ -33,9 +36,9 @@ def table(build):
         print("cpu: reading %s" % config_folder, file=sys.stderr)
 
         # count every run folder of a bench or a fault once
-        for command in config_folder.rglob("run.log.cmd"):
-            folder = command.parent
-            if any((parent / "run.log.cmd").exists() for parent in folder.parents if config_folder in parent.parents):
+        folders = {command.parent for name in COMMANDS for command in config_folder.rglob(name)}
+        for folder in sorted(folders):
+            if any(parent in folders for parent in folder.parents):
                 continue
             group = group_of(config_folder, folder)
             if group is None:

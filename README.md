@@ -15,29 +15,55 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. The core is not drawn yet, so no figure is extracted. Each figure names the bench and corner of the run that made it, and `signoff/pending` lists every row that is not met or not built.
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. Unless a row says otherwise, each figure comes from the first clean-clone run of `.ci/run` on this circuit (named CI run below), and is the worst over the corners and samples of the row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| function_typical: 256-code ramp gives the expected levels | at most 1 LSB | 0.0095 LSB | ramp, tt |
-| inl: end-point INL, 10 mismatch samples | at most 0.75 LSB | 0.147 LSB | ramp, tt, worst of samples 1 to 10 (sample 1) |
-| dnl: 10 mismatch samples | at most 0.5 LSB | 0.119 LSB | ramp, tt, worst of samples 1 to 10 (sample 2) |
-| fs_trimmed: full scale after trim | 2.0094 to 2.0706 mA | 2.0292 to 2.0526 mA (codes 7 to 22) | trim at 27 C and 1.2 V, every corner |
-| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0166 to 2.0643 mA | trim, every corner at -40 and 85 C, 1.08 and 1.32 V (tt at -40 C and 1.32 V through a power-up from 0 V) |
-| settling: full-scale step to 0.5 LSB | at most 3 ns | 1.97 ns | step, ss_hot (0.84 ns at ff_cold, 1.43 ns at tt) |
-| power: analog blocks and latch drivers | at most 6 mW | 3.02 mW | sine, tt |
-| function_corners: clocked sine gives the expected levels | at most 1 LSB | 0.022 LSB | sine, ff_cold (worst corner) |
-| loop_phase_margin: reference loop, trim codes 0 and 31 | at least 60 deg | 84.5 deg | loop, ss_hot |
-| loop_gain_margin | at least 10 dB | 15.4 dB | loop, ff_cold |
-| startup: full scale within 1% after the supply ramp | at most 10 us | 2.59 us | startup, ss_hot |
-| headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 66.4 mV | headroom, ss_hot |
-| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 1.07 pV s | glitch, ss_hot |
-| sfdr, sfdr_stretch, model_agreement | | not built | the model is pending |
-| logic_bench, logic_reset, logic slack, routing, power | | not built | the logic bench and the flow are pending |
+| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0489 to 2.0589 mA (codes 8 to 23) | trim, CI run, every corner at 27 C and 1.2 V |
+| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0362 to 2.0727 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
+| inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, tt, samples 1 to 10, `signoff sim` after the 6 ns step fix (the CI run stopped 9 samples on the bench's drift check) |
+| dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.108 LSB (sample 2) | as inl |
+| settling: full-scale step with a different code registered | at most 3 ns | missed: 3.96 ns at ss_hot, 4.92 ns at ff_cold, not settled at tt, no convergence at ss_cold | step, CI run; pending |
+| power: analog blocks and latch drivers | at most 6 mW | 2.93 mW | sine, CI run, tt |
+| function_corners: clocked sine | at most 1 LSB | 0.060 LSB (ff_cold) | sine, CI run |
+| function_typical: 256-code ramp | at most 1 LSB | 0.064 LSB | ramp, CI run, tt |
+| loop_phase_margin, codes 0 and 31 | at least 60 deg | 84.5 deg (ss_hot) | loop, CI run |
+| loop_gain_margin | at least 10 dB | 15.4 dB (ff_cold) | loop, CI run |
+| startup | at most 10 us | 2.72 us (ss_hot); no convergence at ss_cold | startup, CI run; pending |
+| array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.094 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
+| headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 103.2 mV (ss_hot) | headroom, CI run |
+| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 13.4 mV (ff_cold); no figure at tt and ss_cold | step, CI run; pending |
+| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.92 pV s (ss_hot); no convergence at ff_cold | glitch, CI run |
+| sfdr, sfdr_stretch, model_agreement, logic rows | | not built | the model, the logic bench and the flow are pending |
 
-After reset with the clock running, the output sits 0.0002 LSB from the level of code 128 at every corner (startup bench, figure reset_error_lsb). The first sign-off run on a clean clone took 60 minutes of wall time on 8 cores. In that run the hold run of the trim bench did not converge at two of its 20 supply and temperature points, and the step bench judged four clock periods instead of one. After the fixes in `doc/design_notes.rst`, the step figures were taken again from the same run's records, and the trim bench was run again at every corner on the clean clone.
+The settling row is the open design problem of this circuit. On a full-scale step the switch gates move charge between the VDDD and VDDA domains, and it returns through the 1 nH loop of the package estimate, so the die supplies and the bias lines bounce by up to 0.3 V for about 1.5 ns (step, ff_cold). With 0.2 ohm ideal supplies the same circuit settled in 1.73 ns at ff_cold. `signoff/pending` lists it with its attempts, together with every other row and part that is not met or not built.
 
-CPU time on one ngspice thread, at tt: the ramp (1,305 ns, reltol 1e-3) took 20.8 minutes, measured during the sign-off run with eight runs in parallel, and the sine (345 ns, reltol 1e-3) took 5.5 minutes, run on its own while the trim bench ran beside it. The ramp is far above the 5 minutes that the plan assumed, because every clock edge costs about 25 time points on about 1,500 PSP devices (see `doc/design_notes.rst`).
+The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`. The loop, the reference and the latch driver work at all four. The project row headroom misses at the two fast hot crossings (8.7 mV at ff, 85 C, 1.32 V with res wcs, and 16.2 mV at ff, 85 C and 1.08 V), and stands in the pending list.
+
+## CPU time
+
+The first clean-clone run of `.ci/run` on this circuit took 2,321 s of wall time on 8 cores. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but the eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. Runs that stopped early (step at ss_cold, glitch at ff_cold, start-up at ss_cold) count only up to their stop, and the linearity runs here are those before the 6 ns step fix, which adds about 5% to each.
+
+| Configuration | Bench or check | Runs | CPU minutes |
+|---|---|---|---|
+| csarray | array | 10 | 1.1 |
+| csarray | drc | 1 | 0.2 |
+| csarray | fault fault_layout | 1 | 0.1 |
+| csarray | lvs | 1 | 0.1 |
+| csarray | pex | 1 | 0.1 |
+| yerix | fault fault_loop | 1 | 0.1 |
+| yerix | glitch | 4 | 13.4 |
+| yerix | headroom | 4 | 8.6 |
+| yerix | linearity | 10 | 18.2 |
+| yerix | loop | 4 | 0.2 |
+| yerix | ramp | 1 | 33.5 |
+| yerix | sine | 4 | 40.3 |
+| yerix | startup | 4 | 11.8 |
+| yerix | step | 4 | 28.9 |
+| yerix | trim | 20 | 14.5 |
+| all | | | 171.0 |
+
+The whole run comes to about 171 CPU minutes against the budget of 200, which leaves about 30 minutes for the model, its fault, the logic bench and the flow against the 60 that the plan gives them. The sine (about 10 minutes a run), the ramp (33.5 minutes) and the step (about 7 minutes a run) cost the most, because the package estimate makes every clocked edge ring. On a 2-core machine the run would take about 90 minutes.
 
 ## Using it
 
