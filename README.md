@@ -21,7 +21,7 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 |---|---|---|---|
 | fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0489 to 2.0589 mA (codes 8 to 23) | trim, CI run, every corner at 27 C and 1.2 V |
 | fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0362 to 2.0727 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
-| inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, tt, samples 1 to 10, `signoff sim` after the 6 ns step fix (the CI run stopped 9 samples on the bench's drift check) |
+| inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, tt, samples 1 to 10, second clean-clone run (the first stopped 9 samples on the bench's drift check, before the 6 ns step fix) |
 | dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.108 LSB (sample 2) | as inl |
 | settling: full-scale step with a different code registered | at most 3 ns | missed: 3.96 ns at ss_hot, 4.92 ns at ff_cold, not settled at tt, no convergence at ss_cold | step, CI run; pending |
 | power: analog blocks and latch drivers | at most 6 mW | 2.93 mW | sine, CI run, tt |
@@ -42,7 +42,7 @@ The crossing corners of the plan are run by `make crossings` and recorded in `do
 
 ## CPU time
 
-The first clean-clone run of `.ci/run` on this circuit took 2,321 s of wall time on 8 cores. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but the eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. Runs that stopped early (step at ss_cold, glitch at ff_cold, start-up at ss_cold) count only up to their stop, and the linearity runs here are those before the 6 ns step fix, which adds about 5% to each.
+The first clean-clone run of `.ci/run` on this circuit took 2,321 s of wall time on 8 cores. A second clean-clone run on the final commit ended in SIGNOFF PASS for `signoff/csarray.toml` and SIGNOFF OPEN for `signoff/yerix.toml`, and took 1,870 s. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but the eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. Runs that stopped early (step at ss_cold, glitch at ff_cold, start-up at ss_cold) count only up to their stop, and the linearity runs here are those before the 6 ns step fix, which adds about 5% to each.
 
 | Configuration | Bench or check | Runs | CPU minutes |
 |---|---|---|---|
