@@ -105,6 +105,10 @@ During start-up the full-scale current overshoots to about 3.7 mA for about
 0.2 us (startup, tt), because the op-amp slews and overdrives the pass device
 until the loop catches up. It settles within 1% by 2.2 us.
 
+The step bench reads ``vddd_droop_mv`` from v(vddd) against the bench
+ground, not against VSSD, so with the package estimate the figure carries the
+ground bounce as well as the droop across the latch drivers. No row uses it.
+
 The wrong-way kick of the switch gates is now cancelled by dummy devices in
 ``swpair`` (6 to 14 mV against about 0.4 V before, step bench). The held
 output still moves by about 0.1 LSB at ff_cold when the 19 latch masters follow
