@@ -7,6 +7,10 @@ LOGIC_TOP := yerix_cosim
 LOGIC_RTL := rtl/yerix_cosim.sv rtl/yerix_logic.sv rtl/rowcol_decoder.sv rtl/cell_logic.sv
 LOGIC_LIBRARY := $(LOGIC_DIR)/$(LOGIC_TOP).so
 
+MODEL_DIR := build/model
+MODEL_RUN := $(MODEL_DIR)/model_run
+MODEL_SOURCES := model/model_run.sv model/yerix_model.sv rtl/yerix_logic.sv rtl/rowcol_decoder.sv rtl/cell_logic.sv
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/yerix.toml
@@ -16,9 +20,9 @@ BENCHES := loop refgen_dc latchdrv headroom startup trim linearity ramp step sin
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
 
-.PHONY: all logic layout generated characterise crossings plots test clean
+.PHONY: all logic model layout generated characterise crossings plots test clean
 
-all: logic characterise plots
+all: logic model characterise plots
 
 # d_cosim library
 logic: $(LOGIC_LIBRARY)
@@ -34,6 +38,16 @@ $(LOGIC_LIBRARY): $(LOGIC_RTL)
 		--build-jobs 2 $(LOGIC_TOP).v $(addprefix $(CURDIR)/,$(filter-out rtl/$(LOGIC_TOP).sv,$(LOGIC_RTL))) \
 		< /dev/null
 	test -f $@
+
+# real-number model, compiled once for the benches that run it
+model: $(MODEL_RUN)
+
+$(MODEL_RUN): $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module model_run \
+		-Mdir $(MODEL_DIR)/obj $(MODEL_SOURCES) > $(MODEL_DIR)/verilator.log 2>&1 || { tail -20 $(MODEL_DIR)/verilator.log; exit 1; }
+	cp $(MODEL_DIR)/obj/Vmodel_run $@
 
 # source array layout, Magic in batch, written to build/layout only
 MAGIC ?= magic
@@ -54,7 +68,7 @@ generated:
 	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt
 
 # typical characterisation, one bench after another
-characterise: logic layout
+characterise: logic model layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # each block's shortest bench at the crossing corners, failures kept in the record
@@ -68,11 +82,11 @@ plots:
 	$(PYTHON) tools/plots.py doc/plots
 
 # tests, then the whole sign-off of every configuration
-test: logic layout
+test: logic model layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in $(CONFIGS); do echo "sign-off of $$config"; $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
 
 clean:
-	rm -rf $(LOGIC_DIR) build/signoff build/layout
+	rm -rf $(LOGIC_DIR) $(MODEL_DIR) build/signoff build/layout
