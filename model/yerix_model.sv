@@ -36,7 +36,7 @@ module yerix_model #(
   real step_slow_tau [TYPES][2];
   real kick_gain [TYPES][2];                // charge a unit into the side the k moves to
   real kick_loss [TYPES][2];                // and into the side it leaves
-  real bias_per_unit, bias_tau;             // full-scale change a switched unit and its recovery
+  real bias_per_unit, bias_onset, bias_tau; // full-scale change a switched unit, from the falling CLK edge
   real master_held, master_other;           // charge a unit when the master follows a new bit
   real master_delay, master_tau;            // from the rising CLK edge
 
@@ -168,10 +168,11 @@ module yerix_model #(
         cell_current[index] = value[0];
         cell_conductance[index] = value[1];
       end else if (words[0] == "bias" && words[1] == "recovery") begin
-        if (fields != 2 || value[1] <= 0.0) $fatal(1, "model: bad bias entry: %s", line);
+        if (fields != 3 || value[2] <= 0.0) $fatal(1, "model: bad bias entry: %s", line);
         entry = ENTRIES - 2;
         bias_per_unit = value[0];
-        bias_tau = value[1];
+        bias_onset = value[1];
+        bias_tau = value[2];
       end else if (words[0] == "master" && words[1] == "kick") begin
         if (fields != 4 || value[3] <= 0.0) $fatal(1, "model: bad master entry: %s", line);
         entry = ENTRIES - 1;
@@ -298,7 +299,7 @@ module yerix_model #(
 
     // VBC and VBP take up the disturbance of the switched units
     if (units > 0.0) begin
-      start = now + step_delay[0][0];
+      start = now + bias_onset;
       bias_level = bias_level * $exp(-(start - bias_time) / bias_tau) + bias_per_unit * units;
       bias_time = start;
     end

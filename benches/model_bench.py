@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+"""Model bench"""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from yerix import measure, model  # noqa: E402
+import static_path  # noqa: E402
+
+TRIM = 16
+SOURCE_OHM = 50
+INJECT_AMPERE = 1e-3     # test current into OUTN for the output conductance
+EDGE = 50e-12
+BIAS_ONSET = 0.8e-9      # after the falling CLK edge
+
+# Codes registered at the rising edges k x 5 ns: 0, 0, 240, 255, 255, 0. Every
+# unary cell moves up at 12.5 ns while the binary cells stay and sense VBC and
+# VBP, the binary cells move up at 17.5 ns, the masters follow the 0 from about
+# 26 ns while 255 is held, and every cell moves down at 27.5 ns. The test
+# current into OUTN is on until 7.5 ns, while code 0 is held.
+DATA = [(0.0, 0), (7.5e-9, 240), (12.5e-9, 255), (22.5e-9, 0)]
+INJECT_OFF = 7.5e-9
+STOP = 33e-9
+UNARY_EDGE, BINARY_EDGE, MASTER_EDGE, DOWN_EDGE = 2, 3, 5, 5     # falling, falling, rising, falling
+
+# Trapezoidal steps damped with xmu, as in the linearity bench. A figure of the
+# model needs about 1% of a unit, far above what reltol 1e-3 leaves.
+OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu"
+
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
+                    r"timestep too small|is not available|no such vector")
+
+
+def probed_top(name="yerix_probed"):
+    """yerix_analog with each switch pair's outputs brought out, so the bench can put an ammeter in each."""
+    switch_ports = static_path.subckt_ports((ROOT / "cells" / "swpair.spice").read_text(), "swpair")
+    lines, ports, cells, inside = [], None, [], False
+    for line in static_path.logical_lines(static_path.TOP.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == "yerix_analog":
+            inside = True
+            ports = [word for word in words[2:] if "=" not in word]
+            lines.append(None)
+        elif inside and words[0].lower().startswith(".ends"):
+            inside = False
+            lines.append(".ends %s" % name)
+        elif inside and words[0][0] in "xX" and static_path.instance(line)[2].lower() == "swpair":
+            label, nodes, subckt, parameters = static_path.instance(line)
+            node = dict(zip(switch_ports, nodes))
+            match = re.fullmatch(r"(B?)C(\d+)", node["C"], re.IGNORECASE)
+            if not match:
+                raise static_path.PathError("cannot name the cell on node %s" % node["C"])
+            cell = ("b" if match.group(1) else "c") + match.group(2)
+            cells.append((cell, node["GP"]))
+            node["OUTP"], node["OUTN"] = "P_%s" % cell.upper(), "N_%s" % cell.upper()
+            lines.append(" ".join([label] + [node[port] for port in switch_ports] + [subckt] + parameters))
+        else:
+            lines.append(line)
+    if ports is None or len(cells) != 19:
+        raise static_path.PathError("expected yerix_analog with 19 switch pairs")
+    probes = ["P_%s" % cell.upper() for cell, _ in cells] + ["N_%s" % cell.upper() for cell, _ in cells]
+    lines[lines.index(None)] = " ".join([".subckt", name] + ports + probes)
+    return lines, ports, [cell for cell, _ in cells]
+
+
+def data_port_of_cell(netlist_text):
+    # which top-level select (ON or BIN) steers each cell
+    _, _, cells = static_path.static_top(netlist_text)
+    return {cell.name: cell.data for cell in cells}
+
+
+def deck(header, netlist, record):
+    top, ports, cells = probed_top()
+    lines = ["* Yerix model block runs"] + static_path.includes(header, netlist)
+    lines += static_path.expand_includes(ROOT / "benches" / "logic.inc")
+    lines += top
+
+    # supplies through the package estimate, logic on its own supply
+    lines += ["VSUPA vdda_s 0 {vdd}", "VSUPD vddd_s 0 {vddd}", "VSUPL vddl 0 {vddd}"]
+    lines += (ROOT / "benches" / "package.inc").read_text().splitlines()
+    lines += ["XPKGA vdda_s 0 vdda vssa package", "XPKGD vddd_s 0 vddd vssd package"]
+
+    # reference, trim store, clock and reset through real source impedances
+    lines += ["VREFS vref_s 0 0.6", "RREFS vref_s vref 1k", "CREFS vref 0 5p"]
+    for bit in range(5):
+        lines += ["VT%d trim%d_s 0 %s" % (bit, bit, "{vdd}" if TRIM >> bit & 1 else "0"),
+                  "RT%d trim%d_s trim%d 1k" % (bit, bit, bit)]
+    lines += ["VCLKS clk_s 0 pulse(0 {vddd} 0 %g %g %g 5n)" % (EDGE, EDGE, 2.5e-9 - EDGE), "RCLKS clk_s clk %d" % SOURCE_OHM]
+    lines += ["VRSTS rst_s 0 {vddd}", "RRSTS rst_s rst_n %d" % SOURCE_OHM]
+
+    # data bits
+    for bit in range(8):
+        points = []
+        for index, (start, code) in enumerate(DATA):
+            level = "{vddd}" if code >> bit & 1 else "0"
+            if index == 0:
+                points.append("0 %s" % level)
+            else:
+                before = "{vddd}" if DATA[index - 1][1] >> bit & 1 else "0"
+                points.append("%gn %s %gn %s" % (start * 1e9, before, (start + EDGE) * 1e9, level))
+        lines += ["VD%d d%d_s 0 pwl(%s)" % (bit, bit, " ".join(points)), "RD%d d%d_s d%d %d" % (bit, bit, bit, SOURCE_OHM)]
+
+    # test current into OUTN
+    lines.append("IINJ 0 outn pwl(0 %g %gn %g %gn 0)" % (INJECT_AMPERE, INJECT_OFF * 1e9, INJECT_AMPERE, (INJECT_OFF + EDGE) * 1e9))
+
+    # logic and analog macro, with an ammeter on every switch output
+    names = [port.lower() for port in ports]
+    lines.append("XLOGIC clk rst_n d7 d6 d5 d4 d3 d2 d1 d0 %s vddl vssd yerix_logic_cosim"
+                 % " ".join(name for name in names if re.fullmatch(r"(on|bin)\d+", name)))
+    probes = ["p_%s" % cell for cell in cells] + ["n_%s" % cell for cell in cells]
+    lines.append("XANALOG %s %s yerix_probed" % (" ".join(names), " ".join(probes)))
+    for cell in cells:
+        lines += ["VAP%s p_%s outp 0" % (cell, cell), "VAN%s n_%s outn 0" % (cell, cell)]
+
+    vectors = ["v(clk)", "v(outp)", "v(outn)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
+    lines += [".option %s" % OPTIONS, ".control", "set xtrtol=7", "save %s" % " ".join(vectors),
+              "tran 0.02n %gn 0 0.05n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
+              "rusage all", ".endc", ".end"]
+    return lines, cells, len(vectors)
+
+
+def edges(time, clock, level, kind):
+    crossings = []
+    above = clock > level
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        rising = above[index + 1]
+        if rising == (kind == "rise"):
+            t0, t1, v0, v1 = time[index], time[index + 1], clock[index], clock[index + 1]
+            crossings.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(crossings)
+
+
+def extract(time, values, cells, data_port, vddd):
+    """Model parameters from one block run."""
+    grid = np.arange(time[0], time[-1], 5e-12)
+    clock, outp, outn = (np.interp(grid, time, values[index]) for index in range(3))
+    count = len(cells)
+    into_p = {cell: np.interp(grid, time, values[3 + index]) for index, cell in enumerate(cells)}
+    into_n = {cell: np.interp(grid, time, values[3 + count + index]) for index, cell in enumerate(cells)}
+    falls, rises = edges(grid, clock, vddd / 2, "fall"), edges(grid, clock, vddd / 2, "rise")
+    unary_up, binary_up, master, down = falls[UNARY_EDGE], falls[BINARY_EDGE], rises[MASTER_EDGE], falls[DOWN_EDGE]
+    members = {kind: [cell for cell in cells if model.cell_type(data_port[cell]) == kind] for kind in model.TYPES}
+    unary, binary = members["unary"], [cell for cell in cells if cell not in members["unary"]]
+
+    def at(wave, t):
+        return float(np.interp(t, grid, wave))
+
+    def total(group, side):
+        return sum((into_p if side == "outp" else into_n)[cell] for cell in group)
+
+    # static states: code 0 with and without the test current, code 255 before the masters move
+    with_test, code0, code255 = INJECT_OFF - 0.3e-9, unary_up - 0.3e-9, master - 0.2e-9
+    conductance, current = {}, {}
+    for cell in cells:
+        conductance[cell] = -(at(into_n[cell], with_test) - at(into_n[cell], code0)) / (at(outn, with_test) - at(outn, code0))
+        current[cell] = at(into_p[cell], code255) + conductance[cell] * at(outp, code255)
+    load_ohm = {"outp": at(outp, code255) / at(total(cells, "outp"), code255),
+                "outn": at(outn, code0) / at(total(cells, "outn"), code0)}
+
+    def static(group, volts):
+        return sum(current[cell] - conductance[cell] * volts for cell in group)
+
+    # output pole: area between the load's target and the output over the unary step
+    target = load_ohm["outp"] * total(cells, "outp")
+    swing = at(outp, binary_up) - at(outp, code0)
+    tau_load = model.integral(grid, target - outp, unary_up, binary_up) / swing
+    load_tau = {"outp": max(tau_load, 1e-12), "outn": max(tau_load, 1e-12)}
+
+    # VBC and VBP: the binary cells stay on OUTN while 240 units move up. The
+    # fit starts once OUTN has moved, so the drain charge of the binary cells
+    # stays out of it.
+    sensed = total(binary, "outn") / static(binary, outn) - 1
+    onset = unary_up + BIAS_ONSET
+    amplitude, bias_tau = model.fit_decay(grid, sensed, onset, binary_up)
+    bias_per_unit = amplitude / 240.0
+    bias = np.zeros_like(grid)
+    for edge, moved in ((unary_up, 240), (binary_up, 15), (down, 255)):
+        age = np.clip(grid - edge - BIAS_ONSET, 0, None)
+        bias += np.where(grid > edge + BIAS_ONSET, bias_per_unit * moved * np.exp(-age / bias_tau), 0)
+
+    # steering of each cell type, as the share of its current on OUTP
+    steps, residuals, kicks = {}, {}, {}
+    for kind, group in members.items():
+        up = unary_up if kind == "unary" else binary_up
+
+        # leave out the instants where a kick moves the cells' total by more than a fifth
+        group_total = total(group, "outp") + total(group, "outn")
+        valid = np.abs(group_total / at(group_total, code255) - 1) < 0.2
+        share = total(group, "outp") / np.where(valid, group_total, 1.0)
+        steps[(kind, "up")], residuals[(kind, "up")] = model.fit_step(grid, 1 - share, up, valid)
+        steps[(kind, "down")], residuals[(kind, "down")] = model.fit_step(grid, share, down, valid)
+
+        # gate kick and node C: charge beyond the fitted steering, a unit, into the side gained and the side left
+        unit_count = sum(model.units(data_port[cell]) for cell in group)
+        for direction, edge, gained, left in (("up", up, "outp", "outn"), ("down", down, "outn", "outp")):
+            step = steps[(kind, direction)]
+            age = np.clip(grid - edge - step.delay, 0, None)
+            remaining = np.where(grid < edge + step.delay, 1.0,
+                                 (1 - step.slow) * np.exp(-age / step.tau) + step.slow * np.exp(-age / step.slow_tau))
+            window = (edge, edge + 2.5e-9)
+            volts = {"outp": outp, "outn": outn}
+            expected_gained = static(group, volts[gained]) * (1 - remaining) * (1 + bias)
+            expected_left = static(group, volts[left]) * remaining * (1 + bias)
+            kicks[(kind, direction)] = (model.integral(grid, total(group, gained) - expected_gained, *window) / unit_count,
+                                        model.integral(grid, total(group, left) - expected_left, *window) / unit_count)
+
+    # masters following the 0 while the 255 is held
+    window = (master, down)
+    deviation_held = total(cells, "outp") - at(total(cells, "outp"), master)
+    deviation_other = total(cells, "outn") - at(total(cells, "outn"), master)
+    inside = (grid >= window[0]) & (grid <= window[1])
+    weight = np.abs(deviation_held[inside]) + np.abs(deviation_other[inside])
+    age = grid[inside] - master
+    if np.sum(weight) <= 0:
+        raise model.ModelError("no master disturbance to fit")
+    mean = float(np.sum(weight * age) / np.sum(weight))
+    spread = float(np.sqrt(np.sum(weight * (age - mean) ** 2) / np.sum(weight)))
+    master_tau = min(max(spread, 20e-12), 1e-9)
+
+    parameters = model.Parameters(
+        load_ohm=load_ohm, load_tau=load_tau,
+        current={data_port[cell]: current[cell] for cell in cells},
+        conductance={data_port[cell]: conductance[cell] for cell in cells},
+        step=steps, kick=kicks, bias_per_unit=bias_per_unit, bias_onset=BIAS_ONSET, bias_tau=bias_tau,
+        master_held=model.integral(grid, deviation_held, *window) / 255.0,
+        master_other=model.integral(grid, deviation_other, *window) / 255.0,
+        master_delay=max(mean - master_tau, 0.0), master_tau=master_tau)
+    return parameters, residuals
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header = os.environ["SIGNOFF_HEADER"]
+    header_text = Path(header).read_text()
+    vddd = static_path.header_value(header_text, "vddd")
+
+    # block runs on the whole netlist
+    record = "model_blocks.txt"
+    lines, cells, vectors = deck(header, netlist, record)
+    (folder / "model_blocks.sp").write_text("\n".join(lines) + "\n")
+    print("model: block runs, %d cells with ammeters, %.0f ns" % (len(cells), STOP * 1e9), file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "model_blocks.log").write_text(log)
+    if result.returncode != 0 or ERRORS.search(log):
+        sys.exit("model: ngspice failed, see %s" % (folder / "model_blocks.log"))
+    time, values = measure.read_wrdata(folder / record, vectors=vectors)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("model: block runs took %.1f CPU s, %d points" % (usage.ru_utime + usage.ru_stime, time.size), file=sys.stderr)
+
+    # parameters of the model
+    data_port = data_port_of_cell(Path(netlist).read_text())
+    parameters, residuals = extract(time, values, cells, data_port, vddd)
+    parameters.notes = ["Yerix model parameters from the block runs of %s" % folder.name]
+    parameters.write(folder / "model_parameters.txt")
+    model.read(folder / "model_parameters.txt")
+    for key, value in sorted(residuals.items()):
+        print("model: step %s %s fit residual %.4f" % (key + (value,)), file=sys.stderr)
+
+    # the tone
+    sfdr, worst, record_time, differential = model.tone_sfdr(folder / "model_parameters.txt", folder)
+    np.savetxt(folder / "model_tone.txt", np.column_stack([record_time, differential]), fmt="%.6e")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("model: %.1f CPU s in all" % (usage.ru_utime + usage.ru_stime), file=sys.stderr)
+    print("sfdr_dbc = %.3f" % sfdr)
+    print("worst_spur_mhz = %.4f" % (worst * 200.0 / model.TONE_SAMPLES))
+    print("unary_up_delay_ns = %.4f" % (parameters.step[("unary", "up")].delay * 1e9))
+    print("unary_down_delay_ns = %.4f" % (parameters.step[("unary", "down")].delay * 1e9))
+    print("bias_tau_ns = %.4f" % (parameters.bias_tau * 1e9))
+
+
+if __name__ == "__main__":
+    main()
