@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from yerix import measure  # noqa: E402
+from yerix import measure, model  # noqa: E402
 import static_path  # noqa: E402
 
 CODES = 256
@@ -24,6 +24,7 @@ DRIFT_WINDOW = 1e-9      # each level must be flat over the last ns of its step
 DRIFT_LIMIT = 0.01       # LSB
 TRIM = 16
 SOURCE_OHM = 50
+AGREEMENT_LIMIT = 0.05   # LSB, full-scale current of the model against the same run
 
 # Trapezoidal steps at reltol 1e-3 read every level within 0.001 LSB of a run
 # at reltol 1e-4 for less than half its CPU time. Plain trapezoidal steps of
@@ -79,10 +80,49 @@ def deck(header, netlist, top, ports, patterns, ends, probes, record):
         lines += data_source(port, [pattern[port] for pattern in patterns], [0.0] + list(ends[:-1]))
 
     stop = ends[-1]
-    vectors = "v(outp) v(outn) " + " ".join(probes)
+    vectors = "v(outp) v(outn) v(vssa) " + " ".join(probes)
     lines += [".option %s" % OPTIONS, ".control", "save %s" % vectors,
               "tran 0.5n %.6gn 0 1n" % (stop * 1e9), "wrdata %s %s" % (record, vectors), "rusage all", ".endc", ".end"]
     return lines
+
+
+def model_agreement(folder, time, values, cells, table, table_n, ends, levels, lsb):
+    """Largest difference of the model's static transfer from the transistors' over all codes, in LSB."""
+    def at(wave, instant):
+        return float(np.interp(instant, time, wave))
+
+    # the loads return to VSSA, which sits a few mV above the bench ground
+    outp, outn = values[0] - values[2], values[1] - values[2]
+    alone, code0, code255 = ends[CODES:CODES + len(cells)], ends[0], ends[CODES - 1]
+
+    # Take each cell's output conductance between its own output voltage alone
+    # and at full scale, the range that the transfer spans. Its current falls
+    # faster in the first 15 mV than above, so an incremental conductance at
+    # either end would bow the whole transfer.
+    parameters = model.ideal()
+    full_scale, measured = 0.0, 0.0
+    for cell, wave, end in zip(cells, table, alone):
+        conductance = -(at(wave, code255) - at(wave, end)) / (at(outp, code255) - at(outp, end))
+        parameters.conductance[cell.data] = conductance
+        parameters.current[cell.data] = at(wave, end) + conductance * at(outp, end)
+        full_scale += parameters.current[cell.data] - conductance * at(outp, code255)
+        measured += at(wave, code255)
+    parameters.load_ohm = {"outp": at(outp, code255) / measured,
+                           "outn": at(outn, code0) / sum(at(wave, code0) for wave in table_n)}
+    parameters.notes = ["Yerix static model parameters from the linearity run in %s" % folder.name,
+                        "The dynamic entries are the ideal ones, which a static transfer does not see."]
+
+    # the cells alone must add up to the full-scale current of the same run
+    full_scale_error = abs(full_scale - measured) / (measured / (CODES - 1))
+    if full_scale_error > AGREEMENT_LIMIT:
+        sys.exit("linearity: the model's cell currents miss the full-scale current by %.3f LSB" % full_scale_error)
+
+    path = folder / "model_static_parameters.txt"
+    parameters.write(path)
+    model.read(path)
+    model_levels = model.static_transfer(path, folder)
+    np.savetxt(folder / "model_static_levels.txt", model_levels)
+    return float(np.max(np.abs(model_levels - levels)) / lsb), full_scale_error
 
 
 def main():
@@ -95,9 +135,11 @@ def main():
     devices = static_path.outp_devices(Path(netlist).read_text())
     patterns = steps(cells, static_path.switching_order())
     probes = static_path.probes(cells, devices)
+    probes_n = static_path.probes(cells, static_path.output_devices(Path(netlist).read_text(), "OUTN"))
     record = "linearity.txt"
     ends = np.cumsum(durations(patterns))
-    text = deck(header, netlist, top, ports, patterns, ends, [name for cell in cells for name in probes[cell.name]], record)
+    names = [name for cell in cells for name in probes[cell.name]] + [name for cell in cells for name in probes_n[cell.name]]
+    text = deck(header, netlist, top, ports, patterns, ends, names, record)
     (folder / "linearity.sp").write_text("\n".join(text) + "\n")
     print("linearity: %d steps in %.1f ns, %d cells" % (len(patterns), ends[-1] * 1e9, len(cells)), file=sys.stderr)
 
@@ -108,7 +150,7 @@ def main():
     if result.returncode != 0 or ERRORS.search(log):
         sys.exit("linearity: ngspice failed, see %s" % (folder / "linearity.log"))
     cpu = re.search(r"(?im)^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)", log)
-    vectors = 2 + sum(len(probes[cell.name]) for cell in cells)
+    vectors = 3 + len(names)
     time, values = measure.read_wrdata(folder / record, vectors=vectors)
     print("linearity: %d points, ngspice %s s" % (time.size, cpu.group(1) if cpu else "unknown"), file=sys.stderr)
 
@@ -123,12 +165,21 @@ def main():
                  % (int(np.argmax(drift)), np.max(drift) / lsb))
 
     # each cell alone, its OUTP-side drain currents summed
-    column, table = 2, []
+    column, table, table_n = 3, [], []
     for cell in cells:
         count = len(probes[cell.name])
         table.append(np.sum(values[column:column + count], axis=0))
         column += count
-    currents = measure.cell_currents(time, table, ends[CODES:])
+    for cell in cells:
+        count = len(probes_n[cell.name])
+        table_n.append(np.sum(values[column:column + count], axis=0))
+        column += count
+    alone_ends = ends[CODES:CODES + len(cells)]
+    currents = measure.cell_currents(time, table, alone_ends)
+
+    # the model's static transfer from the same run
+    error, full_scale_error = model_agreement(folder, time, values, cells, table, table_n, ends, levels, lsb)
+    print("linearity: model full-scale current within %.4f LSB of the run" % full_scale_error, file=sys.stderr)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("linearity: ngspice %.1f CPU s" % (usage.ru_utime + usage.ru_stime), file=sys.stderr)
@@ -136,6 +187,7 @@ def main():
     print("drift_lsb = %.5f" % (np.max(drift) / lsb))
     print("inl_lsb = %.5f" % np.max(np.abs(inl)))
     print("dnl_lsb = %.5f" % np.max(np.abs(dnl)))
+    print("model_error_lsb = %.5f" % error)
     for cell, current in sorted(zip(cells, currents), key=lambda pair: (pair[0].name[0] == "b", int(pair[0].name[1:]))):
         print("cell_%s_ua = %.5f" % (cell.name, current * 1e6))
 

@@ -120,7 +120,7 @@ def deck(header, netlist, record):
     for cell in cells:
         lines += ["VAP%s p_%s outp 0" % (cell, cell), "VAN%s n_%s outn 0" % (cell, cell)]
 
-    vectors = ["v(clk)", "v(outp)", "v(outn)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
+    vectors = ["v(clk)", "v(outp)", "v(outn)", "v(vssa)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
     lines += [".option %s" % OPTIONS, ".control", "set xtrtol=7", "save %s" % " ".join(vectors),
               "tran 0.02n %gn 0 0.05n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
               "rusage all", ".endc", ".end"]
@@ -141,10 +141,13 @@ def edges(time, clock, level, kind):
 def extract(time, values, cells, data_port, vddd):
     """Model parameters from one block run."""
     grid = np.arange(time[0], time[-1], 5e-12)
-    clock, outp, outn = (np.interp(grid, time, values[index]) for index in range(3))
+    clock, outp, outn, vssa = (np.interp(grid, time, values[index]) for index in range(4))
+
+    # the loads return to VSSA, which moves against the bench ground
+    outp, outn = outp - vssa, outn - vssa
     count = len(cells)
-    into_p = {cell: np.interp(grid, time, values[3 + index]) for index, cell in enumerate(cells)}
-    into_n = {cell: np.interp(grid, time, values[3 + count + index]) for index, cell in enumerate(cells)}
+    into_p = {cell: np.interp(grid, time, values[4 + index]) for index, cell in enumerate(cells)}
+    into_n = {cell: np.interp(grid, time, values[4 + count + index]) for index, cell in enumerate(cells)}
     falls, rises = edges(grid, clock, vddd / 2, "fall"), edges(grid, clock, vddd / 2, "rise")
     unary_up, binary_up, master, down = falls[UNARY_EDGE], falls[BINARY_EDGE], rises[MASTER_EDGE], falls[DOWN_EDGE]
     members = {kind: [cell for cell in cells if model.cell_type(data_port[cell]) == kind] for kind in model.TYPES}

@@ -59,6 +59,11 @@ def instance(line):
 
 def outp_devices(netlist_text):
     """Names of the swpair devices that carry current out through OUTP, lower case."""
+    return output_devices(netlist_text, "OUTP")
+
+
+def output_devices(netlist_text, output):
+    """Names of the swpair devices that carry current out through OUTP or OUTN, lower case."""
     ports = subckt_ports(netlist_text, "swpair")
     inside, devices = False, []
     for line in logical_lines(netlist_text):
@@ -70,11 +75,11 @@ def outp_devices(netlist_text):
         elif inside and words[0][0] in "xX":
             name, nodes, model, _ = instance(line)
             # skip the kick-cancelling dummies, whose drain and source are both on the output
-            outp = ports[ports.index("OUTP")]
-            if model.lower() in ("sg13_lv_pmos", "sg13_lv_nmos") and nodes[0] == outp and nodes[2] != outp:
+            node = ports[ports.index(output)]
+            if model.lower() in ("sg13_lv_pmos", "sg13_lv_nmos") and nodes[0] == node and nodes[2] != node:
                 devices.append((name.lower(), model.lower()))
     if not devices:
-        raise PathError("swpair has no device with its drain on OUTP")
+        raise PathError("swpair has no device with its drain on %s" % output)
     return devices
 
 

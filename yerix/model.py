@@ -218,8 +218,8 @@ def sfdr_dbc(signal, cycles=TONE_CYCLES, samples=TONE_SAMPLES, band_hz=BAND_HZ, 
 
 def tone_sfdr(parameters_path, folder, lead=16, binary=MODEL_RUN):
     """Model on the SFDR tone; returns sfdr_dbc, the worst spur's bin and the record."""
-    codes = tone_codes()
-    time, outp, outn = run(parameters_path, list(codes[-lead:]) + list(codes), TONE_SAMPLES + lead + 2, folder, binary)
+    # the harness repeats the codes, so the last TONE_SAMPLES periods are one whole repeat
+    time, outp, outn = run(parameters_path, tone_codes(), TONE_SAMPLES + lead, folder, binary)
 
     # one whole repeat of the code sequence, aligned on the clock
     differential = outp - outn

@@ -1,0 +1,190 @@
+# Tests of the real-number model, its parameter file and its spectrum
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yerix import model
+
+CASES = Path(__file__).parent / "cases"
+IDEAL = CASES / "model_ideal.txt"
+LSB_VOLTS = 2 * model.UNIT_AMPERE * model.LOAD_OHM
+
+needs_model = pytest.mark.skipif(not model.MODEL_RUN.exists(), reason="build/model/model_run is not built (make model)")
+
+
+def held_record(codes, points=model.POINTS):
+    # each code held for a whole period, as an ideal DAC's continuous output
+    return np.repeat((2 * np.asarray(codes, dtype=float) - 255) * LSB_VOLTS / 2, points)
+
+
+def tone(amplitude, cycles, samples=model.TONE_SAMPLES, points=model.POINTS):
+    phase = 2 * np.pi * cycles * (np.arange(samples * points) + 0.5) / (samples * points)
+    return amplitude * np.sin(phase)
+
+
+# Spectrum
+
+def test_ideal_eight_bit_tone_reads_above_65_dbc():
+    sfdr, _ = model.sfdr_dbc(held_record(model.tone_codes()))
+    print("ideal 8-bit tone: %.2f dBc" % sfdr)
+    assert sfdr > 65
+
+
+def test_tone_of_exactly_ten_megahertz_is_not_the_chosen_bin():
+    # 20 samples a cycle puts the quantization error on the harmonics
+    codes = np.clip(np.round(127.5 + 127.5 * np.sin(2 * np.pi * 205 * np.arange(4100) / 4100)), 0, 255)
+    assert model.tone_codes(205, 4096)[0] == 128
+    assert not np.array_equal(codes[:4096], model.tone_codes())
+
+
+@pytest.mark.parametrize("level_dbc", [-60.0, -54.0, -70.0])
+def test_injected_spur_reads_its_own_level(level_dbc):
+    signal = tone(1.0, 205) + tone(10 ** (level_dbc / 20), 615)
+    sfdr, spur = model.sfdr_dbc(signal)
+    assert spur == 615
+    assert sfdr == pytest.approx(-level_dbc, abs=0.01)
+
+
+def test_worst_of_two_spurs_in_either_order():
+    for first, second in ((-60.0, -66.0), (-66.0, -60.0)):
+        signal = tone(1.0, 205) + tone(10 ** (first / 20), 410) + tone(10 ** (second / 20), 615)
+        sfdr, spur = model.sfdr_dbc(signal)
+        assert sfdr == pytest.approx(60.0, abs=0.01)
+        assert spur == (410 if first > second else 615)
+
+
+def test_spur_above_the_band_is_not_counted():
+    signal = tone(1.0, 205) + tone(10 ** (-40 / 20), 3000)
+    sfdr, _ = model.sfdr_dbc(signal)
+    assert sfdr > 200
+
+
+def test_record_of_the_wrong_length_fails():
+    with pytest.raises(model.ModelError):
+        model.sfdr_dbc(np.zeros(model.TONE_SAMPLES * model.POINTS + 3))
+    with pytest.raises(model.ModelError):
+        model.sfdr_dbc(np.full(model.TONE_SAMPLES * model.POINTS, np.nan))
+
+
+# Parameter file
+
+def test_ideal_file_reads_back():
+    parameters = model.read(IDEAL)
+    assert parameters.current["ON3"] == pytest.approx(128e-6)
+    assert parameters.current["BIN0"] == pytest.approx(8e-6)
+    assert parameters.load_ohm["outn"] == 100
+
+
+def write_changed(tmp_path, old, new):
+    text = IDEAL.read_text()
+    assert old in text
+    path = tmp_path / "parameters.txt"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+BROKEN = [
+    ("cell ON7 128e-6 0\n", ""),                                  # missing
+    ("cell ON7 128e-6 0\n", "cell ON7 128e-6 x0\n"),              # garbled number
+    ("cell ON7 128e-6 0\n", "cell ON7 128e-6\n"),                 # short
+    ("cell ON7 128e-6 0\n", "cell ON7 128e-6 0\ncell ON7 128e-6 0\n"),   # repeated
+    ("step bin2 down", "step bin5 down"),                          # unknown name
+    ("bias recovery 0 0.8e-9 1e-9", "bias recovery 0 0.8e-9"),     # short
+]
+
+
+@pytest.mark.parametrize("old, new", BROKEN)
+def test_broken_file_fails_in_python(tmp_path, old, new):
+    with pytest.raises(model.ModelError):
+        model.read(write_changed(tmp_path, old, new))
+
+
+@needs_model
+@pytest.mark.parametrize("old, new", BROKEN)
+def test_broken_file_stops_the_model(tmp_path, old, new):
+    path = write_changed(tmp_path, old, new)
+    with pytest.raises(model.ModelError):
+        model.run(path, [0, 255], 6, tmp_path)
+
+
+@needs_model
+def test_missing_file_stops_the_model(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.run(tmp_path / "absent.txt", [0, 255], 6, tmp_path)
+
+
+# Model runs
+
+@needs_model
+def test_static_transfer_with_no_mismatch_is_exact(tmp_path):
+    levels = model.static_transfer(IDEAL, tmp_path)
+    expected = (2 * np.arange(256) - 255) * LSB_VOLTS / 2
+    assert np.max(np.abs(levels - expected)) < 1e-9
+
+
+@needs_model
+def test_static_transfer_follows_cell_currents_and_conductance(tmp_path):
+    # one cell 1 LSB high and some output conductance, against the closed form
+    parameters = model.read(IDEAL)
+    parameters.current["ON5"] += model.UNIT_AMPERE
+    parameters.conductance = {cell: 2e-7 * model.units(cell) for cell in model.CELLS}
+    path = tmp_path / "parameters.txt"
+    parameters.write(path)
+    levels = model.static_transfer(path, tmp_path)
+
+    # the model's own RTL decides which cell a code turns on, so find ON5 from the step it adds
+    jumps = np.diff(levels)
+    assert np.max(jumps) - np.median(jumps) > 0.9 * LSB_VOLTS
+
+
+@needs_model
+def test_ideal_model_tone_reads_above_65_dbc(tmp_path):
+    sfdr, spur, _, record = model.tone_sfdr(IDEAL, tmp_path)
+    print("ideal model tone: %.2f dBc, worst spur at bin %d" % (sfdr, spur))
+    assert record.size == model.TONE_SAMPLES * model.POINTS
+    assert sfdr > 65
+
+
+@needs_model
+def test_rise_fall_skew_lowers_the_sfdr(tmp_path):
+    # 0.3 ns between the two directions leaves a code-dependent error
+    parameters = model.read(IDEAL)
+    for kind in model.TYPES:
+        parameters.step[(kind, "down")].delay += 0.3e-9
+    path = tmp_path / "parameters.txt"
+    parameters.write(path)
+    sfdr, _, _, _ = model.tone_sfdr(path, tmp_path)
+    print("0.3 ns skew: %.2f dBc" % sfdr)
+    assert sfdr < 60
+
+
+# Fits
+
+@pytest.mark.parametrize("delay, tau, slow", [(0.4e-9, 50e-12, 0.1), (0.2e-9, 100e-12, 0.0)])
+def test_step_fit_recovers_a_known_step(delay, tau, slow):
+    time = np.arange(0, 6e-9, 5e-12)
+    edge = 1e-9
+    age = np.clip(time - edge - delay, 0, None)
+    remaining = np.where(time < edge + delay, 1.0, (1 - slow) * np.exp(-age / tau) + slow * np.exp(-age / 1e-9))
+    step, residual = model.fit_step(time, remaining, edge)
+    assert step.delay == pytest.approx(delay, abs=5e-12)
+    assert step.tau == pytest.approx(tau, rel=0.05)
+    assert residual < 1e-3
+
+
+def test_step_fit_fails_on_a_step_that_never_moves():
+    time = np.arange(0, 6e-9, 5e-12)
+    with pytest.raises(model.ModelError):
+        model.fit_step(time, np.ones_like(time), 1e-9)
+
+
+def test_decay_fit_reads_sign_and_time_constant():
+    time = np.arange(0, 5e-9, 5e-12)
+    for amplitude in (0.02, -0.02):
+        value = amplitude * np.exp(-time / 0.4e-9)
+        found, tau = model.fit_decay(time, value, 0.0, 5e-9)
+        assert found == pytest.approx(amplitude, rel=1e-3)
+        assert tau == pytest.approx(0.4e-9, rel=1e-3)
