@@ -34,12 +34,12 @@ let gds = @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[gds]
 let ids = @n.xdut.xanalog.xbias.xms1.nsg13_lv_pmos[ids]
 wrdata step_nominal.txt vdiff v(clk) v(vddd) v(xdut.xanalog.vbc) v(xdut.xanalog.vbp) gm gds ids
 
-* Minimum logic delay. sg13g2_dfrbp_1 gives 119 ps from CLK to Q and
-* sg13g2_buf_2 41 ps (18.6 ps input slew, least load) in the kit's
-* sg13g2_stdcell_fast_1p32V_m40C Liberty. The buffer is simulated here, and
-* the input bridge and the 100 ps output ramp add 60 ps, so the logic itself
-* gets the remaining 59 ps.
-alterparam logicdelay=59p
+* Minimum logic delay. The routed logic's shortest path from the CLK pin to
+* ON or BIN is 505 ps at the flow's fast corner with the early derate (flow
+* bench). The input bridge and the 100 ps output ramp add 60 ps here, and the
+* simulated sg13g2_buf_2 56 ps (60 ps input slew, least load, in the kit's
+* sg13g2_stdcell_fast_1p32V_m40C Liberty), so the logic itself gets 388 ps.
+alterparam logicdelay=388p
 reset
 tran 0.05n 70n
 let vdiff = v(outp) - v(outn)
