@@ -16,7 +16,7 @@ BENCHES := loop refgen_dc latchdrv headroom startup trim linearity ramp step sin
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
 
-.PHONY: all logic layout generated characterise crossings plots test clean
+.PHONY: all logic layout flow generated characterise crossings plots test clean
 
 all: logic characterise plots
 
@@ -44,6 +44,10 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csarray.tcl < /dev/null
 	test -f build/layout/csarray.mag && test -f build/layout/csarray.gds
+
+# logic through the stock OpenROAD flow, written to build/flow only
+flow:
+	flow/run.sh
 
 # generated netlists, layout script and stimulus
 generated:
@@ -75,4 +79,4 @@ test: logic layout
 	exit $$status
 
 clean:
-	rm -rf $(LOGIC_DIR) build/signoff build/layout
+	rm -rf $(LOGIC_DIR) build/signoff build/layout build/flow
