@@ -28,6 +28,10 @@ ARRIVAL = re.compile(r"(-?\d+\.\d+)\s+data arrival time")
 LOGIC_DELAY = re.compile(r"(?m)^alterparam logicdelay=(\d+(?:\.\d+)?)p\s*$")
 
 
+DRC_CATEGORY = re.compile(r"<name>([^<]+)</name>\s*<description>([^<]*)</description>")
+DRC_ITEM = re.compile(r"<item>.*?<category>'?([^<']+)'?</category>.*?</item>", re.S)
+
+
 class ReportError(Exception):
     pass
 
@@ -101,6 +105,23 @@ def violations(route, final, drc_report):
     return total
 
 
+def layout_rules(lyrdb):
+    """KLayout items of the final GDS, as (density, other) counts."""
+    if "<report-database>" not in lyrdb or "</report-database>" not in lyrdb:
+        raise ReportError("the KLayout DRC report is not a whole report database")
+    descriptions = dict(DRC_CATEGORY.findall(lyrdb))
+    density, other = 0, 0
+    for category in DRC_ITEM.findall(lyrdb):
+        if category not in descriptions:
+            raise ReportError("KLayout item of unknown rule %s" % category)
+        text = descriptions[category].lower()
+        if "density" in text or "coverage ratio" in text:
+            density += 1
+        else:
+            other += 1
+    return density, other
+
+
 def step_logic_delay(text):
     """The minimum logic delay that the step bench simulates, in ps."""
     found = LOGIC_DELAY.findall(text)
@@ -129,8 +150,9 @@ def main():
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
         if not (RESULTS / name).is_file():
             sys.exit("flow: %s is missing" % (RESULTS / name))
-    if not (REPORTS / "5_route_drc.rpt").is_file():
-        sys.exit("flow: the route DRC report is missing")
+    for name in ("5_route_drc.rpt", "6_drc.lyrdb"):
+        if not (REPORTS / name).is_file():
+            sys.exit("flow: %s is missing" % (REPORTS / name))
 
     # time the final layout at each corner
     print("flow: timing 6_final.odb at slow and fast", file=sys.stderr)
@@ -146,6 +168,7 @@ def main():
         route = json.loads((LOGS / "5_2_route.json").read_text())
         final = json.loads((LOGS / "6_report.json").read_text())
         count = violations(route, final, (REPORTS / "5_route_drc.rpt").read_text())
+        density, other = layout_rules((REPORTS / "6_drc.lyrdb").read_text())
         step_delay = step_logic_delay((ROOT / "benches/step.sp").read_text())
         power = final["finish__power__total"]
     except (ReportError, OSError, KeyError, ValueError) as error:
@@ -163,7 +186,10 @@ def main():
     print("flow: %.1f CPU s" % (usage.ru_utime + usage.ru_stime), file=sys.stderr)
     print("setup_slack_ns = %.4f" % setup)
     print("hold_slack_ns = %.4f" % hold)
-    print("violations = %d" % count)
+    print("violations = %d" % (count + other))
+    # Density and coverage are rules of the whole chip, over its fill, so a
+    # bare block breaks them. They are printed apart and counted in no row.
+    print("density_rules = %d" % density)
     print("shortest_output_ns = %.4f" % arrival)
     # fast corner, 1.32 V and -40 C: the flow reports power at its last corner only
     print("power_mw = %.5f" % (float(power) * 1e3))

@@ -9,7 +9,7 @@ work=$root/build/flow
 rm -rf "$work"
 mkdir -p "$work"
 
-# synthesis to the final layout on one thread
+# synthesis to the final layout on one thread, then the kit's KLayout rules
 echo "flow: yerix_logic into $work"
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" YERIX_ROOT="$root" NUM_CORES=1 finish
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" YERIX_ROOT="$root" NUM_CORES=1 finish drc
 echo "flow: done"

@@ -119,3 +119,18 @@ def test_step_bench_delay_missing_or_twice_fails():
         flow_bench.step_logic_delay("tran 1n 2n\n")
     with pytest.raises(flow_bench.ReportError):
         flow_bench.step_logic_delay("alterparam logicdelay=388p\nalterparam logicdelay=59p\n")
+
+
+# KLayout rules of the final layout
+
+def test_density_rules_are_counted_apart():
+    assert flow_bench.layout_rules(read("flow_drc.lyrdb")) == (15, 0)
+
+
+def test_spacing_error_counts_as_violation():
+    assert flow_bench.layout_rules(read("flow_drc_spacing.lyrdb")) == (15, 1)
+
+
+def test_truncated_drc_report_fails():
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.layout_rules(read("flow_drc_truncated.lyrdb"))
