@@ -210,3 +210,134 @@ A run at tt of the logic, the buffers, the 19 latch drivers with their switch
 pairs and the clock buffer, over nine clock cycles (codes 128 in reset, then
 0, 128, 255, 127, 15, 16 and 240), gave every code exactly and took 73 s of
 CPU time on one thread for 50 ns.
+
+Testbench
+---------
+
+``benches/logic_tb.sv`` is a self-checking Icarus testbench around the
+real-number model ``yerix_model``, which contains the RTL as ``logic_core``.
+It clocks every code from 0 to 255 in order, then every code again in the
+order 167 k + 89 (mod 256), so that most steps are large. Two cycles of
+reset with CLK running follow, with the code 0 on D, and then codes 255, 127,
+128, 0, 15, 16 and 240.
+
+The reference is the table of turn-on codes in the decoding section, typed
+into the testbench, and not the decoder. From it the testbench derives every
+select that the RTL exposes, 2.0 ns after each rising edge:
+
+==============  =====================================================
+Select          Expected
+==============  =====================================================
+``site_on``     Site on when T is at least its entry (16 for B)
+``ON``          ``site_on`` in row-major order without the binary site
+``row_full``    T at least the largest entry of the row
+``row_partial`` T from the smallest entry less one up to the largest
+``column_on``   T mod 4 above the column's rank (its entry less one,
+                mod 4)
+``BIN``         D[3:0] of the registered code
+==============  =====================================================
+
+Each check compares all bits of a group at once, so an X or Z counts as a
+failure. When RST_N falls, the selects must show code 128 within 0.4 ns,
+before the next rising edge. The differential output outp - outn, read
+0.5 ns before each falling edge, must equal (2 c - 255) LSB within 0.01 LSB
+for the code c registered one cycle earlier, with the model's ideal
+parameter file ``tests/cases/model_ideal.txt``.
+
+Reset test
+----------
+
+``benches/logic_reset_tb.sv`` drives ``yerix_logic`` alone. RST_N and D are
+X for three cycles and D is random for three more, with CLK running. RST_N is
+then asserted with D still X, and the 19 outputs are checked for X and Z
+just after it falls and after each of two rising edges in reset. RST_N is
+released and 20 random codes are clocked in, each checked after its edge.
+The test counts every output bit that was X or Z at any check.
+
+Both benches run from ``benches/logic_bench.py``, the command of the bench
+``logic``, which prints ``failures`` and ``unknown_outputs``. A missing tool
+or file, a compile error, a line that neither testbench prints, or a
+missing summary line makes the command exit with an error.
+
+Flow
+----
+
+The stock OpenROAD flow takes ``yerix_logic`` to a routed layout on
+sg13g2_stdcell. You run it with ``make flow`` (``flow/run.sh``), which
+writes only under ``build/flow``. The design settings are in
+``flow/config.mk``:
+
+=========================  ===============================================
+Setting                    Value
+=========================  ===============================================
+Front end                  slang
+Corners                    slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Die and core               99 um square, core from 19.5 to 79.5 um
+Placement density          0.5
+Setup and hold margin      0.05 ns
+=========================  ===============================================
+
+The core must be about 60 um wide, because a narrower one leaves the stock
+power grid no room for its TopMetal1 straps. A core margin of 17.5 um left
+Metal3 spacing errors at the die edge.
+
+The constraints are in ``flow/yerix_logic.sdc``:
+
+======================  ==================================================
+Constraint              Value
+======================  ==================================================
+Clock                   CLK, 5.0 ns
+Derate                  0.95 early, 1.05 late, on cells and nets
+D and RST_N             1.0 ns after the rising edge, from sg13g2_buf_2
+ON and BIN, latest      settled 2.0 ns after the rising edge (output
+                        delay 3.0 ns)
+ON and BIN, earliest    0.24 ns after the rising CLK pin (set_min_delay,
+                        with a minimum output delay of 0)
+ON and BIN load         20 fF
+======================  ==================================================
+
+The latch masters open and the slaves close on the rising edge of CLKD, so
+a select that changes before every slave has closed would pass master and
+slave in one edge. The earliest bound covers the clock buffer and the
+slave's closing, which ends when CLKB inside the latch driver falls below
+10 % of VDDD. That took 232 ps from the rising CLK pin at ss_cold and at
+ss_hot (latchdrv bench, rising-edge measures of CLKD and CLKB added to its
+control block for this run), so the bound is 0.24 ns. The bound must run
+from the rising edge, because one against the falling edge shows over 2 ns
+of slack whatever the delay. Without ``set_output_delay -min 0.0`` beside
+the latest output delay, OpenSTA takes 3.0 ns off the bound and it checks
+nothing.
+
+The bench ``flow`` runs the flow, then loads ``6_final.odb`` with its SDC
+and SPEF and reports the worst slack of each corner with ``report_checks
+-scenes``. Its figures, from ``signoff sim signoff/yerix.toml flow --corner
+tt`` (75 CPU s for the flow and the report), are:
+
+=============================================  =========================
+Figure                                         Value
+=============================================  =========================
+Setup slack, slow (BIN[1])                     0.660 ns
+Hold slack, fast (minimum output delay)        0.265 ns
+Recovery and removal slack of RST_N            3.616 ns and 1.100 ns
+Route DRC, antenna and electrical violations   0
+KLayout rules other than density               0
+Density and coverage rules (not judged)        15
+Shortest CLK pin to ON or BIN, fast            0.505 ns
+Longest CLK pin to ON or BIN, slow             1.340 ns
+Cells                                          66
+Power, fast corner                             0.156 mW
+=============================================  =========================
+
+The KLayout density and coverage rules are judged over a whole chip with its
+fill, so a bare 99 um block breaks all 15 of them. The bench prints them as
+``density_rules`` and counts them in no row. The flow reports power at its
+last corner only, which is the fast one, with its default activity.
+
+Hold repair puts a delay gate in each of the four BIN paths, which run from
+the register straight to the pin, so the shortest path (BIN[2]) is about
+twice the bound. The step bench runs its second transient with
+this shortest path, less the 10 ps input bridge, the 50 ps to the midpoint
+of the 100 ps output ramp and the 56 ps of sg13g2_buf_2 that it simulates
+itself (``logicdelay`` of 388 ps). The flow bench fails when the routed
+logic's shortest fast path is below the step bench's figure plus these
+116 ps.
