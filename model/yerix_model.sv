@@ -70,7 +70,9 @@ module yerix_model #(
     return -1;
   endfunction
 
-  // Split a line at blanks into words
+  // Split a line at blanks into words. Icarus takes "\r" for a plain r and
+  // crashes on a string cast of one character, so the carriage return is
+  // given as a number and each word grows by substr.
   string words [8];
   bit    garbled;
 
@@ -81,14 +83,14 @@ module yerix_model #(
     word = "";
     if (line.len() > 0 && line[0] == "#") return 0;
     for (int i = 0; i < line.len(); i++) begin
-      if (line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == "\r") begin
+      if (line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == 8'd13) begin
         if (word.len() > 0) begin
           if (count < 8) words[count] = word;
           count++;
           word = "";
         end
       end else begin
-        word = {word, string'(line[i])};
+        word = {word, line.substr(i, i)};
       end
     end
     if (word.len() > 0) begin
