@@ -23,6 +23,22 @@ class LogError(Exception):
     pass
 
 
+def lsb_volts(text):
+    """Differential volts of one LSB from a parameter file: the 8 uA cell into the load."""
+    loads, unit = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == "load":
+            loads[words[1]] = float(words[2])
+        elif len(words) >= 4 and words[0] == "cell" and words[1] == "BIN0":
+            unit = float(words[2])
+    if set(loads) != {"outp", "outn"} or unit is None:
+        raise LogError("the parameter file lacks a load or the BIN0 cell")
+    if loads["outp"] != loads["outn"]:
+        raise LogError("the two loads differ, %g and %g ohm" % (loads["outp"], loads["outn"]))
+    return unit * loads["outp"]
+
+
 def parse_log(text, line_pattern, summary_pattern, name):
     """Return (checks, count) from a testbench log; anything else in it is an error."""
     listed, summary = 0, None
@@ -66,10 +82,11 @@ def run(command, folder, log_name):
     return result.stdout
 
 
-def simulate(folder, top, sources, defines, log_name):
+def simulate(folder, top, sources, defines, parameters, log_name):
     image = folder / (top + ".vvp")
     compile_command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", top]
     compile_command += ["-D%s" % define for define in defines]
+    compile_command += ["-P%s.%s" % (top, parameter) for parameter in parameters]
     compile_command += [str(ROOT / source) for source in sources]
     result = subprocess.run(compile_command, cwd=folder, capture_output=True, text=True)
     (folder / (top + "_compile.log")).write_text(result.stdout + result.stderr)
@@ -92,8 +109,13 @@ def main():
 
     # self-checking bench around the model
     print("logic: every code through the model", file=sys.stderr)
-    parameters = 'MODEL_PARAMETERS="%s"' % (ROOT / MODEL_PARAMETERS)
-    log = simulate(folder, "logic_tb", ["benches/logic_tb.sv", MODEL] + LOGIC, [parameters], "logic_tb.log")
+    try:
+        lsb = lsb_volts((ROOT / MODEL_PARAMETERS).read_text())
+    except (LogError, ValueError) as error:
+        sys.exit("logic: %s: %s" % (MODEL_PARAMETERS, error))
+    define = 'MODEL_PARAMETERS="%s"' % (ROOT / MODEL_PARAMETERS)
+    log = simulate(folder, "logic_tb", ["benches/logic_tb.sv", MODEL] + LOGIC, [define],
+                   ["LSB_VOLTS=%.9g" % lsb], "logic_tb.log")
     try:
         checks, failures = parse_bench_log(log)
     except LogError as error:
@@ -102,7 +124,7 @@ def main():
 
     # reset test of the logic alone
     print("logic: reset test", file=sys.stderr)
-    log = simulate(folder, "logic_reset_tb", ["benches/logic_reset_tb.sv"] + LOGIC, [], "logic_reset_tb.log")
+    log = simulate(folder, "logic_reset_tb", ["benches/logic_reset_tb.sv"] + LOGIC, [], [], "logic_reset_tb.log")
     try:
         reset_checks, unknown = parse_reset_log(log)
     except LogError as error:

@@ -9,7 +9,7 @@
 `endif
 
 module logic_tb #(
-  parameter real LSB_VOLTS = 0.8e-3
+  parameter real LSB_VOLTS = 0.0
 );
 
   localparam real PERIOD = 5.0;
