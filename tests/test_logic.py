@@ -134,3 +134,20 @@ def test_spacing_error_counts_as_violation():
 def test_truncated_drc_report_fails():
     with pytest.raises(flow_bench.ReportError):
         flow_bench.layout_rules(read("flow_drc_truncated.lyrdb"))
+
+
+# LSB of the model's ideal parameter file
+
+def test_lsb_is_the_smallest_cell_into_the_load():
+    text = (CASES / "model_ideal.txt").read_text()
+    assert logic_bench.lsb_volts(text) == pytest.approx(0.8e-3, rel=1e-12)
+    doubled = text.replace("load outp 100 ", "load outp 200 ").replace("load outn 100 ", "load outn 200 ")
+    assert logic_bench.lsb_volts(doubled) == pytest.approx(1.6e-3, rel=1e-12)
+
+
+def test_unequal_loads_or_missing_cell_fail():
+    text = (CASES / "model_ideal.txt").read_text()
+    with pytest.raises(logic_bench.LogError, match="differ"):
+        logic_bench.lsb_volts(text.replace("load outn 100 ", "load outn 101 "))
+    with pytest.raises(logic_bench.LogError, match="BIN0"):
+        logic_bench.lsb_volts(text.replace("cell BIN0", "cell BINX"))
