@@ -257,7 +257,19 @@ The test counts every output bit that was X or Z at any check.
 Both benches run from ``benches/logic_bench.py``, the command of the bench
 ``logic``, which prints ``failures`` and ``unknown_outputs``. A missing tool
 or file, a compile error, a line that neither testbench prints, or a
-missing summary line makes the command exit with an error.
+missing summary line makes the command exit with an error. The run
+``signoff sim signoff/yerix.toml logic --corner tt`` read:
+
+==========================  ================================
+Test                        Result
+==========================  ================================
+Testbench around the model  3697 checks, 0 failures
+Reset test                  23 checks, 0 unknown output bits
+CPU time of both            3.8 s
+==========================  ================================
+
+With the planted fault ``fault_logic``, which places two logical rows on
+physical row 1, the testbench counted 2605 failures.
 
 Flow
 ----
@@ -340,4 +352,5 @@ this shortest path, less the 10 ps input bridge, the 50 ps to the midpoint
 of the 100 ps output ramp and the 56 ps of sg13g2_buf_2 that it simulates
 itself (``logicdelay`` of 388 ps). The flow bench fails when the routed
 logic's shortest fast path is below the step bench's figure plus these
-116 ps.
+116 ps. With this delay the step bench settled in 4.55 ns at ff_cold, against
+4.92 ns with the nominal 1.0 ns (step, ff_cold, 505 CPU s).
