@@ -71,10 +71,29 @@ def probed_top(name="yerix_probed"):
     return lines, ports, [cell for cell, _ in cells]
 
 
-def data_port_of_cell(netlist_text):
-    # which top-level select (ON or BIN) steers each cell
-    _, _, cells = static_path.static_top(netlist_text)
-    return {cell.name: cell.data for cell in cells}
+def data_port_of_cell():
+    """Which top-level select (ON or BIN) steers each cell, through the latch driver on either gate line."""
+    driver_ports = static_path.subckt_ports(static_path.DRIVER.read_text(), "latchdrv")
+    switch_ports = static_path.subckt_ports((ROOT / "cells" / "swpair.spice").read_text(), "swpair")
+    drivers, switches = {}, []
+    for line in static_path.logical_lines(static_path.TOP.read_text()):
+        if line[0] not in "xX":
+            continue
+        label, nodes, subckt, _ = static_path.instance(line)
+        if subckt.lower() == "latchdrv":
+            node = dict(zip(driver_ports, nodes))
+            drivers[node["GP"]] = drivers[node["GN"]] = node["D"]
+        elif subckt.lower() == "swpair":
+            switches.append(dict(zip(switch_ports, nodes)))
+    ports = {}
+    for node in switches:
+        match = re.fullmatch(r"(B?)C(\d+)", node["C"], re.IGNORECASE)
+        if not match or node["GP"] not in drivers:
+            raise static_path.PathError("no latch driver on the gate lines of cell %s" % node["C"])
+        ports[("b" if match.group(1) else "c") + match.group(2)] = drivers[node["GP"]]
+    if sorted(ports.values()) != sorted(model.CELLS):
+        raise static_path.PathError("the cells' selects are not ON0..ON14 and BIN0..BIN3 once each")
+    return ports
 
 
 def deck(header, netlist, record):
@@ -261,7 +280,7 @@ def main():
     print("model: block runs took %.1f CPU s, %d points" % (usage.ru_utime + usage.ru_stime, time.size), file=sys.stderr)
 
     # parameters of the model
-    data_port = data_port_of_cell(Path(netlist).read_text())
+    data_port = data_port_of_cell()
     parameters, residuals = extract(time, values, cells, data_port, vddd)
     parameters.notes = ["Yerix model parameters from the block runs of %s" % folder.name]
     parameters.write(folder / "model_parameters.txt")
