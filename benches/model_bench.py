@@ -141,7 +141,7 @@ def deck(header, netlist, record):
 
     vectors = ["v(clk)", "v(outp)", "v(outn)", "v(vssa)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
     lines += [".option %s" % OPTIONS, ".control", "set xtrtol=7", "save %s" % " ".join(vectors),
-              "tran 0.02n %gn 0 0.05n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
+              "tran 0.02n %gn 0 0.2n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
               "rusage all", ".endc", ".end"]
     return lines, cells, len(vectors)
 

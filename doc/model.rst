@@ -1,0 +1,146 @@
+Real-number model
+=================
+
+The model (``model/yerix_model.sv``) is SystemVerilog with real-valued
+outputs. It wraps the real ``yerix_logic``, so the RTL that is routed and
+co-simulated also drives the model. Its two outputs are the voltages of OUTP
+and OUTN against VSSA, each the exact mean over one sixteenth of a clock
+period, so a spectrum taken from them sees the continuous output and not one
+sample a clock.
+
+Equations
+---------
+
+Each of the 19 cells k carries the current I_k at 0 V on its output and loses
+G_k for each volt on the side that it feeds. At the falling CLK edge a cell
+whose select changed starts to move after the delay d of its type (unary,
+bin0 to bin3) and direction (up to OUTP, down to OUTN). The share x_k of its
+current on OUTP then moves as
+
+    x_k(t) = x_new + (x_old - x_new) [(1 - a) exp(-u / tau) + a exp(-u / tau_slow)],  u = t - t_edge - d
+
+with the fast and slow time constants and the slow share a of the same type
+and direction. The current into each side is
+
+    i_P(t) = sum_k x_k(t) (I_k - G_k v_P) (1 + b(t)) + q_P(t)
+    i_N(t) = sum_k (1 - x_k(t)) (I_k - G_k v_N) (1 + b(t)) + q_N(t)
+
+where b(t) is the disturbance of VBC and VBP. Every switching edge adds
+beta n to it, n being the units that moved, from the bias onset after the
+falling edge on, and it decays with tau_bias. The charge terms q hold two
+kinds of pulse, each of the form Q / tau exp(-u / tau):
+
+* the gate kick and the charge of node C of a switching cell, one charge a
+  unit into the side that the cell moves to and one into the side it leaves,
+  with the fast time constant of its step;
+* the kick of the masters, which follow the next code after the rising edge:
+  one charge a unit into the held side and one into the other side, with its
+  own delay and time constant.
+
+Each side ends in a single-pole load, v = R i filtered by tau_load. With no
+mismatch, no conductance and no feedthrough, the static transfer is exactly
+(2 code - 255) x 0.8 mV.
+
+Parameters
+----------
+
+The model reads a parameter file of named entries. It stops on a missing,
+repeated, unknown or garbled entry, and so does ``yerix/model.py``, which
+writes and reads the same file. ``tests/cases/model_ideal.txt`` is the ideal
+set.
+
+==============================  ===========================================
+Entry                           Values
+==============================  ===========================================
+``load outp``, ``load outn``    R (ohm) against VSSA, tau_load (s)
+``cell ON0`` .. ``cell BIN3``   I_k (A) at 0 V, G_k (S)
+``step TYPE up|down``           d (s) from the falling CLK edge, tau (s),
+                                slow share a, tau_slow (s)
+``kick TYPE up|down``           charge a unit into the side gained and into
+                                the side left (C)
+``bias recovery``               beta a unit, onset after the falling edge
+                                (s), tau_bias (s)
+``master kick``                 charge a unit into the held side and the
+                                other side (C), delay after the rising edge
+                                (s), tau (s)
+==============================  ===========================================
+
+Block runs
+----------
+
+The model bench (``benches/model_bench.py``) makes its block runs in one
+ngspice run of the whole netlist at the corner and sample of the row: logic
+through d_cosim, every analog block, the package estimate, and a 0 V ammeter
+in each output of every switch pair. The codes registered at the rising edges
+are 0, 0, 240, 255, 255 and 0, with a 1 mA test current into OUTN while the
+first code 0 is held. From the 33 ns transient the bench takes:
+
+==========================  =================================================
+Parameter                   Taken from
+==========================  =================================================
+G_k                         the change of each cell's OUTN current with the
+                            test current
+I_k                         each cell's OUTP current at code 255, taken back
+                            to 0 V with G_k
+R, tau_load                 each side's voltage over its current; the area
+                            between R times the current and the voltage on
+                            the 240-unit step
+step entries                a least-squares fit of each type's share on OUTP,
+                            leaving out the instants where a kick moves the
+                            type's total current by more than a fifth
+bias recovery               the binary cells, held on OUTN while 240 units
+                            move, from 0.8 ns after the edge
+kick entries                the charge on each side beyond the fitted share
+                            in the 2.5 ns after the edge, a unit
+master kick                 the charge on each side while 255 is held and
+                            the masters follow the next 0
+==========================  =================================================
+
+The linearity bench runs the model's static transfer in its own run, from
+the cell currents alone and the conductance between each cell alone and code
+255, so that the model and the transistors see one mismatch draw. It stops
+when the model's full-scale current misses that of the run by more than 0.05
+LSB, and prints ``model_error_lsb``, the largest difference over all 256
+codes.
+
+Spectrum
+--------
+
+The SFDR tone is 205 cycles in 4096 samples at 200 MS/s (10.0098 MHz), a
+full-scale sine rounded to the nearest code. An ideal 8-bit DAC reads 68.0
+dBc on it, where a tone of exactly 10 MHz repeats every 20 samples and puts
+the quantization error on its harmonics. The model runs 4112 clock periods
+and the spectrum is taken over the last 4096, one whole repeat of the codes,
+so no window is needed. ``sfdr_dbc`` is the fundamental over the largest
+other bin up to 100 MHz.
+
+The model is compiled once by Verilator (``make model``) and runs in about
+0.3 s. Icarus runs the same source in the logic testbench.
+
+Results
+-------
+
+=============================  ==========  ===================================
+Run                            sfdr_dbc    Worst spur
+=============================  ==========  ===================================
+model, tt, nominal             64.5        30.0 MHz (third harmonic)
+model, ss_cold, nominal        55.3        30.0 MHz
+model, ss_hot, nominal         54.4        30.0 MHz
+model, ff_cold, nominal        68.0        42.2 MHz
+model, ss_hot, samples 1, 2    53.8 to    30.0 MHz
+                               54.6
+=============================  ==========  ===================================
+
+These come from ``signoff sim`` of the model bench while it was written, on
+the extracted array. The sign-off run's figures are in the README. The
+linearity bench read ``model_error_lsb`` of 0.0096 and 0.0099 LSB at tt,
+samples 1 and 2.
+
+The block run costs about 29 CPU s and the whole bench about 30 CPU s. With a
+maximum time step of 0.2 ns in place of 0.05 ns, the tt run went from 35 to
+29 CPU s, and the SFDR moved from 65.1 to 64.5 dBc.
+
+The stretch row (56 dBc) is missed at the slow corners. The third harmonic
+there comes from the terms that grow with the number of switched units, the
+bias disturbance and the charge of node C, which are larger where the
+switches are slow.
