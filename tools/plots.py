@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from yerix import measure  # noqa: E402
+from yerix import measure, model  # noqa: E402
 
 RUNS = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff"
 
@@ -72,10 +72,36 @@ def startup(out):
     figure.savefig(out / "startup.png", dpi=90)
 
 
+def spectrum(out):
+    # the model's tone at the worst corner and sample of the run
+    records = sorted((RUNS / "yerix").glob("spec/model/*/model_tone.txt")) + sorted(RUNS.glob("yerix.sim.model/spec/model/*/model_tone.txt"))
+    if not records:
+        sys.exit("no model tone in %s; run the model bench first" % RUNS)
+    worst = None
+    for path in records:
+        signal = np.loadtxt(path)[:, 1]
+        sfdr, _ = model.sfdr_dbc(signal)
+        if worst is None or sfdr < worst[0]:
+            worst = (sfdr, path, signal)
+    sfdr, path, signal = worst
+    magnitude = np.abs(np.fft.rfft(signal - np.mean(signal)))
+    decibels = 20 * np.log10(np.maximum(magnitude / magnitude[model.TONE_CYCLES], 1e-12))
+    bins = np.arange(1, 2049)
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(bins * 200.0 / model.TONE_SAMPLES, decibels[bins], lw=0.7)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dBc")
+    axis.set_ylim(-100, 5)
+    axis.set_title("Model, 10.0098 MHz full-scale tone, %s: SFDR %.1f dBc" % (path.parent.name.replace("_", " "), sfdr))
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "model_spectrum.png", dpi=90)
+
+
 def main(out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for plot in (linearity, step, startup):
+    for plot in (linearity, step, startup, spectrum):
         plot(out)
         print("plots: %s drawn" % plot.__name__)
 
