@@ -1,16 +1,19 @@
 # Tests of the trim procedure
 
 import itertools
+from dataclasses import dataclass
 
 import numpy as np
 import pytest
 
-from yerix.trim import (CODES, CONFIRM_TOLERANCE, LIMIT, MEASURE_CODES, RESIDUAL_STEPS, TARGET_MA,
-                        TrimError, full_scale_from_pins, ladder_fs, main, pick_code, slope_window, trim,
-                        trim_at_pins, TrimLine)
+from yerix.trim import (CODES, CONFIRM_TOLERANCE, FORCE_MA, FULL_SCALE_CODE, LIMIT, MAX_ACCURACY, MEASURE_CODES,
+                        PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, Reading, TrimError, TrimLine, guard_band,
+                        ladder_fs, load_window, main, measure_loads, pick_code, planned_readings, slope_window, trim,
+                        trim_at_pins)
 
 ALL_CODES = np.arange(32)
 BIT_PAIRS = list(itertools.combinations(range(5), 2))
+ACCURACY = 0.005
 
 
 def swap_bits(code, first, second):
@@ -27,19 +30,66 @@ def shipped_error(code, sheet, gain=1.0):
     return float(ladder_fs(code, sheet, gain) / TARGET_MA - 1)
 
 
-class LadderPins:
-    def __init__(self, sheet, load_sheet=None, swap=None):
+# Tester's pin interface
+
+@dataclass(frozen=True)
+class Contact:
+    force_ohm: float = 0.0
+    sense_ohm: float = 0.0
+    lost: float = 0.0           # part of the forced current that never reaches the pad
+    kelvin: bool = True         # False: the meter senses through the force contact
+
+
+class Meter:
+    def __init__(self, source_error=0.0, noise=0.0, seed=1):
+        self.source_error = source_error
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+
+    def current(self, force_ma):
+        return force_ma * (1 + self.source_error)
+
+    def voltage(self, volts):
+        return volts * (1 + self.noise * self.random.standard_normal())
+
+
+class LadderPart:
+    """A part on the tester: ladder law, rppd loads, contacts on each output pad and a meter."""
+
+    def __init__(self, sheet, load_sheet=None, swap=None, gain=1.0, contacts=None, meter=None):
         self.sheet = sheet
         self.load_kohm = 0.1 * (load_sheet or sheet) / 260.0
         self.swap = swap
+        self.gain = gain
+        self.contacts = {"OUTP": Contact(), "OUTN": Contact()}
+        self.contacts.update(contacts or {})
+        self.meter = meter or Meter()
+        self.log = []
 
-    def force_load(self):
-        return 0.5, 0.5 * self.load_kohm
-
-    def full_scale(self, code):
+    def delivered(self, code):
         if self.swap:
             code = swap_bits(code, *self.swap)
-        return float(ladder_fs(code, self.sheet)) * self.load_kohm
+        return float(ladder_fs(code, self.sheet, self.gain))
+
+    def read(self, reading):
+        self.log.append(reading)
+        assert reading.dac_code in (0, FULL_SCALE_CODE)
+        on_pad = (reading.pad == "OUTP") == (reading.dac_code == FULL_SCALE_CODE)
+        dac = self.delivered(reading.trim_code) if on_pad else 0.0
+
+        # The sense contact carries no current, so only the force contact can drop a voltage
+        contact = self.contacts[reading.pad]
+        forced = self.meter.current(reading.force_ma) * (1 - contact.lost)
+        volts = (dac + forced) * self.load_kohm
+        if not contact.kelvin:
+            volts += forced * contact.force_ohm * 1e-3
+        return self.meter.voltage(volts)
+
+
+def single_load_trim(part, accuracy=ACCURACY):
+    # Old procedure: OUTP load only, no pair
+    load_kohm = part.read(Reading("OUTP", MEASURE_CODES[0], 0, FORCE_MA)) / FORCE_MA
+    return trim(lambda code: part.read(Reading("OUTP", code, FULL_SCALE_CODE)) / load_kohm, accuracy)
 
 
 # Measured codes
@@ -68,7 +118,7 @@ def test_any_swap_leaves_a_residual_or_breaks_the_order():
 
 @pytest.mark.parametrize("sheet", [235.0, 260.0, 281.0, 285.0])
 def test_fit_picks_the_brute_force_code(sheet):
-    result = trim(lambda code: float(ladder_fs(code, sheet)))
+    result = trim(lambda code: float(ladder_fs(code, sheet)), ACCURACY)
     error = shipped_error(result.code, sheet)
     print(f"{sheet} ohm/sq: code {result.code}, ships {error:+.2%}")
     assert result.code == brute_force_code(sheet)
@@ -86,12 +136,12 @@ def test_straight_line_through_fs_picks_one_code_off_at_281():
     print(f"281 ohm/sq: FS line picks {linear_code} ({shipped_error(linear_code, sheet):+.2%}), "
           f"law picks {best} ({shipped_error(best, sheet):+.2%})")
     assert linear_code == best - 1
-    assert trim(lambda code: float(ladder_fs(code, sheet))).code == best
+    assert trim(lambda code: float(ladder_fs(code, sheet)), ACCURACY).code == best
 
 
 @pytest.mark.parametrize("sheet, gain", [(250.0, 0.97), (270.0, 1.03)])
 def test_fit_absorbs_a_gain_error(sheet, gain):
-    result = trim(lambda code: float(ladder_fs(code, sheet, gain)))
+    result = trim(lambda code: float(ladder_fs(code, sheet, gain)), ACCURACY)
     assert result.code == brute_force_code(sheet, gain)
     assert abs(shipped_error(result.code, sheet, gain)) <= LIMIT
 
@@ -100,7 +150,7 @@ def test_fit_absorbs_a_gain_error(sheet, gain):
 def test_nearest_code_in_both_directions(fraction, expected):
     low, high = ladder_fs([16, 17])
     target = low + fraction * (high - low)
-    assert trim(lambda code: float(ladder_fs(code)), target_ma=target).code == expected
+    assert trim(lambda code: float(ladder_fs(code)), ACCURACY, target_ma=target).code == expected
 
 
 def test_nearest_code_is_nearest_in_current():
@@ -108,13 +158,13 @@ def test_nearest_code_is_nearest_in_current():
     low, high = (float(value) for value in ladder_fs([16, 17]))
     target = (2 / (1 / low + 1 / high) + (low + high) / 2) / 2
     assert abs(low - target) < abs(high - target)
-    assert trim(lambda code: float(ladder_fs(code)), target_ma=target).code == 16
+    assert trim(lambda code: float(ladder_fs(code)), ACCURACY, target_ma=target).code == 16
 
 
 @pytest.mark.parametrize("target", [1.55, 2.75])
 def test_target_outside_the_range_is_refused(target):
     with pytest.raises(TrimError, match="trim range"):
-        trim(lambda code: float(ladder_fs(code)), target_ma=target)
+        trim(lambda code: float(ladder_fs(code)), ACCURACY, target_ma=target)
 
 
 def test_pick_code_at_the_ends():
@@ -131,35 +181,223 @@ def test_slope_window_covers_the_sheet_range():
         assert low < slope < high
 
 
+# End codes
+
+@pytest.mark.parametrize("code, beyond", [(0, 1.004), (31, 0.996)])
+def test_end_code_in_limit_is_accepted(code, beyond):
+    # Aim just past the end of the range, so the end code reads 0.4% off the target
+    target = float(ladder_fs(code)) / beyond
+    result = trim(lambda trim_code: float(ladder_fs(trim_code)), ACCURACY, target_ma=target)
+    print(f"target {target:.4f} mA: code {result.code} reads {result.confirmed_ma:.4f} mA")
+    assert result.code == code
+
+
+@pytest.mark.parametrize("code, beyond", [(0, 1.012), (31, 0.988)])
+def test_end_code_outside_the_guard_band_is_rejected(code, beyond):
+    # 1.2% off is inside the 1.5% limit but outside it less a 0.5% guard band
+    target = float(ladder_fs(code)) / beyond
+    with pytest.raises(TrimError, match=f"code {code}, the end of the trim range"):
+        trim(lambda trim_code: float(ladder_fs(trim_code)), ACCURACY, target_ma=target)
+
+
+# Guard band and stated accuracy
+
+@pytest.mark.parametrize("accuracy", [0.0, 0.005, MAX_ACCURACY])
+def test_stated_accuracy_accepted(accuracy):
+    assert guard_band(accuracy) == accuracy
+
+
+@pytest.mark.parametrize("accuracy", [0.0070, 0.0081, 0.01, 0.015])
+def test_stated_accuracy_above_the_largest_is_refused(accuracy):
+    with pytest.raises(TrimError, match="accuracy .* is above 0.69%"):
+        trim_at_pins(LadderPart(260.0), accuracy)
+
+
+@pytest.mark.parametrize("accuracy, message", [
+    (None, "no reading"),
+    ("0.5%", "not a number"),
+    (True, "not a number"),
+    (float("nan"), "not finite"),
+    (-0.001, "negative"),
+])
+def test_garbled_accuracy_is_refused(accuracy, message):
+    part = LadderPart(260.0)
+    with pytest.raises(TrimError, match=message):
+        trim_at_pins(part, accuracy)
+    assert part.log == []
+
+
+def test_largest_guard_band_keeps_every_part_in_range():
+    # Half a step at code 31 is 0.81%, so an exact meter never rejects a part at 0.69%
+    sheets = np.linspace(235.0, 285.0, 201)
+    worst = 0.0
+    for sheet in sheets:
+        result = trim_at_pins(LadderPart(sheet), MAX_ACCURACY)
+        worst = max(worst, abs(result.confirmed_ma / TARGET_MA - 1))
+    print(f"largest confirmation error over {len(sheets)} sheets {worst:.3%}, window {LIMIT - MAX_ACCURACY:.2%}")
+    assert worst <= LIMIT - MAX_ACCURACY
+
+
+@pytest.mark.parametrize("factor", [1.012, 0.988])
+def test_confirmation_in_limit_but_in_the_guard_band(monkeypatch, factor):
+    # 1.2% off passes the 1.5% limit and fails it less a 0.5% guard band
+    monkeypatch.setattr("yerix.trim.CONFIRM_TOLERANCE", 0.05)
+    with pytest.raises(TrimError, match=r"outside 2.04 mA \+- 1.00%"):
+        trim(reader({16: TARGET_MA * factor}), ACCURACY)
+    assert trim(reader({16: TARGET_MA * factor}), 0.002).code == 16
+
+
 # Readings at the pins
 
 def test_pin_reading_follows_the_load():
-    assert full_scale_from_pins(0.5, 0.055, 0.204) == pytest.approx(0.204 / 0.11, rel=1e-12)
+    part = LadderPart(260.0, load_sheet=260.0 * 1.1)
+    loads = measure_loads(part)
+    assert loads.outp_ohm == pytest.approx(110.0, rel=1e-12)
+    assert loads.outn_ohm == pytest.approx(110.0, rel=1e-12)
+    result = trim_at_pins(LadderPart(260.0, load_sheet=286.0), ACCURACY)
+    assert result.readings[18] == pytest.approx(float(ladder_fs(18)), rel=1e-12)
+
+
+def test_readings_are_what_a_tester_takes():
+    part = LadderPart(260.0)
+    trim_at_pins(part, ACCURACY)
+    assert tuple(part.log[:5]) == planned_readings()
+    assert part.log[5] == Reading("OUTP", 16, FULL_SCALE_CODE)
+    assert len(part.log) == 6
 
 
 def test_ladder_and_load_both_high():
     sheet = 286.0
-    result = trim_at_pins(LadderPins(sheet))
+    result = trim_at_pins(LadderPart(sheet), ACCURACY)
     print(f"pins, 10% high: code {result.code}, ships {shipped_error(result.code, sheet):+.2%}")
     assert result.code == brute_force_code(sheet) == 23
     assert abs(shipped_error(result.code, sheet)) <= LIMIT
 
     # Divide by a nominal 100 ohm instead
-    pins = LadderPins(sheet)
-    nominal = trim(lambda code: pins.full_scale(code) / 0.1)
+    pins = LadderPart(sheet)
+    nominal = trim(lambda code: pins.read(Reading("OUTP", code, FULL_SCALE_CODE)) / 0.1, ACCURACY)
     print(f"pins over 100 ohm: code {nominal.code}, ships {shipped_error(nominal.code, sheet):+.2%}")
     assert nominal.code == 16
     assert shipped_error(nominal.code, sheet) < -LIMIT
 
 
-@pytest.mark.parametrize("forced", [(0.5, 0.0), (0.0, 0.05), (-0.5, 0.05), (0.5, None), None, (0.5,), 0.05])
-def test_garbled_load_reading(forced):
-    class Pins(LadderPins):
-        def force_load(self):
-            return forced
+@pytest.mark.parametrize("outp, outn", [(0.0, 0.2), (0.2, 0.0), (-0.2, 0.2), (None, 0.2), (0.2, None),
+                                        ("0.2", 0.2), (0.2, float("nan")), (float("inf"), 0.2)])
+def test_garbled_load_reading(outp, outn):
+    class Part(LadderPart):
+        def read(self, reading):
+            if reading.force_ma:
+                return outp if reading.pad == "OUTP" else outn
+            return super().read(reading)
 
-    with pytest.raises(TrimError):
-        trim_at_pins(Pins(260.0))
+    with pytest.raises(TrimError, match="load voltage"):
+        trim_at_pins(Part(260.0), ACCURACY)
+
+
+@pytest.mark.parametrize("force", [0.0, -2.0, None, float("nan"), "2"])
+def test_garbled_forced_current(force):
+    with pytest.raises(TrimError, match="forced current"):
+        trim_at_pins(LadderPart(260.0), ACCURACY, force_ma=force)
+
+
+# Force and sense contacts
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 286.0])
+def test_force_contact_resistance_with_kelvin(sheet):
+    contacts = {pad: Contact(force_ohm=5.0, sense_ohm=20.0) for pad in ("OUTP", "OUTN")}
+    result = trim_at_pins(LadderPart(sheet, contacts=contacts), ACCURACY)
+    print(f"{sheet} ohm/sq, 5 ohm force contacts, Kelvin: code {result.code}, "
+          f"loads {result.loads.outp_ohm:.2f} and {result.loads.outn_ohm:.2f} ohm, "
+          f"ships {shipped_error(result.code, sheet):+.2%}")
+    assert result.loads.outp_ohm == pytest.approx(100.0 * sheet / 260.0, rel=1e-12)
+    assert result.code == brute_force_code(sheet)
+    assert abs(shipped_error(result.code, sheet)) <= LIMIT
+
+
+def test_force_contact_resistance_on_one_contact():
+    # Sensing through the 5 ohm force contact reads 105 ohm on both pads, so the pair agrees
+    sheet = 260.0
+    contacts = {pad: Contact(force_ohm=5.0, kelvin=False) for pad in ("OUTP", "OUTN")}
+    part = LadderPart(sheet, contacts=contacts)
+    loads = measure_loads(part)
+    assert loads.outp_ohm == pytest.approx(105.0, rel=1e-12)
+    result = trim_at_pins(part, ACCURACY)
+    error = shipped_error(result.code, sheet)
+    print(f"one contact: loads read {loads.outp_ohm:.2f} ohm, code {result.code}, ships {error:+.2%}")
+    assert 0.04 < error < 0.06
+    assert error > LIMIT
+
+
+@pytest.mark.parametrize("sense_ohm", [0.0, 50.0, 1000.0])
+def test_sense_contact_carries_no_current(sense_ohm):
+    contacts = {pad: Contact(force_ohm=3.0, sense_ohm=sense_ohm) for pad in ("OUTP", "OUTN")}
+    result = trim_at_pins(LadderPart(260.0, contacts=contacts), ACCURACY)
+    assert result.loads.outp_ohm == pytest.approx(100.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("pad", ["OUTP", "OUTN"])
+def test_lost_forced_current_is_rejected_by_the_pair(pad):
+    # 15% lost at 286 ohm/sq reads 93.5 ohm, inside the rppd range
+    sheet = 286.0
+    part = LadderPart(sheet, contacts={pad: Contact(lost=0.15)})
+    low, high = load_window()
+    assert low < 110.0 * 0.85 < high
+    with pytest.raises(TrimError, match=r"loads read .* apart, more than 0.5%"):
+        trim_at_pins(part, ACCURACY)
+
+
+def test_lost_forced_current_ships_low_with_one_load():
+    sheet = 286.0
+    result = single_load_trim(LadderPart(sheet, contacts={"OUTP": Contact(lost=0.15)}))
+    error = shipped_error(result.code, sheet)
+    print(f"15% lost at OUTP, OUTP load only: code {result.code}, ships {error:+.2%}")
+    assert error < -0.10
+
+
+@pytest.mark.parametrize("outp, outn", [(1.006, 1.0), (1.0, 1.006), (1.004, 1.0), (1.0, 1.004)])
+def test_load_pair_in_both_orders(outp, outn):
+    # Each pad's own load is scaled by its factor
+    class Part(LadderPart):
+        def read(self, reading):
+            volts = super().read(reading)
+            return volts * (outp if reading.pad == "OUTP" else outn) if reading.force_ma else volts
+
+    if abs(outp - outn) / ((outp + outn) / 2) > PAIR_TOLERANCE:
+        with pytest.raises(TrimError, match="apart"):
+            trim_at_pins(Part(260.0), ACCURACY)
+    else:
+        assert trim_at_pins(Part(260.0), ACCURACY).loads.mismatch == pytest.approx(0.004 / 1.002, rel=1e-9)
+
+
+@pytest.mark.parametrize("pad, factor", [("OUTP", 0.8), ("OUTN", 0.8), ("OUTP", 1.3), ("OUTN", 1.3)])
+def test_load_outside_the_rppd_range(pad, factor):
+    part = LadderPart(260.0, contacts={pad: Contact(lost=1 - factor)})
+    with pytest.raises(TrimError, match=f"{pad} load reads .* outside the rppd range"):
+        trim_at_pins(part, ACCURACY)
+
+
+# Meter error
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 281.0, 286.0])
+@pytest.mark.parametrize("source_error", [-0.004, 0.004])
+def test_meter_within_its_stated_accuracy(sheet, source_error):
+    # Forced current 0.4% off and 0.02% noise, against 0.5% stated
+    result = trim_at_pins(LadderPart(sheet, meter=Meter(source_error, noise=0.0002, seed=7)), ACCURACY)
+    error = shipped_error(result.code, sheet)
+    print(f"{sheet} ohm/sq, source {source_error:+.1%}: code {result.code}, reads "
+          f"{result.confirmed_ma / TARGET_MA - 1:+.2%}, ships {error:+.2%}")
+    assert abs(error) <= LIMIT
+
+
+def test_noisy_meter_worse_than_stated_is_refused():
+    # 2% noise against 0.5% stated, 20 parts over the sheet range
+    meter = Meter(noise=0.02, seed=11)
+    reasons = []
+    for sheet in np.linspace(235.0, 285.0, 20):
+        with pytest.raises(TrimError) as caught:
+            trim_at_pins(LadderPart(sheet, meter=meter), ACCURACY)
+        reasons.append(str(caught.value).split(",")[0])
+    print("\n".join(reasons))
 
 
 # Swapped TRIM bits
@@ -167,9 +405,9 @@ def test_garbled_load_reading(forced):
 @pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
 @pytest.mark.parametrize("pair", BIT_PAIRS)
 def test_swapped_bits_reject_or_ship_in_limit(pair, sheet):
-    pins = LadderPins(sheet, swap=pair)
+    pins = LadderPart(sheet, swap=pair)
     try:
-        result = trim_at_pins(pins)
+        result = trim_at_pins(pins, ACCURACY)
     except TrimError as error:
         print(f"bits {pair} swapped, {sheet} ohm/sq: rejected ({error})")
         return
@@ -183,7 +421,7 @@ def test_bits_0_and_3_swapped(sheet):
     # Read codes 12, 18 and 25 where 5, 18 and 25 are asked for
     assert [swap_bits(code, 0, 3) for code in MEASURE_CODES] == [12, 18, 25]
     with pytest.raises(TrimError, match="slope|residual"):
-        trim_at_pins(LadderPins(sheet, swap=(0, 3)))
+        trim_at_pins(LadderPart(sheet, swap=(0, 3)), ACCURACY)
 
 
 # Garbled readings
@@ -209,17 +447,27 @@ def reader(changes):
     ("falling", {5: 2.31, 25: 1.78}, "rise"),
     ("middle low", {18: 1.70}, "rise"),
     ("middle 3% high", {18: ladder_fs(18) * 1.03}, "residual"),
+    ("middle 3% low", {18: ladder_fs(18) * 0.97}, "residual"),
     ("first 3% low", {5: ladder_fs(5) * 0.97}, "residual"),
+    ("first 3% high", {5: ladder_fs(5) * 1.03}, "residual"),
     ("last 3% low", {25: ladder_fs(25) * 0.97}, "residual"),
+    ("last 3% high", {25: ladder_fs(25) * 1.03}, "residual"),
     ("last in uA", {25: ladder_fs(25) * 1000}, "slope"),
     ("all doubled", {code: 2 * ladder_fs(code) for code in MEASURE_CODES}, "slope"),
     ("confirmation missing", {16: None}, "no reading"),
+    ("confirmation text", {16: "2.04"}, "not a number"),
     ("confirmation 1% high", {16: TARGET_MA * (1 + 2 * CONFIRM_TOLERANCE)}, "predicted"),
     ("confirmation 1% low", {16: TARGET_MA * (1 - 2 * CONFIRM_TOLERANCE)}, "predicted"),
 ])
 def test_garbled_readings_raise(name, changes, message):
     with pytest.raises(TrimError, match=message):
-        trim(reader(changes))
+        trim(reader(changes), ACCURACY)
+
+
+@pytest.mark.parametrize("target", [None, "2.04", float("nan"), 0.0, -2.04])
+def test_garbled_target(target):
+    with pytest.raises(TrimError, match="target"):
+        trim(reader({}), ACCURACY, target_ma=target)
 
 
 def test_confirmation_outside_the_limit(monkeypatch):
@@ -227,7 +475,7 @@ def test_confirmation_outside_the_limit(monkeypatch):
     monkeypatch.setattr("yerix.trim.CONFIRM_TOLERANCE", 0.05)
     for factor in (1.02, 0.98):
         with pytest.raises(TrimError, match="outside"):
-            trim(reader({16: TARGET_MA * factor}))
+            trim(reader({16: TARGET_MA * factor}), ACCURACY)
 
 
 def test_trim_error_is_a_value_error():
@@ -237,8 +485,25 @@ def test_trim_error_is_a_value_error():
 # Command line
 
 def test_command_line(capsys):
-    readings = [f"{code}={ladder_fs(code):.5f}" for code in MEASURE_CODES + (16,)]
-    assert main(readings) == 0
+    loads = ["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "0.005"]
+    readings = [f"{code}={ladder_fs(code) * 0.1:.6f}" for code in MEASURE_CODES + (16,)]
+    assert main(loads + readings) == 0
     assert "code 16" in capsys.readouterr().out
-    assert main(readings[:3]) == 1
+    assert main(loads + readings[:3]) == 1
     assert "no reading" in capsys.readouterr().err
+    assert main(["--outp-load", "0.2", "--outn-load", "0.21", "--accuracy", "0.005"] + readings) == 1
+    assert "apart" in capsys.readouterr().err
+    assert main(["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "0.01"] + readings) == 1
+    assert "accuracy" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--outp-load", "0.2", "--outn-load", "0.2", "5=0.18"],
+    ["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "half", "5=0.18"],
+    ["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "0.005", "5:0.18"],
+    ["--outn-load", "0.2", "--accuracy", "0.005", "5=0.18"],
+])
+def test_command_line_garbled(arguments):
+    with pytest.raises(SystemExit) as caught:
+        main(arguments)
+    assert caught.value.code == 2

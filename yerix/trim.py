@@ -12,12 +12,23 @@ TARGET_MA = 2.04
 LIMIT = 0.015
 CODES = range(32)
 NOMINAL_CODE = 16
+FULL_SCALE_CODE = 255
 
 # Ladder law, R(code) = ROOT_OHM + (NOMINAL_CODE - code) x SEGMENT_OHM at nominal sheet
 ROOT_OHM = 37.5e3
 SEGMENT_OHM = 488.0
 SHEET_NOMINAL = 260.0
 SHEET_RANGE = (235.0, 285.0)
+
+# Loads, read with the same forced current on both pads
+FORCE_MA = 2.0
+LOAD_NOMINAL_OHM = 100.0
+LOAD_MARGIN = 0.05
+PAIR_TOLERANCE = 0.005
+
+# Largest stated tester accuracy. The guard band takes it off the limit, and
+# the window left must hold half a trim step at code 31 (0.81%).
+MAX_ACCURACY = 0.0069
 
 # Trim codes read by the tester
 #
@@ -48,12 +59,25 @@ class TrimError(ValueError):
     pass
 
 
-class PinReader(Protocol):
-    # Force current (mA) into OUTP at DAC code 0 and return it with the OUTP voltage (V)
-    def force_load(self) -> tuple[float, float]: ...
+@dataclass(frozen=True)
+class Reading:
+    pad: str            # OUTP or OUTN
+    trim_code: int
+    dac_code: int
+    force_ma: float = 0.0
 
-    # Return the OUTP voltage (V) at DAC code 255 with TRIM at code
-    def full_scale(self, code: int) -> float: ...
+
+class Tester(Protocol):
+    # Set TRIM and the DAC code, force force_ma into the pad's force contact,
+    # and return the voltage (V) from the pad's sense contact to the VSSA sense contact
+    def read(self, reading: Reading) -> float: ...
+
+
+@dataclass(frozen=True)
+class Loads:
+    outp_ohm: float
+    outn_ohm: float
+    mismatch: float
 
 
 @dataclass(frozen=True)
@@ -73,6 +97,8 @@ class TrimResult:
     readings: dict
     predicted_ma: float
     confirmed_ma: float
+    window: float
+    loads: Optional[Loads] = None
 
 
 def ladder_fs(code, sheet=SHEET_NOMINAL, gain=1.0):
@@ -86,36 +112,79 @@ def slope_window():
     return low * (1 - SLOPE_MARGIN), high * (1 + SLOPE_MARGIN)
 
 
-def _positive(name, value):
+def load_window():
+    low, high = (LOAD_NOMINAL_OHM * sheet / SHEET_NOMINAL for sheet in SHEET_RANGE)
+    return low * (1 - LOAD_MARGIN), high * (1 + LOAD_MARGIN)
+
+
+def _number(name, value):
     if value is None:
         raise TrimError(f"{name}: no reading")
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, float, np.integer, np.floating)):
         raise TrimError(f"{name}: reading {value!r} is not a number")
     if not math.isfinite(value):
         raise TrimError(f"{name}: reading {value!r} is not finite")
-    if value <= 0:
-        raise TrimError(f"{name}: reading {value!r} is not positive")
     return float(value)
 
 
-# Pin readings
+def _positive(name, value):
+    value = _number(name, value)
+    if value <= 0:
+        raise TrimError(f"{name}: reading {value!r} is not positive")
+    return value
 
-def full_scale_from_pins(i_force, v_force, v_full_scale):
-    # Take the load from the forced reading because load and ladder are both rppd and track
-    load = _positive("forced voltage", v_force) / _positive("forced current", i_force)
-    return _positive("full-scale voltage", v_full_scale) / load
+
+def guard_band(accuracy):
+    # Refuse a tester whose stated accuracy leaves less than half a step at code 31
+    accuracy = _number("stated tester accuracy", accuracy)
+    if accuracy < 0:
+        raise TrimError(f"stated tester accuracy {accuracy!r} is negative")
+    if accuracy > MAX_ACCURACY:
+        raise TrimError(f"stated tester accuracy {accuracy:.2%} is above {MAX_ACCURACY:.2%}, "
+                        "the guard band would reject parts trimmed to the nearest code")
+    return accuracy
 
 
-def pin_read_fs(reader: PinReader) -> Callable[[int], float]:
-    forced = reader.force_load()
-    if not isinstance(forced, (tuple, list)) or len(forced) != 2:
-        raise TrimError(f"load reading {forced!r} is not a (current, voltage) pair")
-    i_force, v_force = forced
-    _positive("forced current", i_force)
-    _positive("forced voltage", v_force)
+# Readings at the pins
 
+def load_readings(force_ma=FORCE_MA):
+    # OUTP at code 0 and OUTN at full scale, each pad idle while the DAC current flows on the other
+    return (Reading("OUTP", MEASURE_CODES[0], 0, force_ma),
+            Reading("OUTN", MEASURE_CODES[0], FULL_SCALE_CODE, force_ma))
+
+
+def full_scale_reading(code):
+    return Reading("OUTP", code, FULL_SCALE_CODE)
+
+
+def planned_readings(force_ma=FORCE_MA):
+    return load_readings(force_ma) + tuple(full_scale_reading(code) for code in MEASURE_CODES)
+
+
+def measure_loads(tester: Tester, force_ma=FORCE_MA) -> Loads:
+    force_ma = _positive("forced current", force_ma)
+    outp, outn = (_positive(f"{reading.pad} load voltage", tester.read(reading)) / force_ma * 1e3
+                  for reading in load_readings(force_ma))
+
+    # Check each load against the rppd range
+    low, high = load_window()
+    for pad, ohm in (("OUTP", outp), ("OUTN", outn)):
+        if not low <= ohm <= high:
+            raise TrimError(f"{pad} load reads {ohm:.2f} ohm, outside the rppd range {low:.1f} to {high:.1f} ohm, "
+                            "open or lossy force contact")
+
+    # Compare the pair. Both loads track the sheet, so a lossy contact on one pad shows here
+    mismatch = abs(outp - outn) / ((outp + outn) / 2)
+    if mismatch > PAIR_TOLERANCE:
+        raise TrimError(f"loads read {outp:.2f} ohm on OUTP and {outn:.2f} ohm on OUTN, {mismatch:.2%} apart, "
+                        f"more than {PAIR_TOLERANCE:.1%}, part of the forced current lost")
+    return Loads(outp, outn, mismatch)
+
+
+def pin_read_fs(tester: Tester, loads: Loads) -> Callable[[int], float]:
+    # Divide each OUTP reading by the OUTP load, its own side
     def read_fs(code):
-        return full_scale_from_pins(i_force, v_force, reader.full_scale(code))
+        return _positive(f"code {code}", tester.read(full_scale_reading(code))) / loads.outp_ohm * 1e3
 
     return read_fs
 
@@ -150,11 +219,6 @@ def fit_line(readings):
 
 
 def pick_code(line, target_ma=TARGET_MA):
-    # Refuse a target beyond half a step outside the range
-    target_code = (1.0 / target_ma - line.intercept) / line.slope
-    if not CODES[0] - 0.5 <= target_code <= CODES[-1] + 0.5:
-        raise TrimError(f"target {target_ma} mA needs code {target_code:.2f}, outside the trim range")
-
     predicted = line.full_scale(CODES)
     if np.any(predicted <= 0):
         raise TrimError("fitted line predicts a non-positive full scale")
@@ -163,8 +227,9 @@ def pick_code(line, target_ma=TARGET_MA):
 
 # Procedure
 
-def trim(read_fs: Callable[[int], Optional[float]], target_ma=TARGET_MA) -> TrimResult:
+def trim(read_fs: Callable[[int], Optional[float]], accuracy, target_ma=TARGET_MA, loads=None) -> TrimResult:
     target_ma = _positive("target", target_ma)
+    window = LIMIT - guard_band(accuracy)
     readings = {code: _positive(f"code {code}", read_fs(code)) for code in MEASURE_CODES}
     line = fit_line(readings)
     code = pick_code(line, target_ma)
@@ -174,26 +239,56 @@ def trim(read_fs: Callable[[int], Optional[float]], target_ma=TARGET_MA) -> Trim
     confirmed = _positive(f"confirmation at code {code}", read_fs(code))
     if abs(confirmed / predicted - 1) > CONFIRM_TOLERANCE:
         raise TrimError(f"code {code} reads {confirmed:.4f} mA against {predicted:.4f} mA predicted")
-    if abs(confirmed / target_ma - 1) > LIMIT:
-        raise TrimError(f"code {code} reads {confirmed:.4f} mA, outside {target_ma} mA +- {LIMIT:.1%}")
-    return TrimResult(code, line, readings, predicted, confirmed)
+
+    # Accept inside the limit less the guard band
+    error = confirmed / target_ma - 1
+    if abs(error) > window:
+        accepted = f"outside {target_ma} mA +- {window:.2%} (limit {LIMIT:.1%} less the guard band)"
+        if code in (CODES[0], CODES[-1]):
+            raise TrimError(f"code {code}, the end of the trim range, reads {confirmed:.4f} mA, {accepted}")
+        raise TrimError(f"code {code} reads {confirmed:.4f} mA, {accepted}")
+    return TrimResult(code, line, readings, predicted, confirmed, window, loads)
 
 
-def trim_at_pins(reader: PinReader, target_ma=TARGET_MA) -> TrimResult:
-    return trim(pin_read_fs(reader), target_ma)
+def trim_at_pins(tester: Tester, accuracy, target_ma=TARGET_MA, force_ma=FORCE_MA) -> TrimResult:
+    guard_band(accuracy)
+    loads = measure_loads(tester, force_ma)
+    return trim(pin_read_fs(tester, loads), accuracy, target_ma, loads)
 
 
 # Command line
 
+class TableTester:
+    def __init__(self, loads, full_scale):
+        self.loads = loads
+        self.full_scale = full_scale
+
+    def read(self, reading):
+        if reading.force_ma:
+            return self.loads[reading.pad]
+        return self.full_scale.get(reading.trim_code)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m yerix.trim",
-        description="Pick the TRIM code from full-scale readings given as CODE=MA. "
-                    f"Read codes {', '.join(map(str, MEASURE_CODES))} first, then add the "
-                    "reading at the code that the first run asks for.")
-    parser.add_argument("readings", nargs="+", metavar="CODE=MA")
+        description="Pick the TRIM code from the tester's voltages, each sensed against VSSA. "
+                    f"Read codes {', '.join(map(str, MEASURE_CODES))} at DAC code {FULL_SCALE_CODE} on OUTP first, "
+                    "then add the reading at the code that the first run asks for.")
+    parser.add_argument("readings", nargs="+", metavar="CODE=V", help="OUTP voltage at DAC code 255 and this trim code")
+    parser.add_argument("--accuracy", required=True, help="stated tester accuracy of a full-scale reading, as a fraction")
+    parser.add_argument("--outp-load", required=True, metavar="V", help="OUTP voltage with the current forced at DAC code 0")
+    parser.add_argument("--outn-load", required=True, metavar="V", help="OUTN voltage with the current forced at DAC code 255")
+    parser.add_argument("--force", type=float, default=FORCE_MA, metavar="MA", help="forced current")
     parser.add_argument("--target", type=float, default=TARGET_MA, help="target full scale in mA")
     arguments = parser.parse_args(argv)
+
+    # Parse every number, refusing text
+    def number(text):
+        try:
+            return float(text)
+        except ValueError:
+            parser.error(f"cannot read {text!r} as a number")
 
     table = {}
     for item in arguments.readings:
@@ -201,14 +296,16 @@ def main(argv=None):
         try:
             table[int(code)] = float(value)
         except ValueError:
-            parser.error(f"cannot read {item!r} as CODE=MA")
+            parser.error(f"cannot read {item!r} as CODE=V")
+    tester = TableTester({"OUTP": number(arguments.outp_load), "OUTN": number(arguments.outn_load)}, table)
 
     try:
-        result = trim(table.get, arguments.target)
+        result = trim_at_pins(tester, number(arguments.accuracy), arguments.target, arguments.force)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code {result.code}, predicted {result.predicted_ma:.4f} mA, read {result.confirmed_ma:.4f} mA, "
+          f"loads {result.loads.outp_ohm:.2f} and {result.loads.outn_ohm:.2f} ohm, "
           f"residual {result.line.residual_steps:.3f} steps")
     return 0
 
