@@ -13,10 +13,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 from yerix import measure, trim  # noqa: E402
 import static_path  # noqa: E402
 
-FORCE_MA = 2.0
 TESTER_TEMP = 27
 TESTER_VDD = 1.2
 OPTIONS = "reltol=1e-4"
+
+# Tester's pin interface. Each output pad has a force and a sense contact, and
+# the meter's low side senses the VSSA pad, so no reading carries the drop of
+# the forced or the DAC current in a contact or in the VSSA package.
+FORCE_CONTACT_OHM = 3.0
+SENSE_CONTACT_OHM = 3.0
+TESTER_ACCURACY = 0.005
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
                     r"timestep too small|no such vector|is not available")
@@ -35,20 +41,21 @@ class BenchError(Exception):
     pass
 
 
-class BenchReader:
-    """Pin readings of one part through ngspice, one operating point a reading.
+class BenchTester:
+    """The tester's readings of one part through ngspice, one operating point a reading.
 
     The DAC code and TRIM are static inputs, so every reading is the operating
-    point at its own trim code and DAC code. Beside each pin voltage the reader
-    keeps the current that the part delivers into OUTP, summed over the
+    point at its own trim code and DAC code. Beside each full-scale reading the
+    tester keeps the current that the part delivers into OUTP, summed over the
     OUTP-side switch devices. Kit cells hold the switch gates at the rails
     that the latch drivers hold, so no clock runs.
     """
 
-    def __init__(self, folder, header_text, netlist):
+    def __init__(self, folder, header_text, netlist, plan):
         self.folder = folder
         self.header_text = header_text
         self.netlist = netlist
+        self.plan = tuple(plan)
         netlist_text = Path(netlist).read_text()
         self.top, self.ports, cells = static_path.static_top(netlist_text)
         probes = static_path.probes(cells, static_path.outp_devices(netlist_text))
@@ -57,26 +64,40 @@ class BenchReader:
         self.readings = {}
         self.delivered = {}
 
+    def pins(self):
+        # force and sense contacts on OUTP and OUTN, sense contact on VSSA
+        lines = []
+        for pad in ("outp", "outn"):
+            lines += ["IFORCE%s 0 %s_force 0" % (pad.upper(), pad),
+                      "RFORCE%s %s_force %s %g" % (pad.upper(), pad, pad, FORCE_CONTACT_OHM),
+                      "RSENSE%s %s %s_sense %g" % (pad.upper(), pad, pad, SENSE_CONTACT_OHM)]
+        return lines + ["RSENSEVSSA vssa vssa_sense %g" % SENSE_CONTACT_OHM]
+
     def run(self, steps, header_text=None):
-        """Operating points for (trim code, DAC at full scale, forced current) steps; returns v(outp) and the delivered current of each."""
+        """Operating points for trim.Reading steps; returns the sensed voltages and the delivered current of each."""
         self.runs += 1
         name = "reading%d" % self.runs
         header_text = header_text or self.header_text
         (self.folder / (name + ".header.spice")).write_text(header_text)
         vdd = static_path.header_value(header_text, "vdd")
         vddd = static_path.header_value(header_text, "vddd")
+        senses = ["v(outp_sense)", "v(outn_sense)", "v(vssa_sense)"]
 
         deck = ["* Yerix trim reading"] + static_path.includes(name + ".header.spice", self.netlist) + self.top
-        deck += static_path.fixture(self.ports, steps[0][0])
+        deck += static_path.fixture(self.ports, steps[0].trim_code)
         deck += ["VDATA data_s 0 0"] + ["R%s data_s %s 50" % (port, port.lower()) for port in static_path.data_ports(self.ports)]
-        deck += ["IFORCE 0 outp 0", ".option %s" % OPTIONS, ".control"]
-        for number, (code, full_scale, force) in enumerate(steps):
-            deck += ["alter vt%d dc = %g" % (bit, vdd if code >> bit & 1 else 0) for bit in range(5)]
-            deck += ["alter vdata dc = %g" % (vddd if full_scale else 0), "alter iforce dc = %gm" % (FORCE_MA if force else 0),
-                     "op", "echo reading %d" % number, "print v(outp)"] + ["print %s" % probe for probe in self.probes]
+        deck += self.pins() + [".option %s" % OPTIONS, ".control"]
+        for number, step in enumerate(steps):
+            if step.dac_code not in (0, trim.FULL_SCALE_CODE) or step.pad not in ("OUTP", "OUTN"):
+                raise BenchError("the bench reads DAC codes 0 and %d on OUTP or OUTN, not %s" % (trim.FULL_SCALE_CODE, step))
+            deck += ["alter vt%d dc = %g" % (bit, vdd if step.trim_code >> bit & 1 else 0) for bit in range(5)]
+            deck += ["alter vdata dc = %g" % (vddd if step.dac_code else 0)]
+            deck += ["alter iforce%s dc = %gm" % (pad.lower(), step.force_ma if pad == step.pad else 0) for pad in ("OUTP", "OUTN")]
+            deck += ["op", "echo reading %d" % number] + ["print %s" % sense for sense in senses]
+            deck += ["print %s" % probe for probe in self.probes]
         deck += [".endc", ".end"]
         (self.folder / (name + ".sp")).write_text("\n".join(deck) + "\n")
-        print("trim: %s, steps %s" % (name, steps), file=sys.stderr)
+        print("trim: %s, %d operating points" % (name, len(steps)), file=sys.stderr)
 
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
@@ -89,29 +110,27 @@ class BenchReader:
         if len(parts) != 2 * len(steps) + 1 or [int(number) for number in parts[1::2]] != list(range(len(steps))):
             raise BenchError("%s.log holds %d readings, expected %d" % (name, len(parts) // 2, len(steps)))
         results = []
-        for (code, full_scale, force), text in zip(steps, parts[2::2]):
-            values = measure.read_printed(text, ["v(outp)"] + self.probes)
-            current = measure.branch_current(values[1:]) * 1e3 if full_scale else None
-            results.append((float(values[0]), current))
-            print("trim: trim code %2d, %s: OUTP %.3f mV%s" % (code, "full scale" if full_scale else "code 0, forced",
-                  values[0] * 1e3, ", %.4f mA delivered" % current if full_scale else ""), file=sys.stderr)
+        for step, text in zip(steps, parts[2::2]):
+            values = measure.read_printed(text, senses + self.probes)
+            outp, outn, vssa = values[:3]
+            volts = (outp if step.pad == "OUTP" else outn) - vssa
+            current = measure.branch_current(values[3:]) * 1e3 if step.dac_code else None
+            results.append((float(volts), current))
+            print("trim: trim code %2d, DAC code %3d, %s: %s %.3f mV to VSSA (%.3f mV to the bench ground)%s"
+                  % (step.trim_code, step.dac_code, "%g mA forced" % step.force_ma if step.force_ma else "nothing forced",
+                     step.pad, volts * 1e3, (volts + vssa) * 1e3,
+                     ", %.4f mA delivered into OUTP" % current if current is not None else ""), file=sys.stderr)
         return results
 
-    def force_load(self):
-        # read the load and the three measurement codes in one run
-        codes = list(trim.MEASURE_CODES)
-        results = self.run([(codes[0], False, True)] + [(code, True, False) for code in codes])
-        for code, (level, current) in zip(codes, results[1:]):
-            self.readings[code] = level
-            self.delivered[code] = current
-        return FORCE_MA, results[0][0]
-
-    def full_scale(self, code):
-        if code in self.readings:
-            return self.readings.pop(code)
-        (level, current), = self.run([(code, True, False)])
-        self.delivered[code] = current
-        return level
+    def read(self, reading):
+        # run every planned reading still missing in one ngspice run
+        if reading not in self.readings:
+            batch = [step for step in self.plan if step not in self.readings] if reading in self.plan else [reading]
+            for step, (volts, current) in zip(batch, self.run(batch)):
+                self.readings[step] = volts
+                if not step.force_ma and step.pad == "OUTP" and step.dac_code == trim.FULL_SCALE_CODE:
+                    self.delivered[step.trim_code] = current
+        return self.readings[reading]
 
 
 def main():
@@ -120,27 +139,37 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     # trim as the tester does, at 27 C and 1.2 V
-    reader = BenchReader(folder, header_at(header_text, TESTER_TEMP, TESTER_VDD), netlist)
+    tester_header = header_at(header_text, TESTER_TEMP, TESTER_VDD)
+    tester = BenchTester(folder, tester_header, netlist, trim.planned_readings())
     try:
-        result = trim.trim_at_pins(reader)
+        result = trim.trim_at_pins(tester, TESTER_ACCURACY)
     except (BenchError, trim.TrimError) as error:
         sys.exit("trim: %s" % error)
-    print("trim: code %d chosen, %.4f mA predicted, %.4f mA at the pins, %.4f mA delivered"
-          % (result.code, result.predicted_ma, result.confirmed_ma, reader.delivered[result.code]), file=sys.stderr)
+    delivered = tester.delivered[result.code]
+    print("trim: code %d chosen, loads %.3f and %.3f ohm, %.4f mA predicted, %.4f mA at the pins, %.4f mA delivered"
+          % (result.code, result.loads.outp_ohm, result.loads.outn_ohm, result.predicted_ma, result.confirmed_ma,
+             delivered), file=sys.stderr)
 
     # Hold the code at the run's own supply and temperature. TRIM is a static
     # input from the trim store, so the part settles to this operating point
     # after any power-up; the startup bench covers the way there.
-    try:
-        (_, held), = reader.run([(result.code, True, False)], header_text)
-    except BenchError as error:
-        sys.exit("trim: %s" % error)
+    if tester_header == header_text:
+        held = delivered
+        print("trim: the run is at the tester's 27 C and 1.2 V, so the held code is the confirmation's operating point",
+              file=sys.stderr)
+    else:
+        try:
+            (_, held), = tester.run([trim.full_scale_reading(result.code)], header_text)
+        except BenchError as error:
+            sys.exit("trim: %s" % error)
     print("trim_code = %d" % result.code)
-    print("fs_trim_ma = %.5f" % reader.delivered[result.code])
+    print("fs_trim_ma = %.5f" % delivered)
     print("tester_fs_ma = %.5f" % result.confirmed_ma)
     print("fs_hold_ma = %.5f" % held)
+    print("load_outp_ohm = %.4f" % result.loads.outp_ohm)
+    print("load_outn_ohm = %.4f" % result.loads.outn_ohm)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("trim: %d ngspice runs, %.1f CPU s" % (reader.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
+    print("trim: %d ngspice runs, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
 
 
 if __name__ == "__main__":
