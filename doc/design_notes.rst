@@ -192,6 +192,10 @@ Design failures
   Cause: The error pattern of the bench matched the warning.
   Fix: It matches only real ngspice errors.
 
+**benches.** The tester read 2.0398 mA where the part delivered 2.0489 mA, 0.44% low (trim, tt, 27 C and 1.2 V).
+  Cause: The tester's voltages were read against the bench ground, so each carried the drop of the VSSA current in the 0.5 ohm package estimate. The load reading carries the forced and the DAC current there, the full-scale reading only the DAC current.
+  Fix: The voltmeter's low side senses the VSSA pad, and each output pad has its own force and sense contacts. The tester then reads 2.0489 mA.
+
 **benches.** The array bench stopped at tt, sample 10, with 'timestep too small' after gmin and source stepping.
   Cause: Newton from zero did not find the bias loop's solution.
   Fix: A ``.nodeset`` near the bias solution; every sample and corner then converges.

@@ -117,9 +117,9 @@ from a review of the revised plan.
    * - R17
      - The trim rows printed the tester's own pins-only reading, so an error of the pin method would pass unseen.
      - high
-     - ``fs_trim_ma`` and ``fs_hold_ma`` are the summed drain currents of the OUTP switches at code 255, and ``tester_fs_ma`` is printed beside them.
-     - ``trim`` bench; the load check and guard band of the procedure come with the finished procedure
-     - in part: the rows take the delivered current; the procedure's load check and guard band are not built
+     - ``fs_trim_ma`` and ``fs_hold_ma`` are the summed drain currents of the OUTP switches at code 255, and ``tester_fs_ma`` is printed beside them. The procedure checks each load against the rppd range and keeps a guard band of the stated tester accuracy.
+     - ``trim`` bench, ``tests/test_trim.py`` (load range, guard band, end codes)
+     - yes: at tt the tester reads 2.0489 mA, the delivered current (trim, tt, 27 C and 1.2 V)
    * - R18
      - All grounds were one ideal node and the supplies had 0.2 ohm, so the VDDD droop of a full-scale transition and its effect on the latch delays were not seen.
      - medium
@@ -154,8 +154,8 @@ from a review of the revised plan.
      - A contact resistance in the force path or a part of the forced current lost ships a part 5% high or 15% low, and a guard band above 0.69% rejects good parts.
      - high
      - Separate force and sense contacts, both loads read, a 0.5% pair check and a tester accuracy of 0.69% or better.
-     - pytest cases and the ``trim`` bench
-     - no, comes with the finished trim procedure
+     - ``tests/test_trim.py`` (5 ohm force contacts, 15% of the forced current lost at either pad, load pair in both orders, meter within and beyond its stated accuracy, stated accuracy above 0.69%), ``trim`` bench with 3 ohm force and sense contacts
+     - yes
    * - R24
      - A model fault aimed at ``model_agreement`` cannot fail it, because the model takes its parameters from the same patched netlist.
      - medium

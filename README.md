@@ -95,9 +95,48 @@ The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK un
 
 ## Trim
 
-The tester trims each part once at 27 C and 1.2 V, from the pins alone. It forces 2 mA into OUTP at code 0 to measure the load, so the reading does not depend on the sheet resistance that the ladder and the loads share. It then reads the full-scale voltage at trim codes 5, 18 and 25, in which every TRIM bit has a different pattern, fits 1/FS as a straight line in the code, and picks the nearest code to 2.04 mA. A slope outside the ladder law's range, a residual above a quarter step, identical or falling readings, or a confirmation reading at the chosen code more than 0.5% from the fit, reject the part. The chip's trim store then holds the code as the static input TRIM[4:0].
+The tester trims each part once at 27 C and 1.2 V, from the pins alone, and the chip's trim store then holds the chosen code as the static input TRIM[4:0]. The procedure is `trim_at_pins` in `yerix/trim.py`, and `python3 -m yerix.trim` runs it on readings that you type in.
 
-The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's pins-only reading is printed beside it (`tester_fs_ma`). The procedure does not yet force and sense through separate contacts, compare both loads or keep a guard band for the meter; that work stands in `signoff/pending`.
+Each output pad takes two contacts: a force contact, which carries the forced current, and a sense contact to the voltmeter. The voltmeter's low side senses the VSSA pad. No current flows in a sense contact, so neither its resistance nor the drop of the forced current in the force contact enters a reading. With force and sense on one contact, 5 ohm of contact resistance reads 105 ohm and ships a part 5% high. A reading against the tester's ground instead of the VSSA pad carries the drop of the VSSA current in the package, which reads 0.44% low at tt (trim bench).
+
+| Pin | Connection |
+|---|---|
+| OUTP, OUTN | force contact to the current source, sense contact to the voltmeter |
+| VSSA | ground return, and a sense contact to the voltmeter's low side |
+| TRIM[4:0] | the trim code of each reading |
+| D[7:0], CLK | the DAC code of each reading, registered before it is read |
+
+The tester takes these readings, the forced current being 2 mA:
+
+| Step | TRIM | DAC code | Forced | Read | Gives |
+|---|---|---|---|---|---|
+| 1 | 5 | 0 | into OUTP | OUTP | load of OUTP |
+| 2 | 5 | 255 | into OUTN | OUTN | load of OUTN |
+| 3 | 5, 18, 25 | 255 | none | OUTP | full scale at each code, over the OUTP load |
+| 4 | chosen | 255 | none | OUTP | confirmation, over the OUTP load |
+
+In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%, because the rppd range alone allows plus or minus 10% and a contact that loses 15% of the forced current at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low.
+
+The law of the ladder makes 1/FS a straight line in the code, and that line is fitted through the three readings. Codes 5, 18 and 25 give every TRIM bit its own pattern, so a swapped bit order either breaks the rise of the readings with the code or leaves a residual of at least 1.1 steps. The chosen code is the one whose predicted full scale is nearest 2.04 mA, and where the target lies past either end of the range the end code (0 or 31) is chosen and judged like any other.
+
+You must state the tester's accuracy of a full-scale reading (`accuracy`, as a fraction). It is taken off the 1.5% limit as a guard band, and the part is accepted when its confirmation reads within 2.04 mA plus or minus (1.5% less the accuracy). The accuracy must be 0.69% or better, because the window left must hold half a trim step at code 31 (0.81%), so that a part trimmed to the nearest code is never rejected by an exact meter. Random meter error shows in the load pair, the residual and the confirmation, and a meter much noisier than stated is rejected there. A systematic error of the forced current cannot be seen from the pins, and the guard band covers it only up to the stated accuracy.
+
+| Reject | Usual cause |
+|---|---|
+| stated tester accuracy above 0.69%, negative or not a number | the tester is not fit to trim |
+| a reading, the forced current or the target missing, not a number, not finite or not positive | meter or handler fault |
+| a load outside 85.9 to 115.1 ohm (the rppd range and 5%) | open or lossy force contact |
+| loads more than 0.5% apart | part of the forced current lost at one pad |
+| identical readings | meter stuck |
+| readings that do not rise with the code | TRIM not reaching the part, garbled readings |
+| 1/FS slope not negative, or outside its window | readings in the wrong unit, a swapped bit order |
+| 1/FS residual above 0.25 steps | garbled readings, a noisy meter, swapped TRIM bits |
+| fitted line with a non-positive full scale | garbled readings |
+| confirmation more than 0.5% from the prediction | the chosen code misread, a swapped bit order |
+| confirmation outside the limit less the guard band | the part cannot be trimmed into the window |
+| end code (0 or 31) outside the limit less the guard band | the target lies outside the trim range |
+
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. The fs_trimmed and fs_held rows of the results table come from the CI run of the previous procedure, which read against the bench ground. At tt this procedure picks the same code 16, and the tester reads 2.0489 mA, the delivered current (trim, tt, at 27 C and 1.2 V).
 
 ## Documents
 
