@@ -15,7 +15,10 @@ import static_path  # noqa: E402
 
 TESTER_TEMP = 27
 TESTER_VDD = 1.2
-OPTIONS = "reltol=1e-4"
+# Plain Newton from the initial guess never converges on this circuit, and
+# each operating point then goes through gmin stepping anyway. Skipping the
+# first attempt takes about a tenth off the iterations.
+OPTIONS = "reltol=1e-4 noopiter"
 
 # Tester's pin interface. Each output pad has a force and a sense contact, and
 # the meter's low side senses the VSSA pad, so no reading carries the drop of
@@ -74,7 +77,7 @@ class BenchTester:
         return lines + ["RSENSEVSSA vssa vssa_sense %g" % SENSE_CONTACT_OHM]
 
     def run(self, steps, header_text=None):
-        """Operating points for trim.Reading steps; returns the sensed voltages and the delivered current of each."""
+        """Operating points for trim.Reading steps; returns the sensed voltage and the delivered current of each."""
         self.runs += 1
         name = "reading%d" % self.runs
         header_text = header_text or self.header_text
@@ -116,9 +119,10 @@ class BenchTester:
             volts = (outp if step.pad == "OUTP" else outn) - vssa
             current = measure.branch_current(values[3:]) * 1e3 if step.dac_code else None
             results.append((float(volts), current))
+            forced = "%g mA forced" % step.force_ma if step.force_ma else "nothing forced"
             print("trim: trim code %2d, DAC code %3d, %s: %s %.3f mV to VSSA (%.3f mV to the bench ground)%s"
-                  % (step.trim_code, step.dac_code, "%g mA forced" % step.force_ma if step.force_ma else "nothing forced",
-                     step.pad, volts * 1e3, (volts + vssa) * 1e3,
+                  % (step.trim_code, step.dac_code, forced, step.pad,
+                     volts * 1e3, (volts + vssa) * 1e3,
                      ", %.4f mA delivered into OUTP" % current if current is not None else ""), file=sys.stderr)
         return results
 
