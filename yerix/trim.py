@@ -184,7 +184,7 @@ def measure_loads(tester: Tester, force_ma=FORCE_MA) -> Loads:
 def pin_read_fs(tester: Tester, loads: Loads) -> Callable[[int], float]:
     # Divide each OUTP reading by the OUTP load, its own side
     def read_fs(code):
-        return _positive(f"code {code}", tester.read(full_scale_reading(code))) / loads.outp_ohm * 1e3
+        return _positive(f"OUTP voltage at trim code {code}", tester.read(full_scale_reading(code))) / loads.outp_ohm * 1e3
 
     return read_fs
 
