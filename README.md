@@ -97,7 +97,7 @@ The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK un
 
 The tester trims each part once at 27 C and 1.2 V, from the pins alone, and the chip's trim store then holds the chosen code as the static input TRIM[4:0]. The procedure is `trim_at_pins` in `yerix/trim.py`, and `python3 -m yerix.trim` runs it on readings that you type in.
 
-Each output pad takes two contacts: a force contact, which carries the forced current, and a sense contact to the voltmeter. The voltmeter's low side senses the VSSA pad. No current flows in a sense contact, so neither its resistance nor the drop of the forced current in the force contact enters a reading. With force and sense on one contact, 5 ohm of contact resistance reads 105 ohm and ships a part 5% high. A reading against the tester's ground instead of the VSSA pad carries the drop of the VSSA current in the package, which reads 0.44% low at tt (trim bench).
+Each output pad takes two contacts: a force contact, which carries the forced current, and a sense contact to the voltmeter. The voltmeter's low side senses the VSSA pad. No current flows in a sense contact, so neither its resistance nor the drop of the forced current in the force contact enters a reading. With force and sense on one contact, 5 ohm of contact resistance reads 105 ohm and ships a part 5% high. A reading against the tester's ground instead of the VSSA pad carries the drop of the VSSA current in the package, which reads 0.44% low (trim, tt, 27 C and 1.2 V).
 
 | Pin | Connection |
 |---|---|
@@ -136,7 +136,7 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 | confirmation outside the limit less the guard band | the part cannot be trimmed into the window |
 | end code (0 or 31) outside the limit less the guard band | the target lies outside the trim range |
 
-The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. The fs_trimmed and fs_held rows of the results table come from the CI run of the previous procedure, which read against the bench ground. At tt this procedure picks the same code 16, and the tester reads 2.0489 mA, the delivered current (trim, tt, at 27 C and 1.2 V).
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. The fs_trimmed and fs_held rows of the results table come from the CI run of the previous procedure, which read against the bench ground. At tt this procedure reads both loads at 99.89 ohm, without the force contacts, picks the same code 16, and reads 2.0489 mA, the delivered current (trim, tt, 27 C and 1.2 V).
 
 ## Documents
 
