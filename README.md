@@ -19,8 +19,8 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0489 to 2.0589 mA (codes 8 to 23) | trim, CI run, every corner at 27 C and 1.2 V |
-| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0362 to 2.0727 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
+| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0301 to 2.0498 mA (codes 8 to 22) | trim, every corner at 27 C and 1.2 V, `signoff sim` of the Kelvin procedure (the CI run of the previous procedure read 2.0489 to 2.0589 mA) |
+| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0129 to 2.0606 mA | trim, every corner at -40 and 85 C, 1.08 and 1.32 V, `signoff sim` of the Kelvin procedure (CI run: 2.0362 to 2.0727 mA) |
 | inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, tt, samples 1 to 10, second clean-clone run (the first stopped 9 samples on the bench's drift check, before the 6 ns step fix) |
 | dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.108 LSB (sample 2) | as inl |
 | settling: full-scale step with a different code registered | at most 3 ns | missed: 3.96 ns at ss_hot, 4.92 ns at ff_cold, not settled at tt, no convergence at ss_cold | step, CI run; pending |
@@ -136,7 +136,7 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 | confirmation outside the limit less the guard band | the part cannot be trimmed into the window |
 | end code (0 or 31) outside the limit less the guard band | the target lies outside the trim range |
 
-The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. The fs_trimmed and fs_held rows of the results table come from the CI run of the previous procedure, which read against the bench ground. At tt this procedure reads both loads at 99.89 ohm, without the force contacts, picks the same code 16, and reads 2.0489 mA, the delivered current (trim, tt, 27 C and 1.2 V).
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. At every corner the tester's reading matches the delivered current to 0.01 uA (trim, every corner, `signoff sim`, 20 runs of 32 to 46 CPU s, 805 CPU s in all). The previous procedure read against the bench ground, 0.44% low at tt and 0.37% low at ss_cold, where it picked code 23 and shipped 2.0589 mA against 2.0301 mA at code 22 now (trim, ss_cold, 27 C and 1.2 V). At tt this procedure reads both loads at 99.89 ohm, without the force contacts, picks the same code 16, and reads 2.0489 mA, the delivered current (trim, tt, 27 C and 1.2 V).
 
 ## Documents
 
