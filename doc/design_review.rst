@@ -119,7 +119,7 @@ from a review of the revised plan.
      - high
      - ``fs_trim_ma`` and ``fs_hold_ma`` are the summed drain currents of the OUTP switches at code 255, and ``tester_fs_ma`` is printed beside them. The procedure checks each load against the rppd range and keeps a guard band of the stated tester accuracy.
      - ``trim`` bench, ``tests/test_trim.py`` (load range, guard band, end codes)
-     - yes: at tt the tester reads 2.0489 mA, the delivered current (trim, tt, 27 C and 1.2 V)
+     - yes: the tester reads the delivered current to 0.01 uA at every corner (trim, every corner, 27 C and 1.2 V)
    * - R18
      - All grounds were one ideal node and the supplies had 0.2 ohm, so the VDDD droop of a full-scale transition and its effect on the latch delays were not seen.
      - medium
