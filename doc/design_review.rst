@@ -52,14 +52,14 @@ from a review of the revised plan.
      - A tone of exactly 10 MHz repeats every 20 samples, so an ideal 8-bit DAC reads 48.9 to 59.1 dBc.
      - high
      - The model tone is 205 cycles in 4096 samples (10.0098 MHz).
-     - pytest of the FFT
-     - no, the model is not built
+     - ``tests/test_model.py`` (the ideal 8-bit tone at the chosen bin and the ideal model both read 68.0 dBc, injected spurs read their own level); model bench
+     - yes
    * - R7
      - Block runs and the whole-DAC run draw different mismatch, so model agreement passes or fails by luck.
      - high
      - The model takes its cell currents from the same ngspice run as the static transfer it is compared with.
-     - ``linearity`` bench, which measures each cell's current alone in the run that sweeps all 256 codes; row ``model_agreement``
-     - no, the model is not built
+     - ``linearity`` bench, which measures each cell's current alone in the run that sweeps all 256 codes and stops when the model's full-scale current misses the run's by more than 0.05 LSB; row ``model_agreement``
+     - yes: ``model_error_lsb`` 0.0096 and 0.0099 LSB (linearity, tt, samples 1 and 2)
    * - R8
      - A schematic with one device per cell cannot match a layout of 16 separate stacks per cell, so LVS fails.
      - high
@@ -82,8 +82,8 @@ from a review of the revised plan.
      - SFDR taken from one settled sample per clock cannot see switching and settling distortion. A rise-fall skew of 0.3 ns gives -48 dBc that such a model does not report.
      - high
      - The spectrum is taken from the model's continuous output, with delay and settling for each cell type and direction taken from the block runs.
-     - model bench
-     - no, the model is not built; the rule stands in the pending list
+     - model bench (the model's output is the exact mean over each sixteenth of a period, with a fitted step for each cell type and direction); ``tests/test_model.py`` (a 0.3 ns rise-fall skew reads below 60 dBc)
+     - yes
    * - R12
      - Trim codes that share bit patterns hide a swapped bit order, and a stuck meter fits a line with zero residual.
      - high
@@ -129,9 +129,9 @@ from a review of the revised plan.
    * - R19
      - A logic output that changes sooner than the slave's closing after the rising edge passes master and slave in one edge. The fixed 1.0 ns d_cosim delay hides it.
      - medium
-     - The step bench runs once more with the shortest clock-to-output delay of the kit's flip-flop and buffer at the fast corner; the flow's hold bound comes with the flow.
-     - ``step`` bench (worse of the two delays)
-     - yes for the step bench; the flow's bound is not built
+     - The step bench runs once more with the shortest clock-to-output delay that the flow reports at its fast corner (0.505 ns, 388 ps in the d_cosim core); the flow bounds the outputs' minimum delay at 0.24 ns from the rising edge, the slave's closing at ss_cold and ss_hot.
+     - ``step`` bench (worse of the two delays); ``flow`` bench (hold slack, and it fails if the routed logic is faster than the step bench's figure)
+     - yes: hold slack 0.265 ns (flow, fast corner)
    * - R20
      - VBC came from a 4 uA diode against 0.85 pF while 256 cascode gate-drain capacitances tie it to the C nodes, which leaves a code-dependent memory of tens of ns.
      - medium
@@ -160,11 +160,11 @@ from a review of the revised plan.
      - A model fault aimed at ``model_agreement`` cannot fail it, because the model takes its parameters from the same patched netlist.
      - medium
      - ``fault_model`` is aimed at ``sfdr``.
-     - ``fault_model``
-     - no, comes with the model
+     - ``fault_model`` (one unary cell's gate lines crossed at its switch pair, a 16 LSB move of that cell)
+     - yes: the model bench reads 28.0 dBc on a patched copy (model, tt)
    * - R25
      - A minimum-delay bound written against the falling edge checks nothing, and the step at minimum delay was only recorded.
      - medium
      - The step bench judges the worse of the nominal and the minimum delay; ``set_min_delay`` from the rising edge comes with the flow.
      - ``step`` bench; flow hold slack
-     - in part: the step bench judges both delays; the flow is not built
+     - yes: ``set_min_delay`` from the rising edge binds beside ``set_output_delay -min 0.0``, hold slack 0.265 ns (flow, fast corner)
