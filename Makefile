@@ -15,7 +15,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/yerix.toml
 CONFIGS := signoff/csarray.toml signoff/yerix.toml
-BENCHES := loop refgen_dc latchdrv headroom startup trim linearity ramp step sine glitch
+BENCHES := loop refgen_dc latchdrv headroom startup trim linearity model ramp step sine glitch logic flow
 
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
@@ -84,6 +84,10 @@ crossings: logic layout
 
 plots:
 	$(PYTHON) tools/plots.py doc/plots
+
+# datasheet from the figures of the last sign-off run, which RUN names
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)"
 
 # tests, then the whole sign-off of every configuration
 test: logic model layout

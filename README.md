@@ -71,13 +71,16 @@ These commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim and the array layout, runs every bench once at tt (`signoff sim`), and draws the plots in `doc/plots/` |
+| `make` | builds the logic for d_cosim, the model and the array layout, runs every bench once at tt (`signoff sim`), and draws the plots in `doc/plots/` |
+| `make model` | compiles the real-number model with Verilator into `build/model/` |
+| `make flow` | takes the logic through the OpenROAD flow into `build/flow/` |
+| `make datasheet` | writes `doc/datasheet.rst` from the last sign-off run; name that run with `RUN="..."` |
 | `make test` | runs the Python tests, then the whole sign-off of both configurations, `signoff/csarray.toml` and `signoff/yerix.toml` |
 | `make layout` | draws the source array with Magic into `build/layout/` (`layout/csarray.tcl`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes the record, failures included, to `doc/crossings.txt` |
 | `make generated` | rewrites the generated netlists, the layout script and the stimulus from `tools/` and fails if they differ from the committed files |
 
-The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`), Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`, and for the model), Icarus Verilog (the logic testbenches), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Layout of the tree
 
@@ -86,12 +89,14 @@ The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK un
 | `cells/` | one hand-written SPICE subcircuit per block; `yerix_analog.spice` is the analog top level with its wire estimates |
 | `layout/` | the Magic script of the drawn source array, written with `cells/csarray.spice` from one unit map |
 | `rtl/` | the logic in SystemVerilog, and the one-vector wrapper for d_cosim |
-| `benches/` | ngspice decks, their Python post scripts, the command benches (trim, linearity), the package estimate and the crossing corners |
-| `yerix/` | measurement code and the trim procedure (`yerix/trim.py`) |
-| `tools/` | generators of the netlists, layout script and stimulus, the plots and the CPU table |
+| `model/` | the real-number model around the logic, and its run harness |
+| `flow/` | the OpenROAD flow script of the logic, its configuration and constraints |
+| `benches/` | ngspice decks, their Python post scripts, the command benches (trim, linearity, model, logic, flow), the logic testbenches, the package estimate and the crossing corners |
+| `yerix/` | measurement code, the trim procedure (`yerix/trim.py`) and the model's parameters, runs and spectrum (`yerix/model.py`) |
+| `tools/` | generators of the netlists, layout script and stimulus, the plots, the datasheet and the CPU table |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review, the logic, the crossing record and the plots |
+| `doc/` | the datasheet, design notes, the design review, the logic, the model, the crossing record and the plots |
 
 ## Trim
 
@@ -140,8 +145,10 @@ The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every read
 
 ## Documents
 
+- `doc/datasheet.rst`: the integrator's guide with every row's figure, written by `tools/datasheet.py` from the template `doc/datasheet.rst.in` and the sign-off run's `spec/values.csv`.
+- `doc/model.rst`: the real-number model, its equations, parameters and block runs.
 - `doc/design_notes.rst`: departures from the block plan, and every design failure with its cause and fix.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/logic.rst`: the logic, the switching order, the latch drivers and the clock buffer.
 - `doc/crossings.txt`: the record of `make crossings`.
-- `doc/plots/`: INL and DNL of the static transfer, the full-scale step and the start-up, at tt on the extracted array, drawn by `tools/plots.py` from the run folders of the sign-off run named in the results, and the array layout (`tools/plot_csarray.py`).
+- `doc/plots/`: INL and DNL of the static transfer, the full-scale step and the start-up, at tt on the extracted array, and the model's spectrum at its worst corner and sample, drawn by `tools/plots.py` from the run folders of the sign-off run named in the results, and the array layout (`tools/plot_csarray.py`).
