@@ -225,17 +225,17 @@ The reference is the table of turn-on codes in the decoding section, typed
 into the testbench, and not the decoder. From it the testbench derives every
 select that the RTL exposes, 2.0 ns after each rising edge:
 
-==============  =====================================================
-Select          Expected
-==============  =====================================================
-``site_on``     Site on when T is at least its entry (16 for B)
-``ON``          ``site_on`` in row-major order without the binary site
-``row_full``    T at least the largest entry of the row
-``row_partial`` T from the smallest entry less one up to the largest
-``column_on``   T mod 4 above the column's rank (its entry less one,
-                mod 4)
-``BIN``         D[3:0] of the registered code
-==============  =====================================================
+================  =====================================================
+Select            Expected
+================  =====================================================
+``site_on``       Site on when T is at least its entry (16 for B)
+``ON``            ``site_on`` in row-major order without the binary site
+``row_full``      T at least the largest entry of the row
+``row_partial``   T from the smallest entry less one up to the largest
+``column_on``     T mod 4 above the column's rank (its entry less one,
+                  mod 4)
+``BIN``           D[3:0] of the registered code
+================  =====================================================
 
 Each check compares all bits of a group at once, so an X or Z counts as a
 failure. When RST_N falls, the selects must show code 128 within 0.4 ns,

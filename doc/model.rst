@@ -127,8 +127,7 @@ model, tt, nominal             64.5        30.0 MHz (third harmonic)
 model, ss_cold, nominal        55.3        30.0 MHz
 model, ss_hot, nominal         54.4        30.0 MHz
 model, ff_cold, nominal        68.0        42.2 MHz
-model, ss_hot, samples 1, 2    53.8 to    30.0 MHz
-                               54.6
+model, ss_hot, samples 1, 2    53.8, 54.6  30.0 MHz
 =============================  ==========  ===================================
 
 These come from ``signoff sim`` of the model bench while it was written, on
