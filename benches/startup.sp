@@ -1,6 +1,9 @@
 Yerix start-up
 .include $ROOT/benches/common.inc
-.option reltol=1e-4 method=gear itl4=100
+.option reltol=1e-4 method=gear itl4=100 chgtol=1e-16
+
+* The charge tolerance is far below ngspice's default because the kit's ESD
+* diode on OUTP stops the ramp at ss_cold with 'timestep too small' otherwise.
 
 * supplies ramp from 0 in 1 us, then the clock starts with RST_N low
 * The bias settles with the clock stopped, because the sum of both outputs

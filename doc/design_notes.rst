@@ -206,7 +206,7 @@ Design failures
 
 **benches.** Step at ss_cold, glitch at ff_cold and start-up at ss_cold stopped with 'timestep too small' (first clean-clone run).
   Cause: The package inductors at the first time point (step, glitch) and the ESD diode of OUTP during the supply ramp (start-up).
-  Fix: Not found yet; the rows stand in the pending list.
+  Fix: For the start-up, a charge tolerance of 1e-16 C (chgtol) completes the ramp at ss_cold, 2.62 us, and so does rshunt=1e12, while a largest step of 5 ns in place of 20 ns stops at the same 0.54 us (startup, ss_cold, one run each). The bench keeps chgtol.
 
 **benches.** Nine of ten linearity samples stopped on the drift check at codes 8 and 40 (linearity, tt, extracted array, first clean-clone run).
   Cause: The step that switches the 64 uA binary cell rings longer on the extracted array.
