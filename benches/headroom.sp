@@ -1,6 +1,10 @@
 Yerix output branch headroom at full scale
 .include $ROOT/benches/common.inc
-.option reltol=1e-4 method=gear itl4=100
+.option reltol=1e-4 method=gear itl4=100 klu
+
+* Stop the clock after the falling edge that launches code 255, so the
+* latches hold it and the bias settles without clock edges.
+.param clockcycles=4
 
 * reset, then code 255 held
 VRST rst_s 0 pwl(0 0 {3*period+period/2} 0 {3*period+period/2+edge} {vddd})
