@@ -1,6 +1,6 @@
 Yerix start-up
 .include $ROOT/benches/common.inc
-.option reltol=1e-4 method=gear itl4=100
+.option reltol=1e-4 method=gear itl4=100 klu
 
 * supplies ramp from 0 in 1 us, then the clock starts with RST_N low
 * The bias settles with the clock stopped, because the sum of both outputs
