@@ -1,6 +1,6 @@
 Yerix major-carry glitch
 .include $ROOT/benches/common.inc
-.option reltol=1e-4 method=gear itl4=100
+.option reltol=1e-3 method=gear itl4=100 klu
 
 * reset, then codes 127 and 128 alternating, two clocks each
 .param start={4*period-period/2}
