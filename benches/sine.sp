@@ -1,6 +1,6 @@
 Yerix clocked sine
 .include $ROOT/benches/common.inc
-.option reltol=1e-3 method=gear itl4=100
+.option reltol=1e-3 method=trap xmu=0.2 itl4=100 klu
 
 * reset for three clocks
 VRST rst_s 0 pwl(0 0 {3*period+period/2} 0 {3*period+period/2+edge} {vddd})
