@@ -89,6 +89,20 @@ every clock edge now rings on the supplies. In the first clean-clone run of
 this circuit a sine run took about 10 minutes and the ramp 33.5 minutes
 (wall time of loaded runs, see the README).
 
+At reltol 1e-4 ngspice resolves every clock edge in steps of 1 to 2 ps, so the
+time points follow the tolerance and not the maximum step. The ramp and the
+sine therefore integrate with trapezoidal steps damped by ``xmu=0.2``, as the
+linearity bench does, which takes the ramp from 39,201 to 21,423 time points
+(ramp, tt). The glitch bench runs at reltol 1e-3, which moves its area by
+0.016 pV s (glitch, tt). The headroom bench stops the clock after the falling
+edge that launches code 255, because the margins are read from a held state.
+These benches and the start-up bench solve with KLU.
+
+The step bench keeps gear at reltol 1e-4 and the default solver. With KLU its
+nominal run stopped at 52.5 ns on a timestep too small at VDDA (step, tt), and
+at reltol 1e-3 the peak figures read lower: VDDD droop 189 mV against 204 mV
+and VBP excursion 169 mV against 185 mV (step, tt).
+
 Open observations
 -----------------
 
