@@ -1,6 +1,6 @@
 Yerix start-up
 .include $ROOT/benches/common.inc
-.option reltol=1e-4 method=gear itl4=100 chgtol=1e-16
+.option reltol=1e-4 method=gear itl4=100 chgtol=1e-16 klu
 
 * The charge tolerance is far below ngspice's default because the kit's ESD
 * diode on OUTP stops the ramp at ss_cold with 'timestep too small' otherwise.
