@@ -302,3 +302,31 @@ Design failures
   Cause: The band was checked over four clock periods after the launch. At ff_cold the output leaves the 0.5 LSB band for about 100 ps twice more: by 0.56 LSB 1.25 ns after the rising edge that registers the next code, when all 19 latch masters toggle, and by 0.52 LSB just after a later falling edge with no data change. Both are feedthrough from the latch drivers, not the step.
   Fix: Each step is judged from its launching edge to the next falling edge, against the level at the end of its hold. Settling at ff_cold is then 0.84 ns. The feedthrough of about 0.5 LSB at ff_cold (0.3 LSB at tt, 0.15 to 0.19 LSB at the ss corners) stays in the output and counts against the glitch and SFDR figures, which the model must carry.
 
+
+**model.** The model read every entry as garbled in Verilator and gave NaN outputs (model, ideal parameters).
+  Cause: A comment that began with the word Verilator was taken as a pragma and stopped the build, so an old binary ran; Verilator also rounds $realtime to whole time units, and at 1 ns the edges at 2.5 ns fell on whole nanoseconds.
+  Fix: The comment was reworded and the model's time unit is 1 fs.
+
+**model.** The model crashed Icarus and split words at the letter r (logic bench).
+  Cause: Icarus reads the escape for a carriage return as a plain r, and crashes on a string cast of one character.
+  Fix: The carriage return is compared as the number 13 and words grow by substr.
+
+**model.** The ideal model read 61.1 dBc on the SFDR tone against 68.0 dBc for an ideal 8-bit DAC (tests/test_model.py).
+  Cause: The run harness repeats its codes modulo their count, and a lead-in of 16 codes ahead of the 4096 made the repeat 4112 periods long, so the record was not one period of the tone.
+  Fix: The harness gets the 4096 codes alone and runs 16 periods more; the record is the last 4096.
+
+**model.** The fitted steps of the model bench had residuals of thousands (model, tt).
+  Cause: During a gate kick a cell type's total current crosses zero, and its share on OUTP, current on OUTP over the total, went to plus and minus infinity.
+  Fix: The fit leaves out the instants where a type's total current is more than a fifth off its static value; the kick is taken as the charge beyond the fitted share.
+
+**model.** model_error_lsb read 0.66 LSB, a gain error growing linearly with the code (linearity, tt, samples 1 and 2).
+  Cause: The loads were taken as the output voltage over the output current against the bench ground, while the loads return to VSSA, which sits about 1 mV above it through the package estimate.
+  Fix: Every output voltage of the linearity and model benches is read against VSSA. The model error then read 0.0096 and 0.0099 LSB.
+
+**model.** The model's full-scale current missed the run's by 0.16 LSB with the output conductance taken incrementally at 0.2 to 0.3 V, and by 0.083 LSB at 0 to 0.2 V (linearity, tt, samples 1 and 2).
+  Cause: A cell's current falls by about 0.04 uA in the first 14 mV of its output and by only 0.02 uA from there to 0.2 V, so no incremental conductance fits the whole range.
+  Fix: Each cell's conductance is the secant between its own output voltage when alone and at code 255, the range of the transfer.
+
+**faults.** A unary switch pair at weight 1 in place of 16, the first candidate for the model fault, moved its cell by 0.05 LSB at tt and the SFDR by 0.5 to 2.6 dB (model, tt, ss_cold and ss_hot on a patched copy), and was dropped.
+  Cause: At 16 times the current density the narrow switch lifts node C, but the source and cascode keep enough headroom to stay saturated.
+  Fix: The fault crosses the gate lines of one unary cell instead, a 16 LSB move, and the model reads 28.0 dBc (model, tt, on a patched copy).
