@@ -213,9 +213,9 @@ def extract(time, values, cells, data_port, vddd):
     for kind, group in members.items():
         up = unary_up if kind == "unary" else binary_up
 
-        # leave out the instants where a kick moves the cells' total by more than a fifth
+        # leave out the instants where a kick takes the cells' total below half its static value
         group_total = total(group, "outp") + total(group, "outn")
-        valid = np.abs(group_total / at(group_total, code255) - 1) < 0.2
+        valid = group_total / at(group_total, code255) > 0.5
         share = total(group, "outp") / np.where(valid, group_total, 1.0)
         steps[(kind, "up")], residuals[(kind, "up")] = model.fit_step(grid, 1 - share, up, valid)
         steps[(kind, "down")], residuals[(kind, "down")] = model.fit_step(grid, share, down, valid)

@@ -330,3 +330,7 @@ Design failures
 **faults.** A unary switch pair at weight 1 in place of 16, the first candidate for the model fault, moved its cell by 0.05 LSB at tt and the SFDR by 0.5 to 2.6 dB (model, tt, ss_cold and ss_hot on a patched copy), and was dropped.
   Cause: At 16 times the current density the narrow switch lifts node C, but the source and cascode keep enough headroom to stay saturated.
   Fix: The fault crosses the gate lines of one unary cell instead, a 16 LSB move, and the model reads 28.0 dBc (model, tt, on a patched copy).
+
+**model.** The unary up step of four mismatch samples fitted with a delay of 1.05 to 1.18 ns against 0.43 to 0.6 ns for the rest (model, ss_cold samples 4, 5 and 9, ss_hot sample 4, first clean-clone run of the model).
+  Cause: At the slow corners the unary cells' total current overshoots to 1.9 times its static value for about 1 ns after the 240-unit step, with the package bounce, and the fit left out every instant more than a fifth off the static value, so it saw only the tail.
+  Fix: The fit leaves out only the instants where a kick takes the total below half its static value. The four samples then fit 0.45 ns like the rest, with residuals of 2 to 4%, and ss_cold sample 4 reads 56.6 dBc against 56.4 dBc before (model bench refitted on the same block runs).
