@@ -86,8 +86,8 @@ R, tau_load                 each side's voltage over its current; the area
                             between R times the current and the voltage on
                             the 240-unit step
 step entries                a least-squares fit of each type's share on OUTP,
-                            leaving out the instants where a kick moves the
-                            type's total current by more than a fifth
+                            leaving out the instants where a kick takes the
+                            type's total current below half its static value
 bias recovery               the binary cells, held on OUTN while 240 units
                             move, from 0.8 ns after the edge
 kick entries                the charge on each side beyond the fitted share
