@@ -31,9 +31,13 @@ INJECT_OFF = 7.5e-9
 STOP = 33e-9
 UNARY_EDGE, BINARY_EDGE, MASTER_EDGE, DOWN_EDGE = 2, 3, 5, 5     # falling, falling, rising, falling
 
+# The 1 pA a volt of rshunt on every node takes the operating point past the
+# kit's ESD diode on OUTP, where it failed on one mismatch sample under the
+# planted model fault (ss_hot, sample 4).
+#
 # Trapezoidal steps damped with xmu, as in the linearity bench. A figure of the
 # model needs about 1% of a unit, far above what reltol 1e-3 leaves.
-OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu"
+OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu rshunt=1e12"
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
                     r"timestep too small|is not available|no such vector")

@@ -334,3 +334,7 @@ Design failures
 **model.** The unary up step of four mismatch samples fitted with a delay of 1.05 to 1.18 ns against 0.43 to 0.6 ns for the rest (model, ss_cold samples 4, 5 and 9, ss_hot sample 4, first clean-clone run of the model).
   Cause: At the slow corners the unary cells' total current overshoots to 1.9 times its static value for about 1 ns after the 240-unit step, with the package bounce, and the fit left out every instant more than a fifth off the static value, so it saw only the tail.
   Fix: The fit leaves out only the instants where a kick takes the total below half its static value. The four samples then fit 0.45 ns like the rest, with residuals of 2 to 4%, and ss_cold sample 4 reads 56.6 dBc against 56.4 dBc before (model bench refitted on the same block runs).
+
+**faults.** The model fault was not counted as caught: 39 of its 40 runs read 28 dBc, but at ss_hot, sample 4 the operating point failed with 'timestep too small' in the ESD diode of OUTP, and a run with no value is no catch (first clean-clone run of the model).
+  Cause: The same convergence trap of the kit's diode as in the start-up and trim benches.
+  Fix: The model bench runs with rshunt=1e12, 1 pA a volt on every node, which completed all four samples at ss_hot on a patched copy. A charge tolerance of 1e-16 C did not (model, ss_hot, samples 1 to 4, one run each).
