@@ -35,10 +35,13 @@ def table(build):
         name = report["name"]
         print("cpu: reading %s" % config_folder, file=sys.stderr)
 
-        # count every run folder of a bench or a fault once
+        # count every run folder of a bench or a fault once; a fault's own
+        # folder holds the runs that it repeats, which ran side by side, so
+        # only the innermost folders are timed
         folders = {command.parent for name in COMMANDS for command in config_folder.rglob(name)}
+        inner = {parent for folder in folders for parent in folder.parents}
         for folder in sorted(folders):
-            if any(parent in folders for parent in folder.parents):
+            if folder in inner:
                 continue
             group = group_of(config_folder, folder)
             if group is None:
