@@ -31,13 +31,17 @@ INJECT_OFF = 7.5e-9
 STOP = 33e-9
 UNARY_EDGE, BINARY_EDGE, MASTER_EDGE, DOWN_EDGE = 2, 3, 5, 5     # falling, falling, rising, falling
 
-# The 1 pA a volt of rshunt on every node takes the operating point past the
-# kit's ESD diode on OUTP, where it failed on one mismatch sample under the
-# planted model fault (ss_hot, sample 4).
-#
 # Trapezoidal steps damped with xmu, as in the linearity bench. A figure of the
 # model needs about 1% of a unit, far above what reltol 1e-3 leaves.
-OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu rshunt=1e12"
+OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu"
+
+# The operating point can stop with 'timestep too small' in the kit's ESD
+# diode on OUTP, and which settings pass it depends on the draw: at ss_hot,
+# sample 4, the circuit passed without rshunt and failed with it, and the
+# planted model fault did the reverse. A failed operating point is therefore
+# tried again with the next settings, and the log names the ones used.
+RETRIES = ["", "rshunt=1e12", "rshunt=1e12 chgtol=1e-16 gmin=1e-11"]
+OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated")
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
                     r"timestep too small|is not available|no such vector")
@@ -100,7 +104,7 @@ def data_port_of_cell():
     return ports
 
 
-def deck(header, netlist, record):
+def deck(header, netlist, record, options=OPTIONS):
     top, ports, cells = probed_top()
     lines = ["* Yerix model block runs"] + static_path.includes(header, netlist)
     lines += static_path.expand_includes(ROOT / "benches" / "logic.inc")
@@ -144,7 +148,7 @@ def deck(header, netlist, record):
         lines += ["VAP%s p_%s outp 0" % (cell, cell), "VAN%s n_%s outn 0" % (cell, cell)]
 
     vectors = ["v(clk)", "v(outp)", "v(outn)", "v(vssa)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
-    lines += [".option %s" % OPTIONS, ".control", "set xtrtol=7", "save %s" % " ".join(vectors),
+    lines += [".option %s" % options, ".control", "set xtrtol=7", "save %s" % " ".join(vectors),
               "tran 0.02n %gn 0 0.2n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
               "rusage all", ".endc", ".end"]
     return lines, cells, len(vectors)
@@ -271,14 +275,20 @@ def main():
 
     # block runs on the whole netlist
     record = "model_blocks.txt"
-    lines, cells, vectors = deck(header, netlist, record)
-    (folder / "model_blocks.sp").write_text("\n".join(lines) + "\n")
-    print("model: block runs, %d cells with ammeters, %.0f ns" % (len(cells), STOP * 1e9), file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "model_blocks.log").write_text(log)
-    if result.returncode != 0 or ERRORS.search(log):
-        sys.exit("model: ngspice failed, see %s" % (folder / "model_blocks.log"))
+    for attempt, extra in enumerate(RETRIES):
+        options = (OPTIONS + " " + extra).strip()
+        lines, cells, vectors = deck(header, netlist, record, options)
+        (folder / "model_blocks.sp").write_text("\n".join(lines) + "\n")
+        print("model: block runs, %d cells with ammeters, %.0f ns, options %s" % (len(cells), STOP * 1e9, options),
+              file=sys.stderr)
+        result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / ("model_blocks.log" if attempt == 0 else "model_blocks_%d.log" % attempt)).write_text(log)
+        if result.returncode == 0 and not ERRORS.search(log):
+            break
+        if not OPERATING_POINT_FAILED.search(log) or attempt == len(RETRIES) - 1:
+            sys.exit("model: ngspice failed, see the model_blocks logs in %s" % folder)
+        print("model: the operating point failed, trying again", file=sys.stderr)
     time, values = measure.read_wrdata(folder / record, vectors=vectors)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("model: block runs took %.1f CPU s, %d points" % (usage.ru_utime + usage.ru_stime, time.size), file=sys.stderr)

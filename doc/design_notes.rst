@@ -337,4 +337,4 @@ Design failures
 
 **faults.** The model fault was not counted as caught: 39 of its 40 runs read 28 dBc, but at ss_hot, sample 4 the operating point failed with 'timestep too small' in the ESD diode of OUTP, and a run with no value is no catch (first clean-clone run of the model).
   Cause: The same convergence trap of the kit's diode as in the start-up and trim benches.
-  Fix: The model bench runs with rshunt=1e12, 1 pA a volt on every node, which completed all four samples at ss_hot on a patched copy. A charge tolerance of 1e-16 C did not (model, ss_hot, samples 1 to 4, one run each).
+  Fix: First rshunt=1e12, 1 pA a volt on every node, which completed all four samples at ss_hot on a patched copy, where a charge tolerance of 1e-16 C did not (model, ss_hot, samples 1 to 4, one run each). The next clean-clone run then failed the same operating point on the circuit without the fault (model, ss_hot, sample 4), which had passed without rshunt. The bench now tries its operating point again with the next settings when it fails, first without rshunt, then with it, then with a charge tolerance and gmin as well, and its log names the settings that served.
