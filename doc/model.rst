@@ -120,24 +120,26 @@ The model is compiled once by Verilator (``make model``) and runs in about
 Results
 -------
 
-=============================  ==========  ===================================
-Run                            sfdr_dbc    Worst spur
-=============================  ==========  ===================================
-model, tt, nominal             64.5        30.0 MHz (third harmonic)
-model, ss_cold, nominal        55.3        30.0 MHz
-model, ss_hot, nominal         54.4        30.0 MHz
-model, ff_cold, nominal        68.0        42.2 MHz
-model, ss_hot, samples 1, 2    53.8, 54.6  30.0 MHz
-=============================  ==========  ===================================
+The table gives the spread over the ten mismatch samples of each corner in
+the clean-clone CI run of commit c923895 (model bench, samples 1 to 10).
 
-These come from ``signoff sim`` of the model bench while it was written, on
-the extracted array. The sign-off run's figures are in the README. The
-linearity bench read ``model_error_lsb`` of 0.0096 and 0.0099 LSB at tt,
-samples 1 and 2.
+=========  ==============  =========================================
+Corner     sfdr_dbc        Worst spur of the worst sample
+=========  ==============  =========================================
+tt         62.9 to 68.0    30.0 MHz (third harmonic), sample 6
+ss_cold    53.9 to 56.6    30.0 MHz, sample 7
+ss_hot     53.5 to 55.2    30.0 MHz, sample 7
+ff_cold    63.9 to 68.1    20.0 MHz (second harmonic), sample 8
+=========  ==============  =========================================
 
-The block run costs about 29 CPU s and the whole bench about 30 CPU s. With a
-maximum time step of 0.2 ns in place of 0.05 ns, the tt run went from 35 to
-29 CPU s, and the SFDR moved from 65.1 to 64.5 dBc.
+In the same run the linearity bench read ``model_error_lsb`` of 0.0088 to
+0.0116 LSB (tt, samples 1 to 10).
+
+The block run costs 27 to 46 CPU s, 34 s on average, with eight runs sharing
+the machine, and the model itself 0.3 s. One run of the 40 (ss_hot, sample 7,
+45.9 CPU s) went past the 45 s aimed at. With a maximum time step of 0.2 ns in
+place of 0.05 ns, a tt run went from 35 to 29 CPU s while it was written, and
+its SFDR moved from 65.1 to 64.5 dBc.
 
 The stretch row (56 dBc) is missed at the slow corners. The third harmonic
 there comes from the terms that grow with the number of switched units, the

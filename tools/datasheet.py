@@ -79,15 +79,24 @@ def source(config_name, row):
     return "transistors"
 
 
+def pending_rows():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
 def electrical(values):
-    lines = []
+    pending = pending_rows()
     header = ("Row", "Limit", "Worst", "Where", "Source", "Status")
     table = []
     for name, config in CONFIGS.items():
         for row in rows_of(config):
             entries = values[name].get(row["name"])
             if not entries:
-                table.append((row["about"], limit_text(row), "no figure", "", source(name, row), "not run"))
+                status = "pending" if "%s:spec:%s" % (name, row["name"]) in pending else "no value"
+                table.append((row["about"], limit_text(row), "no value", "", source(name, row), status))
                 continue
             chosen = worst(row, entries)
             figure = " to ".join("%.4g" % entry[1] for entry in chosen) + (" " + row["unit"] if row.get("unit") else "")

@@ -92,7 +92,7 @@ def spectrum(out):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-100, 5)
-    axis.set_title("Model, 10.0098 MHz full-scale tone, %s: SFDR %.1f dBc" % (path.parent.name.replace("_", " "), sfdr))
+    axis.set_title("Model, 10.0098 MHz tone, %s, SFDR %.1f dBc" % (path.parent.name.replace("_", " "), sfdr), fontsize=10)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "model_spectrum.png", dpi=90)

@@ -15,55 +15,46 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. Unless a row says otherwise, each figure comes from the first clean-clone run of `.ci/run` on this circuit (named CI run below), and is the worst over the corners and samples of the row.
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit c923895 (named CI run below), and is the worst over the corners and samples of the row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0301 to 2.0498 mA (codes 8 to 22) | trim, every corner at 27 C and 1.2 V, `signoff sim` of the Kelvin procedure (the CI run of the previous procedure read 2.0489 to 2.0589 mA) |
-| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0129 to 2.0606 mA | trim, every corner at -40 and 85 C, 1.08 and 1.32 V, `signoff sim` of the Kelvin procedure (CI run: 2.0362 to 2.0727 mA) |
-| inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, tt, samples 1 to 10, second clean-clone run (the first stopped 9 samples on the bench's drift check, before the 6 ns step fix) |
+| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0301 to 2.0498 mA | trim, CI run, every corner at 27 C and 1.2 V |
+| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0129 to 2.0606 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
+| inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, CI run, tt, samples 1 to 10 |
 | dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.108 LSB (sample 2) | as inl |
 | settling: full-scale step with a different code registered | at most 3 ns | missed: 3.96 ns at ss_hot, 4.92 ns at ff_cold, not settled at tt, no convergence at ss_cold | step, CI run; pending |
-| power: analog blocks and latch drivers | at most 6 mW | 2.93 mW | sine, CI run, tt |
-| function_corners: clocked sine | at most 1 LSB | 0.060 LSB (ff_cold) | sine, CI run |
-| function_typical: 256-code ramp | at most 1 LSB | 0.064 LSB | ramp, CI run, tt |
+| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 53.5 dBc (ss_hot, sample 7) | model, CI run, every corner, samples 1 to 10 |
+| power: analog blocks and latch drivers | at most 6 mW | 2.96 mW | sine, CI run, tt |
+| function_typical: 256-code ramp | at most 1 LSB | 0.032 LSB | ramp, CI run, tt |
+| function_corners: clocked sine | at most 1 LSB | 0.046 LSB (ff_cold) | sine, CI run |
 | loop_phase_margin, codes 0 and 31 | at least 60 deg | 84.5 deg (ss_hot) | loop, CI run |
 | loop_gain_margin | at least 10 dB | 15.4 dB (ff_cold) | loop, CI run |
-| startup | at most 10 us | 2.72 us (ss_hot); no convergence at ss_cold | startup, CI run; pending |
+| startup | at most 10 us | 2.72 us (ss_hot) | startup, CI run, every corner |
+| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0116 LSB (sample 7) | linearity, CI run, tt, samples 1 to 10 |
+| logic_bench: failures of the self-checking bench around the model | 0 | 0 of 3697 checks | logic, CI run |
+| logic_reset: unknown outputs after reset in Icarus | 0 | 0 of 23 checks | logic, CI run |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 0.660 ns (slow, BIN[1]) | flow, CI run |
+| logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.265 ns (fast, minimum output delay) | flow, CI run |
+| logic_routed: route and DRC violations | 0 | 0 (the 15 chip-wide density and fill rules are counted apart) | flow, CI run |
 | array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.094 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
 | headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 103.2 mV (ss_hot) | headroom, CI run |
-| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 13.4 mV (ff_cold); no figure at tt and ss_cold | step, CI run; pending |
-| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.92 pV s (ss_hot); no convergence at ff_cold | glitch, CI run |
-| sfdr, sfdr_stretch, model_agreement, logic rows | | not built | the model, the logic bench and the flow are pending |
+| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 13.5 mV (ff_cold); no figure at tt and ss_cold | step, CI run; pending |
+| sfdr_stretch | at least 56 dBc | missed, 53.5 dBc (ss_hot, sample 7); 19 of 40 runs below 56 | model, CI run |
+| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.92 pV s (ss_hot) | glitch, CI run, every corner |
+| logic_power (reported): OpenROAD estimate | | 0.156 mW, fast corner only | flow, CI run |
 
 The settling row is the open design problem of this circuit. On a full-scale step the switch gates move charge between the VDDD and VDDA domains, and it returns through the 1 nH loop of the package estimate, so the die supplies and the bias lines bounce by up to 0.3 V for about 1.5 ns (step, ff_cold). With 0.2 ohm ideal supplies the same circuit settled in 1.73 ns at ff_cold. `signoff/pending` lists it with its attempts, together with every other row and part that is not met or not built.
 
-The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`. The loop, the reference and the latch driver work at all four. The project row headroom misses at the two fast hot crossings (8.7 mV at ff, 85 C, 1.32 V with res wcs, and 16.2 mV at ff, 85 C and 1.08 V), and stands in the pending list.
+The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`. The loop, the reference and the latch driver work at all four. The project row headroom misses at the two fast hot crossings (8.7 mV at ff, 85 C, 1.32 V with res wcs, and 16.2 mV at ff, 85 C and 1.08 V), and stands in the pending list. The record was made before the headroom bench stopped its clock after the full-scale launch and moved to KLU; the present bench reads 8.61 and 16.08 mV there (headroom, `signoff sim` at ff_res_wcs and ff_hot_low).
 
 ## CPU time
 
-The first clean-clone run of `.ci/run` on this circuit took 2,321 s of wall time on 8 cores. A second clean-clone run on the final commit ended in SIGNOFF PASS for `signoff/csarray.toml` and SIGNOFF OPEN for `signoff/yerix.toml`, and took 1,870 s. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but the eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. Runs that stopped early (step at ss_cold, glitch at ff_cold, start-up at ss_cold) count only up to their stop, and the linearity runs here are those before the 6 ns step fix, which adds about 5% to each.
+The CI run took @WALL@ s of wall time on 8 cores, from the package installation to the verdict. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
 
-| Configuration | Bench or check | Runs | CPU minutes |
-|---|---|---|---|
-| csarray | array | 10 | 1.1 |
-| csarray | drc | 1 | 0.2 |
-| csarray | fault fault_layout | 1 | 0.1 |
-| csarray | lvs | 1 | 0.1 |
-| csarray | pex | 1 | 0.1 |
-| yerix | fault fault_loop | 1 | 0.1 |
-| yerix | glitch | 4 | 13.4 |
-| yerix | headroom | 4 | 8.6 |
-| yerix | linearity | 10 | 18.2 |
-| yerix | loop | 4 | 0.2 |
-| yerix | ramp | 1 | 33.5 |
-| yerix | sine | 4 | 40.3 |
-| yerix | startup | 4 | 11.8 |
-| yerix | step | 4 | 28.9 |
-| yerix | trim | 20 | 14.5 |
-| all | | | 171.0 |
+@CPUTABLE@
 
-The whole run comes to about 171 CPU minutes against the budget of 200, which leaves about 30 minutes for the model, its fault, the logic bench and the flow against the 60 that the plan gives them. The sine (about 10 minutes a run), the ramp (33.5 minutes) and the step (about 7 minutes a run) cost the most, because the package estimate makes every clocked edge ring. On a 2-core machine the run would take about 90 minutes.
+The model bench costs about 30 CPU s a run, most of it the 33 ns block run on the whole netlist, and the model itself runs in 0.3 s. Its 40 runs and the 40 of its planted fault are a quarter of the total. The step bench (about 6.5 minutes a run) is now the dearest bench a run, because the package estimate makes its edges ring and its numerics could not be relaxed without moving its figures (see the design notes). On a 2-core machine the whole run would take about @TWOCORE@ minutes.
 
 ## Using it
 
