@@ -143,7 +143,7 @@ from a review of the revised plan.
      - high
      - A budget for each bench, with the trim at 60 s and the linearity at 2 minutes a run.
      - CPU table in the README
-     - in part: the first clean-clone run took about 171 CPU minutes, which leaves about 30 minutes against the 60 that the model, the logic and the flow need
+     - yes: the whole run with the model, the logic, the flow and every fault took about 175 CPU minutes (clean-clone CI run of commit c923895, ``tools/cpu_table.py``)
    * - R22
      - A reduced off level from a replica in biasgen cannot supply 1.5 pC in 50 ps, and still lifts OUTN by 62 to 74 mV.
      - high

@@ -50,11 +50,33 @@ The crossing corners of the plan are run by `make crossings` and recorded in `do
 
 ## CPU time
 
-The CI run took @WALL@ s of wall time on 8 cores, from the package installation to the verdict. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
+The CI run took 2,237 s of wall time on 8 cores, from the package installation to the verdict. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
 
-@CPUTABLE@
+| Configuration | Bench or check | Runs | CPU minutes |
+|---|---|---|---|
+| csarray | array | 10 | 1.1 |
+| csarray | drc | 1 | 0.2 |
+| csarray | fault fault_layout | 1 | 0.1 |
+| csarray | lvs | 1 | 0.1 |
+| csarray | pex | 1 | 0.1 |
+| yerix | fault fault_logic | 1 | 0.1 |
+| yerix | fault fault_loop | 4 | 0.2 |
+| yerix | fault fault_model | 40 | 24.8 |
+| yerix | flow | 1 | 1.4 |
+| yerix | glitch | 4 | 6.2 |
+| yerix | headroom | 4 | 4.6 |
+| yerix | linearity | 10 | 20.9 |
+| yerix | logic | 1 | 0.1 |
+| yerix | loop | 4 | 0.2 |
+| yerix | model | 40 | 23.4 |
+| yerix | ramp | 1 | 14.5 |
+| yerix | sine | 4 | 19.0 |
+| yerix | startup | 4 | 16.0 |
+| yerix | step | 4 | 29.3 |
+| yerix | trim | 20 | 13.1 |
+| all | | | 175.2 |
 
-The model bench costs about 30 CPU s a run, most of it the 33 ns block run on the whole netlist, and the model itself runs in 0.3 s. Its 40 runs and the 40 of its planted fault are a quarter of the total. The step bench (about 6.5 minutes a run) is now the dearest bench a run, because the package estimate makes its edges ring and its numerics could not be relaxed without moving its figures (see the design notes). On a 2-core machine the whole run would take about @TWOCORE@ minutes.
+The model bench costs 27 to 46 CPU s a run, 34 s on average, as its own logs read, most of it the 33 ns block run on the whole netlist, and the model itself runs in 0.3 s. One run of the 40 (ss_hot, sample 7, 45.9 CPU s) went past the 45 s aimed at. Its 40 runs and the 40 of its planted fault are a quarter of the total. The step bench (about 7 minutes a run) is now the dearest bench a run, because the package estimate makes its edges ring and its numerics could not be relaxed without moving its figures (see the design notes). On a 2-core machine the whole run would take about 90 minutes.
 
 ## Using it
 
