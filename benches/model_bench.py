@@ -47,6 +47,14 @@ ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation
                     r"timestep too small|is not available|no such vector")
 
 
+def cell_name(node):
+    """c1..c15 or b0..b3 from a cell's node C."""
+    match = re.fullmatch(r"(B?)C(\d+)", node, re.IGNORECASE)
+    if not match:
+        raise static_path.PathError("cannot name the cell on node %s" % node)
+    return ("b" if match.group(1) else "c") + match.group(2)
+
+
 def probed_top(name="yerix_probed"):
     """yerix_analog with each switch pair's outputs brought out, so the bench can put an ammeter in each."""
     switch_ports = static_path.subckt_ports((ROOT / "cells" / "swpair.spice").read_text(), "swpair")
@@ -63,20 +71,17 @@ def probed_top(name="yerix_probed"):
         elif inside and words[0][0] in "xX" and static_path.instance(line)[2].lower() == "swpair":
             label, nodes, subckt, parameters = static_path.instance(line)
             node = dict(zip(switch_ports, nodes))
-            match = re.fullmatch(r"(B?)C(\d+)", node["C"], re.IGNORECASE)
-            if not match:
-                raise static_path.PathError("cannot name the cell on node %s" % node["C"])
-            cell = ("b" if match.group(1) else "c") + match.group(2)
-            cells.append((cell, node["GP"]))
+            cell = cell_name(node["C"])
+            cells.append(cell)
             node["OUTP"], node["OUTN"] = "P_%s" % cell.upper(), "N_%s" % cell.upper()
             lines.append(" ".join([label] + [node[port] for port in switch_ports] + [subckt] + parameters))
         else:
             lines.append(line)
     if ports is None or len(cells) != 19:
         raise static_path.PathError("expected yerix_analog with 19 switch pairs")
-    probes = ["P_%s" % cell.upper() for cell, _ in cells] + ["N_%s" % cell.upper() for cell, _ in cells]
+    probes = ["P_%s" % cell.upper() for cell in cells] + ["N_%s" % cell.upper() for cell in cells]
     lines[lines.index(None)] = " ".join([".subckt", name] + ports + probes)
-    return lines, ports, [cell for cell, _ in cells]
+    return lines, ports, cells
 
 
 def data_port_of_cell():
@@ -95,10 +100,9 @@ def data_port_of_cell():
             switches.append(dict(zip(switch_ports, nodes)))
     ports = {}
     for node in switches:
-        match = re.fullmatch(r"(B?)C(\d+)", node["C"], re.IGNORECASE)
-        if not match or node["GP"] not in drivers:
+        if node["GP"] not in drivers:
             raise static_path.PathError("no latch driver on the gate lines of cell %s" % node["C"])
-        ports[("b" if match.group(1) else "c") + match.group(2)] = drivers[node["GP"]]
+        ports[cell_name(node["C"])] = drivers[node["GP"]]
     if sorted(ports.values()) != sorted(model.CELLS):
         raise static_path.PathError("the cells' selects are not ON0..ON14 and BIN0..BIN3 once each")
     return ports

@@ -108,6 +108,14 @@ Open observations
 
 These meet every row but are weak points of the design.
 
+The model bench takes each cell's output conductance from a 1 mA test current
+into OUTN, between about 0.2 and 0.3 V, while the linearity bench takes it as
+the secant over the transfer's own range, 0 to 0.2 V. The linearity runs showed
+that the incremental figure leaves the model's full scale 0.08 to 0.16 LSB off,
+so the SFDR runs carry a bow slightly different from the transistors'. The
+static error is far below the SFDR rows' margins, and the model bench was not
+changed after the sign-off run.
+
 The switch gates swing the full VDDD, and their gate-drain capacitance couples
 that swing into the outputs. On a full-scale step the differential output
 first kicks about 0.4 V the wrong way for about 0.2 ns (step, tt) before it

@@ -1,12 +1,15 @@
 # Tests of the real-number model, its parameter file and its spectrum
 
-import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from yerix import model
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import static_path  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 IDEAL = CASES / "model_ideal.txt"
@@ -135,9 +138,10 @@ def test_static_transfer_follows_cell_currents_and_conductance(tmp_path):
     parameters.write(path)
     levels = model.static_transfer(path, tmp_path)
 
-    # the model's own RTL decides which cell a code turns on, so find ON5 from the step it adds
-    jumps = np.diff(levels)
-    assert np.max(jumps) - np.median(jumps) > 0.9 * LSB_VOLTS
+    order = static_path.switching_order()
+    expected = model.static_levels(parameters, lambda code: static_path.data_levels(code, order))
+    assert np.max(np.abs(levels - expected)) < 1e-3 * LSB_VOLTS
+    assert np.max(np.diff(levels)) - np.median(np.diff(levels)) > 0.9 * LSB_VOLTS
 
 
 @needs_model
