@@ -18,7 +18,7 @@ CONFIGS := signoff/csarray.toml signoff/yerix.toml
 BENCHES := loop refgen_dc latchdrv headroom startup trim linearity model ramp step sine glitch logic flow
 
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
-CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs
+CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs,ff_hot_vdda_high
 
 .PHONY: all logic model layout flow generated characterise crossings plots test clean
 

@@ -9,6 +9,10 @@ RSUPA vdda_s VDDA 0.2
 VSUPD vddd_s 0 {vddd}
 RSUPD vddd_s VDDD 0.2
 
+* the output stages' own VDDA feed, for their static current
+VSUPO vddo_s 0 {vdd}
+RSUPO vddo_s VDDAD 0.2
+
 * reference and bias as in the top level, trim code 16
 VREFS vref_s 0 0.6
 RREFS vref_s VREF 1k
@@ -27,23 +31,23 @@ XCLK CLK CLKD VDDD 0 clkbuf
 XWCLK CLKD 0 cparasitic c=100f
 
 * The other 17 drivers of the top level load CLKD and hold code 0.
-XI1 0 CLKD I1P I1N VDDD 0 latchdrv weight=16
-XI2 0 CLKD I2P I2N VDDD 0 latchdrv weight=16
-XI3 0 CLKD I3P I3N VDDD 0 latchdrv weight=16
-XI4 0 CLKD I4P I4N VDDD 0 latchdrv weight=16
-XI5 0 CLKD I5P I5N VDDD 0 latchdrv weight=16
-XI6 0 CLKD I6P I6N VDDD 0 latchdrv weight=16
-XI7 0 CLKD I7P I7N VDDD 0 latchdrv weight=16
-XI8 0 CLKD I8P I8N VDDD 0 latchdrv weight=16
-XI9 0 CLKD I9P I9N VDDD 0 latchdrv weight=16
-XI10 0 CLKD I10P I10N VDDD 0 latchdrv weight=16
-XI11 0 CLKD I11P I11N VDDD 0 latchdrv weight=16
-XI12 0 CLKD I12P I12N VDDD 0 latchdrv weight=16
-XI13 0 CLKD I13P I13N VDDD 0 latchdrv weight=16
-XI14 0 CLKD I14P I14N VDDD 0 latchdrv weight=16
-XI15 0 CLKD I15P I15N VDDD 0 latchdrv weight=16
-XI16 0 CLKD I16P I16N VDDD 0 latchdrv weight=16
-XI17 0 CLKD I17P I17N VDDD 0 latchdrv weight=16
+XI1 0 CLKD I1P I1N VDDD 0 VDDAD 0 latchdrv weight=16
+XI2 0 CLKD I2P I2N VDDD 0 VDDAD 0 latchdrv weight=16
+XI3 0 CLKD I3P I3N VDDD 0 VDDAD 0 latchdrv weight=16
+XI4 0 CLKD I4P I4N VDDD 0 VDDAD 0 latchdrv weight=16
+XI5 0 CLKD I5P I5N VDDD 0 VDDAD 0 latchdrv weight=16
+XI6 0 CLKD I6P I6N VDDD 0 VDDAD 0 latchdrv weight=16
+XI7 0 CLKD I7P I7N VDDD 0 VDDAD 0 latchdrv weight=16
+XI8 0 CLKD I8P I8N VDDD 0 VDDAD 0 latchdrv weight=16
+XI9 0 CLKD I9P I9N VDDD 0 VDDAD 0 latchdrv weight=16
+XI10 0 CLKD I10P I10N VDDD 0 VDDAD 0 latchdrv weight=16
+XI11 0 CLKD I11P I11N VDDD 0 VDDAD 0 latchdrv weight=16
+XI12 0 CLKD I12P I12N VDDD 0 VDDAD 0 latchdrv weight=16
+XI13 0 CLKD I13P I13N VDDD 0 VDDAD 0 latchdrv weight=16
+XI14 0 CLKD I14P I14N VDDD 0 VDDAD 0 latchdrv weight=16
+XI15 0 CLKD I15P I15N VDDD 0 VDDAD 0 latchdrv weight=16
+XI16 0 CLKD I16P I16N VDDD 0 VDDAD 0 latchdrv weight=16
+XI17 0 CLKD I17P I17N VDDD 0 VDDAD 0 latchdrv weight=16
 
 * Data as from a logic buffer, 1 ns after the rising edge. The falls at
 * 12.5 ns and 17.5 ns capture a 1 and a 0. The master follows the 0 at 16 ns
@@ -52,7 +56,7 @@ VDATA data_s 0 pwl(0 0 11n 0 11.1n {vddd} 16n {vddd} 16.1n 0 26n 0 26.1n {vddd})
 RDATA data_s D 200
 
 * weight 16 with its 16 units, node C wire and gate wires
-X16 D CLKD GP16 GN16 VDDD 0 latchdrv weight=16
+X16 D CLKD GP16 GN16 VDDD 0 VDDAD 0 latchdrv weight=16
 XS16 C16 GP16 GN16 OUTP OUTN VDDA swpair weight=16
 XWC16 C16 VDDA cparasitic c=60f
 XWP16 GP16 0 cparasitic c=15f
@@ -75,7 +79,7 @@ XU16_15 C16 VBP VBC VDDA csunit
 XU16_16 C16 VBP VBC VDDA csunit
 
 * weight 1 with its unit and its wires
-X1 D CLKD GP1 GN1 VDDD 0 latchdrv weight=1
+X1 D CLKD GP1 GN1 VDDD 0 VDDAD 0 latchdrv weight=1
 XS1 C1 GP1 GN1 OUTP OUTN VDDA swpair weight=1
 XWC1 C1 VDDA cparasitic c=3.75f
 XWP1 GP1 0 cparasitic c=15f
@@ -88,7 +92,7 @@ XWON OUTN 0 cparasitic c=475f
 XLOAD OUTP OUTN VDDA 0 loads
 
 .control
-save CLK CLKD VDDD GP1 GN1 GP16 GN16 C16 OUTP OUTN
+save CLK CLKD VDDD VDDAD GP1 GN1 GP16 GN16 C16 OUTP OUTN i(VSUPO)
 tran 0.05n 28n
 
 * thresholds from the supply of this run
@@ -135,6 +139,19 @@ meas tran off_min min vdiff from=25.9n to=27.45n
 let lsb = (level_on - level_off)/17
 let held = max(max(on_max - level_on, level_on - on_min), max(off_max - level_off, level_off - off_min))/lsb
 
+* Static VDDA current of all 19 output stages and the held gate levels,
+* 0.1 ns before the master follows the 0 while the slave holds the 1
+meas tran idrv_on find i(VSUPO) at=15.9n
+meas tran idrv_off find i(VSUPO) at=25.9n
+meas tran gp_low find v(GP16) at=15.9n
+meas tran gn_high find v(GN16) at=15.9n
+meas tran gp_high find v(GP16) at=25.9n
+meas tran gn_low find v(GN16) at=25.9n
+meas tran rail find v(VDDAD) at=15.9n
+let static_ua = max(-idrv_on, -idrv_off)*1e6
+let gate_low_mv = max(gp_low, gn_low)*1e3
+let gate_high_mv = (rail - min(gn_high, gp_high))*1e3
+
 * figures
 let delay1 = max(x1_on - t_on, x1_off - t_off)*1e12
 let delay16 = max(x16_on - t_on, x16_off - t_off)*1e12
@@ -161,5 +178,8 @@ echo "rise_w16_ps = $&rise16"
 echo "c_lift_w16_mv = $&lift16"
 echo "lsb_mv = $&lsbmv"
 echo "held_disturbance_lsb = $&held"
+echo "driver_static_ua = $&static_ua"
+echo "gate_low_mv = $&gate_low_mv"
+echo "gate_below_vdda_mv = $&gate_high_mv"
 .endc
 .end

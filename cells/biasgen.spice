@@ -6,14 +6,14 @@ XMS1 S1 VBP VDDA VDDA sg13_lv_pmos w=6u l=1.33u ; array unit source, same W, L a
 XMC1 CREF VBC S1 VDDA sg13_lv_pmos w=8u l=0.4u ; array unit cascode
 XMS2 S2 VBP VDDA VDDA sg13_lv_pmos w=6u l=1.33u ; second unit, so 16 uA of IREF gives unit current density
 XMC2 CREF VBC S2 VDDA sg13_lv_pmos w=8u l=0.4u
-XMSW IREF VSSA CREF CREF sg13_lv_pmos w=10u l=0.3u ng=2 ; always-on switch of weight 2, so the stack sees a real switch node
+XMSW IREF VSSA CREF VDDA sg13_lv_pmos w=10u l=0.3u ng=2 ; always-on switch of weight 2, well on VDDA as in the array, so the stack sees a real switch node
 
 * diode connection through a filter, carries no DC current
 XRF IREF VBP VSSA rppd w=2u l=2u b=0 ; about 300 ohm, small against the 20 pF of array gates so the diode loop stays single-pole
 XCBP VDDA VBP cap_cmim w=20u l=20u ; 0.6 pF, holds VBP to VDDA
 
 * VBC diode, one PMOS that sits one source VSD plus one cascode VSG below VDDA
-XMBC VBC VBC VDDA VDDA sg13_lv_pmos w=10u l=3u ; 26 to 42 uA, balances source and cascode margins (108 and 104 mV at ss_hot) with gm near 150 uS
+XMBC VBC VBC VDDA VDDA sg13_lv_pmos w=12.5u l=3u ; raises VBC about 30 mV to give back the cascode margin that the switch body effect takes
 XMNS VBC NB VSSA VSSA sg13_lv_nmos w=32u l=2u ; four times XMND, wide so it stays saturated with VBC near 0.23 V at ss
 XCBC VDDA VBC cap_cmim w=40u l=40u ; 2.4 pF against about 0.6 pF of cascode gate-drain charge from the C nodes
 

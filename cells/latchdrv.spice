@@ -1,5 +1,5 @@
 * latchdrv
-.subckt latchdrv D CLK GP GN VDDD VSSD weight=1
+.subckt latchdrv D CLK GP GN VDDD VSSD VDDA VSSA weight=1
 
 * The output stage scales with weight plus two, because the 15 fF gate wire is
 * about two weights of switch gate. A pad stage of 17 - weight keeps the slave's
@@ -38,14 +38,17 @@ XSKPP SP SN VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 XSKNN SN SP VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u
 XSKPN SN SP VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u
 
-* output stage, strong pull-down for a low crossing
-XONP GP SP VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; GP falls in about 80 ps with a crossing near 25 mV
-XOPP GP SP VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; a seventh of the NMOS drive, later rise
-XONN GN SN VSSD VSSD sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XONP
-XOPN GN SN VDDD VDDD sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XOPP
+* Output stage on the array's rails. An on switch holds node C one VSG above
+* its gate, so the gate rail must be the array's own, and the gate charge of a
+* step then stays in the VDDA domain. SP and SN arrive at VDDD levels; with
+* VDDA 0.24 V above VDDD the PMOS whose input is high leaks (latchdrv bench).
+XONP GP SP VSSA VSSA sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; GP falls in about 80 ps with a crossing near 25 mV
+XOPP GP SP VDDA VDDA sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; a seventh of the NMOS drive, later rise, minimum L for the highest |VT|
+XONN GN SN VSSA VSSA sg13_lv_nmos w={1u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XONP
+XOPN GN SN VDDA VDDA sg13_lv_pmos w={0.3u*(weight+2)} l=0.13u ng={2*(weight+2)} ; matched to XOPP
 
-* Pad with an unloaded copy of the output stage. Weight 16 keeps one unit,
-* because ngspice takes no zero-width device.
+* Pad with an unloaded copy of the output stage, on VDDD because it drives
+* nothing. Weight 16 keeps one unit, because ngspice takes no zero-width device.
 XDNP PADP SP VSSD VSSD sg13_lv_nmos w={1u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
 XDPP PADP SP VDDD VDDD sg13_lv_pmos w={0.3u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad
 XDNN PADN SN VSSD VSSD sg13_lv_nmos w={1u*(17-weight)} l=0.13u ng={2*(17-weight)} ; pad

@@ -7,23 +7,22 @@ UNARY = 15
 BINARY = [(3, 8), (2, 4), (1, 2), (0, 1)]
 
 # wire estimates in fF, from a 16 x 16 array of 14 x 12 um units
-WIRE_GATE = 15.0         # latch driver to switch gate
+WIRE_GATE = 15.0         # latch driver to switch gate, over the analog ground
 WIRE_OUT = 25.0          # switch drain to the output bus
 WIRE_CLOCK = 100.0       # CLKD tree to 19 latch drivers
 
-# A full-scale transition takes about 2.3 pC of switch gate charge from VDDD in
-# tens of ps, which the package cannot deliver. Four 10 pF MIM capacitors hold
-# the droop near 60 mV.
+# The latches and the clock buffer draw their charge from VDDD in tens of ps,
+# which the package cannot deliver. Four 10 pF MIM capacitors hold the droop.
 DECAP_COUNT = 4
 DECAP_SIDE_UM = 81.6
 
 
 def cell_lines(name, node, data, weight):
     return [
-        "XL%s %s CLKD GP%s GN%s VDDD VSSD latchdrv weight=%d" % (name, data, name, name, weight),
+        "XL%s %s CLKD GP%s GN%s VDDD VSSD VDDA VSSA latchdrv weight=%d" % (name, data, name, name, weight),
         "XS%s %s GP%s GN%s OUTP OUTN VDDA swpair weight=%d" % (name, node, name, name, weight),
-        "XWP%s GP%s VSSD cparasitic c=%gf" % (name, name, WIRE_GATE),
-        "XWN%s GN%s VSSD cparasitic c=%gf" % (name, name, WIRE_GATE),
+        "XWP%s GP%s VSSA cparasitic c=%gf" % (name, name, WIRE_GATE),
+        "XWN%s GN%s VSSA cparasitic c=%gf" % (name, name, WIRE_GATE),
     ]
 
 
@@ -47,6 +46,9 @@ def main(path):
         "* clock to the latch drivers",
         "XCLK CLK CLKD VDDD VSSD clkbuf",
         "XWCLK CLKD VSSD cparasitic c=%gf" % WIRE_CLOCK,
+        "",
+        "* analog decoupling, which takes the switch gate charge of a step",
+        "XDECAP VDDA VSSA decap",
         "",
         "* VDDD decoupling",
     ]
