@@ -63,13 +63,14 @@ layout:
 flow:
 	flow/run.sh
 
-# generated netlists, layout script and stimulus
+# generated netlists, layout script, stimulus and shipped-trim control lines
 generated:
 	$(PYTHON) tools/gen_csarray.py cells/csarray.spice layout/csarray.tcl
 	$(PYTHON) tools/gen_trimladder.py cells/trimladder.spice
 	$(PYTHON) tools/gen_top.py cells/yerix_analog.spice
 	$(PYTHON) tools/gen_stimulus.py benches
-	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt
+	$(PYTHON) tools/gen_shipped_trim.py benches
+	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt benches/shipped_trim.inc benches/array_trim.inc
 
 # typical characterisation, one bench after another
 characterise: logic model layout

@@ -15,20 +15,30 @@ Source array cell currents against their weights
 .nodeset v(xbias.nb)=0.38 v(xbias.cref)=0.67 v(outp)=0.204 v(outn)=0
 .nodeset v(c1)=0.47 v(c2)=0.47 v(c3)=0.47 v(c4)=0.47 v(c5)=0.47 v(c6)=0.47 v(c7)=0.47 v(c8)=0.47 v(c9)=0.47 v(c10)=0.47 v(c11)=0.47 v(c12)=0.47 v(c13)=0.47 v(c14)=0.47 v(c15)=0.47 v(b3)=0.47 v(b2)=0.47 v(b1)=0.47 v(b0)=0.47
 
+* Trimming convention of benches/static_path.py: with trimming=1 the supply and the
+* trim store sit at the tester's 1.2 V, for the operating point of array_trim.inc
+.param trimming=0 trim=16
+.param supplya={trimming ? 1.2 : vdd} supplyd={trimming ? 1.2 : vddd}
+.func bit(code, n) {floor(code/pow(2, n)) - 2*floor(code/pow(2, n+1))}
+
 * supply through its package resistance, reference through its source impedance
-VSUP vdda_s 0 {vdd}
+VSUP vdda_s 0 {supplya}
 RSUP vdda_s vdda 0.2
 VREFS vref_s 0 0.6
 RREFS vref_s vref 1k
 CREFS vref 0 5p
 
-* trim code 16 from the trim store
-VTHI trim_hi 0 {vdd}
-RT4 trim_hi trim4 1k
-RT3 0 trim3 1k
-RT2 0 trim2 1k
-RT1 0 trim1 1k
-RT0 0 trim0 1k
+* trim store, at the code that the tester ships (array_trim.inc)
+VT4 trim4_s 0 {supplya*bit(trim, 4)}
+RT4 trim4_s trim4 1k
+VT3 trim3_s 0 {supplya*bit(trim, 3)}
+RT3 trim3_s trim3 1k
+VT2 trim2_s 0 {supplya*bit(trim, 2)}
+RT2 trim2_s trim2 1k
+VT1 trim1_s 0 {supplya*bit(trim, 1)}
+RT1 trim1_s trim1 1k
+VT0 trim0_s 0 {supplya*bit(trim, 0)}
+RT0 trim0_s trim0 1k
 
 * reference, bias and the array
 XREF vdda 0 vref trim4 trim3 trim2 trim1 trim0 iref refgen
@@ -37,7 +47,7 @@ XARRAY vdda vbp vbc c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 b3 b2 b1 
 
 * every cell steered to OUTP, gates at the levels that the latch drivers hold
 VGON gate_on 0 0
-VGOFF gate_off 0 {vddd}
+VGOFF gate_off 0 {supplyd}
 XSc1 c1 gpc1 gnc1 outp outn vdda swpair weight=16
 RGPc1 gate_on gpc1 100
 RGNc1 gate_off gnc1 100
@@ -98,6 +108,10 @@ RGNb0 gate_off gnb0 100
 
 * loads of the next stage
 XLOAD outp outn vdda 0 loads
+
+* Shipped trim code: its .control block runs first and leaves the run at the
+* corner's temperature and supply with the tester's code
+.include $ROOT/benches/array_trim.inc
 
 .control
 set num_threads=1

@@ -95,11 +95,12 @@ XLOAD OUTP OUTN VDDA 0 loads
 save CLK CLKD VDDD VDDAD GP1 GN1 GP16 GN16 C16 OUTP OUTN i(VSUPO)
 tran 0.05n 28n
 
-* thresholds from the supply of this run
+* clock thresholds from VDDD, gate thresholds from the output stages' VDDA
 meas tran supply find v(VDDD) at=1n
 let half = supply/2
-let low = 0.1*supply
-let high = 0.9*supply
+meas tran supply_out find v(VDDAD) at=1n
+let low = 0.1*supply_out
+let high = 0.9*supply_out
 
 * falling CLKD edges that capture a 1 and a 0
 meas tran t_on when v(CLKD)=half fall=3

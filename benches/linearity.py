@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from yerix import measure, model  # noqa: E402
+from yerix import extraction, measure, model  # noqa: E402
 import static_path  # noqa: E402
 
 CODES = 256
@@ -81,7 +81,15 @@ def deck(header, netlist, top, ports, patterns, ends, probes, record):
 
     stop = ends[-1]
     vectors = "v(outp) v(outn) v(vssa) " + " ".join(probes)
-    lines += [".option %s" % OPTIONS, ".control", "save %s" % vectors,
+
+    # the shipped trim code, found before the transfer is run; supplies and trim store move without a reset
+    lines += [".option %s" % OPTIONS]
+    header_text = Path(header).read_text()
+    lines += static_path.shipped_trim_alter_lines(
+        "xtop", static_path.switch_pairs(), static_path.switch_devices(Path(netlist).read_text()),
+        static_path.header_temp(header_text), static_path.header_value(header_text, "vdd"),
+        static_path.header_value(header_text, "vddd"), ["vsupa"], ["vsupd"], static_path.TRIM_SOURCES)
+    lines += [".control", "save %s" % vectors,
               "tran 0.5n %.6gn 0 1n" % (stop * 1e9), "wrdata %s %s" % (record, vectors), "rusage all", ".endc", ".end"]
     return lines
 
@@ -95,17 +103,17 @@ def model_agreement(folder, time, values, cells, table, table_n, ends, levels, l
     outp, outn = values[0] - values[2], values[1] - values[2]
     alone, code0, code255 = ends[CODES:CODES + len(cells)], ends[0], ends[CODES - 1]
 
-    # Take each cell's output conductance between its own output voltage alone
-    # and at full scale, the range that the transfer spans. Its current falls
-    # faster in the first 15 mV than above, so an incremental conductance at
-    # either end would bow the whole transfer.
+    # Read each cell alone and at full scale, the range that the transfer
+    # spans. Its current falls faster in the first 15 mV than above, so an
+    # incremental conductance at either end would bow the whole transfer.
     parameters = model.ideal()
+    current, conductance = extraction.cell_lines([[at(outp, end), at(outp, code255)] for end in alone],
+                                                 [[at(wave, end), at(wave, code255)] for wave, end in zip(table, alone)])
     full_scale, measured = 0.0, 0.0
-    for cell, wave, end in zip(cells, table, alone):
-        conductance = -(at(wave, code255) - at(wave, end)) / (at(outp, code255) - at(outp, end))
-        parameters.conductance[cell.data] = conductance
-        parameters.current[cell.data] = at(wave, end) + conductance * at(outp, end)
-        full_scale += parameters.current[cell.data] - conductance * at(outp, code255)
+    for cell, wave, cell_current, cell_conductance in zip(cells, table, current, conductance):
+        parameters.current[cell.data] = cell_current
+        parameters.conductance[cell.data] = cell_conductance
+        full_scale += cell_current - cell_conductance * at(outp, code255)
         measured += at(wave, code255)
     parameters.load_ohm = {"outp": at(outp, code255) / measured,
                            "outn": at(outn, code0) / sum(at(wave, code0) for wave in table_n)}
@@ -149,6 +157,7 @@ def main():
     (folder / "linearity.log").write_text(log)
     if result.returncode != 0 or ERRORS.search(log):
         sys.exit("linearity: ngspice failed, see %s" % (folder / "linearity.log"))
+    trim_code, trim_fs16_ma = static_path.read_shipped_trim(log)
     cpu = re.search(r"(?im)^\s*Total elapsed time \(seconds\)\s*=\s*(\S+)", log)
     vectors = 3 + len(names)
     time, values = measure.read_wrdata(folder / record, vectors=vectors)
@@ -183,6 +192,8 @@ def main():
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("linearity: ngspice %.1f CPU s" % (usage.ru_utime + usage.ru_stime), file=sys.stderr)
+    print("trim_code = %d" % trim_code)
+    print("trim_fs16_ma = %.5f" % trim_fs16_ma)
     print("lsb_mv = %.5f" % (lsb * 1e3))
     print("drift_lsb = %.5f" % (np.max(drift) / lsb))
     print("inl_lsb = %.5f" % np.max(np.abs(inl)))

@@ -12,22 +12,24 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from yerix import measure, model  # noqa: E402
+from yerix import extraction, measure, model  # noqa: E402
 import static_path  # noqa: E402
 
 TRIM = 16
 SOURCE_OHM = 50
-INJECT_AMPERE = 1e-3     # test current into OUTN for the output conductance
+CLAMP_VOLTS = 12.8e-3    # OUTN held at one unary cell alone on the nominal load
+CLAMP_SIEMENS = 10.0
 EDGE = 50e-12
 BIAS_ONSET = 0.8e-9      # after the falling CLK edge
 
 # Codes registered at the rising edges k x 5 ns: 0, 0, 240, 255, 255, 0. Every
 # unary cell moves up at 12.5 ns while the binary cells stay and sense VBC and
 # VBP, the binary cells move up at 17.5 ns, the masters follow the 0 from about
-# 26 ns while 255 is held, and every cell moves down at 27.5 ns. The test
-# current into OUTN is on until 7.5 ns, while code 0 is held.
+# 26 ns while 255 is held, and every cell moves down at 27.5 ns. A clamp holds
+# OUTN near 0 V until 7.5 ns while code 0 is held, so every cell is read at
+# both ends of the transfer, and its release reads each cell's capacitance.
 DATA = [(0.0, 0), (7.5e-9, 240), (12.5e-9, 255), (22.5e-9, 0)]
-INJECT_OFF = 7.5e-9
+CLAMP_OFF = 7.5e-9
 STOP = 33e-9
 UNARY_EDGE, BINARY_EDGE, MASTER_EDGE, DOWN_EDGE = 2, 3, 5, 5     # falling, falling, rising, falling
 
@@ -41,7 +43,8 @@ OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu"
 # planted model fault did the reverse. A failed operating point is therefore
 # tried again with the next settings, and the log names the ones used.
 RETRIES = ["", "rshunt=1e12", "rshunt=1e12 chgtol=1e-16 gmin=1e-11"]
-OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated")
+OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated|"
+                                    r"shipped trim: the operating point")
 
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
                     r"timestep too small|is not available|no such vector")
@@ -115,15 +118,14 @@ def deck(header, netlist, record, options=OPTIONS):
     lines += top
 
     # supplies through the package estimate, logic on its own supply
-    lines += ["VSUPA vdda_s 0 {vdd}", "VSUPD vddd_s 0 {vddd}", "VSUPL vddl 0 {vddd}"]
+    # and the trimming convention of static_path.trim_store for the shipped trim code
+    lines += ["VSUPA vdda_s 0 {supplya}", "VSUPD vddd_s 0 {supplyd}", "VSUPL vddl 0 {supplyd}"]
     lines += (ROOT / "benches" / "package.inc").read_text().splitlines()
     lines += ["XPKGA vdda_s 0 vdda vssa package", "XPKGD vddd_s 0 vddd vssd package"]
 
     # reference, trim store, clock and reset through real source impedances
     lines += ["VREFS vref_s 0 0.6", "RREFS vref_s vref 1k", "CREFS vref 0 5p"]
-    for bit in range(5):
-        lines += ["VT%d trim%d_s 0 %s" % (bit, bit, "{vdd}" if TRIM >> bit & 1 else "0"),
-                  "RT%d trim%d_s trim%d 1k" % (bit, bit, bit)]
+    lines += static_path.trim_store(TRIM)
     lines += ["VCLKS clk_s 0 pulse(0 {vddd} 0 %g %g %g 5n)" % (EDGE, EDGE, 2.5e-9 - EDGE), "RCLKS clk_s clk %d" % SOURCE_OHM]
     lines += ["VRSTS rst_s 0 {vddd}", "RRSTS rst_s rst_n %d" % SOURCE_OHM]
 
@@ -139,8 +141,9 @@ def deck(header, netlist, record, options=OPTIONS):
                 points.append("%gn %s %gn %s" % (start * 1e9, before, (start + EDGE) * 1e9, level))
         lines += ["VD%d d%d_s 0 pwl(%s)" % (bit, bit, " ".join(points)), "RD%d d%d_s d%d %d" % (bit, bit, bit, SOURCE_OHM)]
 
-    # test current into OUTN
-    lines.append("IINJ 0 outn pwl(0 %g %gn %g %gn 0)" % (INJECT_AMPERE, INJECT_OFF * 1e9, INJECT_AMPERE, (INJECT_OFF + EDGE) * 1e9))
+    # clamp of OUTN against VSSA
+    lines.append("VCLAMP clamp_on 0 pwl(0 1 %gn 1 %gn 0)" % (CLAMP_OFF * 1e9, (CLAMP_OFF + EDGE) * 1e9))
+    lines.append("BCLAMP outn vssa i=v(clamp_on)*(v(outn,vssa)-%g)*%g" % (CLAMP_VOLTS, CLAMP_SIEMENS))
 
     # logic and analog macro, with an ammeter on every switch output
     names = [port.lower() for port in ports]
@@ -152,7 +155,15 @@ def deck(header, netlist, record, options=OPTIONS):
         lines += ["VAP%s p_%s outp 0" % (cell, cell), "VAN%s n_%s outn 0" % (cell, cell)]
 
     vectors = ["v(clk)", "v(outp)", "v(outn)", "v(vssa)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
-    lines += [".option %s" % options, ".control", "set xtrtol=7", "save %s" % " ".join(vectors),
+    # the shipped trim code, found before the block runs; the supplies and the
+    # trim store are DC sources, so they move without a reset
+    header_text = Path(header).read_text()
+    lines += [".option %s" % options]
+    lines += static_path.shipped_trim_alter_lines(
+        "xanalog", static_path.switch_pairs(), static_path.switch_devices(), static_path.header_temp(header_text),
+        static_path.header_value(header_text, "vdd"), static_path.header_value(header_text, "vddd"),
+        ["vsupa"], ["vsupd", "vsupl"], static_path.TRIM_SOURCES)
+    lines += [".control", "set xtrtol=7", "save %s" % " ".join(vectors),
               "tran 0.02n %gn 0 0.2n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
               "rusage all", ".endc", ".end"]
     return lines, cells, len(vectors)
@@ -190,27 +201,43 @@ def extract(time, values, cells, data_port, vddd):
     def total(group, side):
         return sum((into_p if side == "outp" else into_n)[cell] for cell in group)
 
-    # static states: code 0 with and without the test current, code 255 before the masters move
-    with_test, code0, code255 = INJECT_OFF - 0.3e-9, unary_up - 0.3e-9, master - 0.2e-9
-    conductance, current = {}, {}
-    for cell in cells:
-        conductance[cell] = -(at(into_n[cell], with_test) - at(into_n[cell], code0)) / (at(outn, with_test) - at(outn, code0))
-        current[cell] = at(into_p[cell], code255) + conductance[cell] * at(outp, code255)
+    # static states: code 0 with OUTN clamped and free, code 255 before the masters move
+    clamped, code0, code255 = CLAMP_OFF - 0.3e-9, unary_up - 0.3e-9, master - 0.2e-9
+    secant = extraction.cell_lines([[at(outn, clamped), at(outn, code0)] for cell in cells],
+                                   [[at(into_n[cell], clamped), at(into_n[cell], code0)] for cell in cells])
+    current, conductance = dict(zip(cells, secant[0])), dict(zip(cells, secant[1]))
     load_ohm = {"outp": at(outp, code255) / at(total(cells, "outp"), code255),
                 "outn": at(outn, code0) / at(total(cells, "outn"), code0)}
 
     def static(group, volts):
         return sum(current[cell] - conductance[cell] * volts for cell in group)
 
-    # output pole: area between the load's target and the output over the unary step
+    # full scale of the cell lines against the transistors at code 255
+    lsb = at(total(cells, "outp"), code255) / 255.0
+    full_scale_error = (at(static(cells, outp), code255) - at(total(cells, "outp"), code255)) / lsb
+
+    # Read each cell's output capacitance from the release of the clamp, while
+    # no cell switches. The drain junctions and overlaps of the switch and
+    # kicker sit on the well at VDDA, inside the ammeters, so the ammeters
+    # carry C dV/dt of every cell on a moving output whether it switches or not.
+    # Every fit below takes the channel currents, with that charge added back,
+    # and the cells' capacitance joins the output pole.
+    rise = at(outn, code0) - at(outn, clamped)
+    capacitance = {cell: -model.integral(grid, into_n[cell] - static([cell], outn), CLAMP_OFF, code0) / rise
+                   for cell in cells}
+    slope_p, slope_n = np.gradient(outp, grid), np.gradient(outn, grid)
+    for cell in cells:
+        into_p[cell] = into_p[cell] + capacitance[cell] * slope_p
+        into_n[cell] = into_n[cell] + capacitance[cell] * slope_n
+
+    # output pole, the cells' capacitance with it: area between the load's target and the output over the unary step
     target = load_ohm["outp"] * total(cells, "outp")
     swing = at(outp, binary_up) - at(outp, code0)
     tau_load = model.integral(grid, target - outp, unary_up, binary_up) / swing
     load_tau = {"outp": max(tau_load, 1e-12), "outn": max(tau_load, 1e-12)}
 
     # VBC and VBP: the binary cells stay on OUTN while 240 units move up. The
-    # fit starts once OUTN has moved, so the drain charge of the binary cells
-    # stays out of it.
+    # fit starts once the gate kicks are over.
     sensed = total(binary, "outn") / static(binary, outn) - 1
     onset = unary_up + BIAS_ONSET
     amplitude, bias_tau = model.fit_decay(grid, sensed, onset, binary_up)
@@ -267,7 +294,9 @@ def extract(time, values, cells, data_port, vddd):
         master_held=model.integral(grid, deviation_held, *window) / 255.0,
         master_other=model.integral(grid, deviation_other, *window) / 255.0,
         master_delay=max(mean - master_tau, 0.0), master_tau=master_tau)
-    return parameters, residuals
+    figures = {"full_scale_error_lsb": full_scale_error,
+               "unit_capacitance_ff": sum(capacitance.values()) / 255.0 * 1e15}
+    return parameters, residuals, figures
 
 
 def main():
@@ -293,13 +322,14 @@ def main():
         if not OPERATING_POINT_FAILED.search(log) or attempt == len(RETRIES) - 1:
             sys.exit("model: ngspice failed, see the model_blocks logs in %s" % folder)
         print("model: the operating point failed, trying again", file=sys.stderr)
+    trim_code, trim_fs16_ma = static_path.read_shipped_trim(log)
     time, values = measure.read_wrdata(folder / record, vectors=vectors)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("model: block runs took %.1f CPU s, %d points" % (usage.ru_utime + usage.ru_stime, time.size), file=sys.stderr)
 
     # parameters of the model
     data_port = data_port_of_cell()
-    parameters, residuals = extract(time, values, cells, data_port, vddd)
+    parameters, residuals, figures = extract(time, values, cells, data_port, vddd)
     parameters.notes = ["Yerix model parameters from the block runs of %s" % folder.name]
     parameters.write(folder / "model_parameters.txt")
     model.read(folder / "model_parameters.txt")
@@ -311,11 +341,16 @@ def main():
     np.savetxt(folder / "model_tone.txt", np.column_stack([record_time, differential]), fmt="%.6e")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("model: %.1f CPU s in all" % (usage.ru_utime + usage.ru_stime), file=sys.stderr)
+    print("trim_code = %d" % trim_code)
+    print("trim_fs16_ma = %.5f" % trim_fs16_ma)
     print("sfdr_dbc = %.3f" % sfdr)
     print("worst_spur_mhz = %.4f" % (worst * 200.0 / model.TONE_SAMPLES))
     print("unary_up_delay_ns = %.4f" % (parameters.step[("unary", "up")].delay * 1e9))
     print("unary_down_delay_ns = %.4f" % (parameters.step[("unary", "down")].delay * 1e9))
     print("bias_tau_ns = %.4f" % (parameters.bias_tau * 1e9))
+    print("bias_per_unit_ppm = %.2f" % (parameters.bias_per_unit * 1e6))
+    for name, value in figures.items():
+        print("%s = %.4f" % (name, value))
 
 
 if __name__ == "__main__":

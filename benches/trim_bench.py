@@ -137,6 +137,34 @@ class BenchTester:
         return self.readings[reading]
 
 
+def one_point(folder, header_text, netlist):
+    """The macro benches' pick on the same static path: trim_code and trim_fs16_ma of shipped_trim_lines.
+
+    The run keeps its own corner header; the control lines move the operating
+    point to 27 C and 1.2 V at code 16 themselves, as in every macro bench. The
+    DAC code is 255, as in the tester's full-scale readings.
+    """
+    netlist_text = Path(netlist).read_text()
+    top, ports, cells = static_path.static_top(netlist_text)
+    (folder / "one_point.header.spice").write_text(header_text)
+    deck = ["* Yerix one-point trim"] + static_path.includes("one_point.header.spice", netlist) + top
+    deck += static_path.fixture(ports, trim.NOMINAL_CODE)
+    deck += ["VDATA data_s 0 {supplyd}"] + ["R%s data_s %s 50" % (port, port.lower()) for port in static_path.data_ports(ports)]
+    deck += [".option %s" % OPTIONS]
+    deck += static_path.shipped_trim_lines("xtop", [cell.switch for cell in cells], static_path.switch_devices(netlist_text))
+    deck += [".end"]
+    (folder / "one_point.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "one_point.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "one_point.log").write_text(log)
+    if result.returncode != 0 or ERRORS.search(log):
+        raise BenchError("ngspice failed on one_point, see one_point.log")
+    try:
+        return static_path.read_shipped_trim(log)
+    except static_path.PathError as error:
+        raise BenchError("one_point.log: %s" % error)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -172,8 +200,36 @@ def main():
     print("fs_hold_ma = %.5f" % held)
     print("load_outp_ohm = %.4f" % result.loads.outp_ohm)
     print("load_outn_ohm = %.4f" % result.loads.outn_ohm)
+
+    # The macro benches' one-point pick: one operating point at 27 C, 1.2 V and
+    # code 16, the ladder's ratio law, the same criterion. It must ship the code
+    # that the whole procedure ships, and its ngspice arithmetic must agree with
+    # yerix.trim.one_point_code. Both are taken at 27 C and 1.2 V whatever the
+    # run, so the run of each corner at the tester's conditions (row fs_trimmed)
+    # compares them, and the hold runs of the same corner do not repeat it.
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("trim: %d ngspice runs, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
+    at_tester = (static_path.header_temp(header_text) == TESTER_TEMP
+                 and static_path.header_value(header_text, "vdd") == TESTER_VDD)
+    if not at_tester:
+        print("trim: one-point pick not repeated in this hold run; the corner's run at 27 C and 1.2 V compares it",
+              file=sys.stderr)
+        print("trim: %d ngspice runs, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
+        return
+    try:
+        code, fs16_ma = one_point(folder, header_text, netlist)
+        python_code = trim.one_point_code(fs16_ma)
+    except (BenchError, trim.TrimError) as error:
+        sys.exit("trim: one-point pick: %s" % error)
+    print("one_point_code = %d" % code)
+    print("one_point_fs16_ma = %.5f" % fs16_ma)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("trim: %d ngspice runs and the one-point run, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime),
+          file=sys.stderr)
+    if python_code != code:
+        sys.exit("trim: the one-point control lines pick code %d and yerix.trim.one_point_code %d from %.5f mA"
+                 % (code, python_code, fs16_ma))
+    if code != result.code:
+        sys.exit("trim: the one-point pick ships code %d, the tester's procedure code %d" % (code, result.code))
 
 
 if __name__ == "__main__":

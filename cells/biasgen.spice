@@ -13,7 +13,7 @@ XRF IREF VBP VSSA rppd w=2u l=2u b=0 ; about 300 ohm, small against the 20 pF of
 XCBP VDDA VBP cap_cmim w=20u l=20u ; 0.6 pF, holds VBP to VDDA
 
 * VBC diode, one PMOS that sits one source VSD plus one cascode VSG below VDDA
-XMBC VBC VBC VDDA VDDA sg13_lv_pmos w=12.5u l=3u ; raises VBC about 30 mV to give back the cascode margin that the switch body effect takes
+XMBC VBC VBC VDDA VDDA sg13_lv_pmos w=13.5u l=3u ; sets VBC where source and cascode margins balance at ss_hot at the shipped code 22, about 55 mV each; 12.5 um left the cascode 43 mV, 14 um the source 48 mV
 XMNS VBC NB VSSA VSSA sg13_lv_nmos w=32u l=2u ; four times XMND, wide so it stays saturated with VBC near 0.23 V at ss
 XCBC VDDA VBC cap_cmim w=40u l=40u ; 2.4 pF against about 0.6 pF of cascode gate-drain charge from the C nodes
 

@@ -25,8 +25,14 @@ rppd, because IREF and VBP are separate ports and no ideal element may join
 them. It carries no DC current.
 
 ``trimladder`` has a VDDA port that nothing inside connects to, because the
-ladder needs no well tie. ``swpair`` likewise keeps the plan's VDDA port
-unused, because its n-well is tied to node C.
+ladder needs no well tie. ``swpair`` ties the n-wells of its switches and kick
+dummies to its VDDA port. The first cut tied them to node C; the body effect
+of a well on VDDA raises the switches' threshold magnitude, which an on
+switch needs at ff and 85 C with res wcs (design review R33), and it takes the
+well junction off node C, so no well sits on a signal node (R29). The
+replica switch in ``biasgen`` has its well on VDDA as well, so the replica
+stack sees the array's switch node, and its VBC diode grew from 10 to 12.5 um
+to give the cascode back the margin that the body effect takes.
 
 The macro's logic is simulated through d_cosim, and its 19 outputs pass
 through ``sg13g2_buf_2`` on a bench supply of its own. ``benches/macro.inc``
@@ -43,8 +49,27 @@ in ``benches/package.inc``: 0.5 ohm and 0.5 nH in each of supply and ground,
 with 200 pF of the chip's own decoupling across each supply pair at the pins.
 The decoupling carries 1.2 ohm in series, which damps the 1 nH loop to a Q of
 about 1. The macro decouples VDDD with 40 pF of MIM capacitance
-(``XCDD1`` to ``XCDD4`` in ``yerix_analog``), because a full-scale
-transition takes about 2.3 pC of switch gate charge from VDDD in tens of ps.
+(``XCDD1`` to ``XCDD4`` in ``yerix_analog``) for the latches and the clock
+buffer.
+
+The latch drivers' output stages, which drive GP and GN and the kick
+dummies, sit on VDDA and VSSA; the latches, the pre-drivers and the clock
+buffer stay on VDDD and VSSD. An on switch holds node C one VSG above its
+gate, so a gate rail in the other domain carries any ring between the two
+domains into the output current (design review R26). With the output stage
+in the array's own domain, the about 2.3 pC of gate charge that a full-scale
+transition moves stays between VDDA and VSSA, where the leaf block
+``decap`` returns it: eight units of thin-oxide NMOS of 26 pF each, each
+damped by its own rppd of 16.5 ohm, 209 pF with 2.06 ohm in all and about
+16,000 um2 of gate. The kit's MOS model has no channel resistance, so the
+damping must be drawn. The size was chosen on the step bench at the shipped
+trim code: 4 units (105 pF) settled in 2.61 ns at ff_cold, 8 units in 1.70
+ns, 16 units (418 pF, at trim code 16) in 1.52 ns; at ss_hot the three sizes
+read 2.27, 2.33 and 2.39 ns (step, ``signoff sim`` one run each). Eight
+units are the smallest that keep 2.5 ns at every corner. Its gate leakage is
+9.9 uA at tt, 85 C and 1.2 V and 63 uA (83 uW) at ff, 85 C and 1.32 V (one
+operating point of the block alone each); the power row at tt carries its
+6.7 uA at 27 C.
 The static benches (``linearity``, ``trim``) take the same estimate at DC,
 with its inductance set to 1 pH, because they read settled levels only and
 the 1 nH loop rang for longer than a 4 ns code step. The step, sine, glitch,
@@ -55,9 +80,9 @@ Static path
 
 The ``linearity`` and ``trim`` benches simulate the signal path without the
 latch drivers. ``benches/static_path.py`` reads ``cells/yerix_analog.spice``
-as generated and replaces each ``latchdrv`` with kit cells on VDDD and VSSD
-(``sg13g2_inv_4`` on GP, ``sg13g2_buf_4`` on GN), which hold the same rail
-levels as the driver's output stage. Everything else, wire estimates and
+as generated and replaces each ``latchdrv`` with kit cells
+(``sg13g2_inv_4`` on GP, ``sg13g2_buf_4`` on GN) on VDDA and VSSA, which
+hold the same rail levels as the driver's output stage. Everything else, wire estimates and
 decoupling included, stays as the generator wrote it. Every code is a level
 of its own in one transient, never a sum of cell currents. Codes step every
 4 ns, and every 10 ns where a unary cell switches, because such a step
@@ -108,33 +133,35 @@ Open observations
 
 These meet every row but are weak points of the design.
 
-The model bench takes each cell's output conductance from a 1 mA test current
-into OUTN, between about 0.2 and 0.3 V, while the linearity bench takes it as
-the secant over the transfer's own range, 0 to 0.2 V. The linearity runs showed
-that the incremental figure leaves the model's full scale 0.08 to 0.16 LSB off,
-so the SFDR runs carry a bow slightly different from the transistors'. The
-static error is far below the SFDR rows' margins, and the model bench was not
-changed after the sign-off run.
+The linearity and the model bench take each cell's current and output
+conductance from one function, ``yerix.extraction.cell_lines``: the secant
+between the cell's readings at the two ends of the range that the transfer
+spans (design review R28). The linearity bench reads each cell alone and at
+full scale; the model bench clamps OUTN near one unary cell's voltage and
+then releases it while code 0 is held, so it reads every cell at both ends
+as well. The first cut's model bench took the conductance from a 1 mA test
+current at 0.2 to 0.3 V, which left the model's full scale 0.08 to 0.16 LSB
+off the transistors' and made the row model_agreement judge a parameter set
+that the SFDR figures did not use.
 
-The switch gates swing the full VDDD, and their gate-drain capacitance couples
-that swing into the outputs. On a full-scale step the differential output
-first kicks about 0.4 V the wrong way for about 0.2 ns (step, tt) before it
-settles in 1.43 ns. Latch activity also couples into the held output: up to
-0.56 LSB for about 100 ps at ff_cold, 0.3 LSB at tt. A reduced gate swing would
-cut both, and the model must carry them for the SFDR rows.
+The switch gates swing the full VDDA, and their gate-drain capacitance couples
+that swing into the outputs. Without cancellation the differential output
+first kicked about 0.4 V the wrong way for about 0.2 ns (step, tt, first cut);
+the dummy devices of ``swpair`` cancel it to 2.3 to 4.4 mV (step, every
+corner, shipped trim code, one ``signoff sim`` run each). Latch activity still
+couples into the held output: when the 19 latch masters follow a different
+next code the held output moves 0.135 LSB at ff_cold, 0.082 LSB at tt and
+0.037 to 0.042 LSB at the ss corners (same runs), against the plan's 0.1 LSB,
+and the model must carry it for the SFDR rows.
 
 During start-up the full-scale current overshoots to about 3.7 mA for about
 0.2 us (startup, tt), because the op-amp slews and overdrives the pass device
 until the loop catches up. It settles within 1% by 2.2 us.
 
-The step bench reads ``vddd_droop_mv`` from v(vddd) against the bench
-ground, not against VSSD, so with the package estimate the figure carries the
-ground bounce as well as the droop across the latch drivers. No row uses it.
-
-The wrong-way kick of the switch gates is now cancelled by dummy devices in
-``swpair`` (6 to 14 mV against about 0.4 V before, step bench). The held
-output still moves by about 0.1 LSB at ff_cold when the 19 latch masters follow
-a different next code, which the model must carry.
+The step bench reads the droop of each domain across its own pair,
+VDDA - VSSA at the array (``vdda_droop_mv``) and VDDD - VSSD at the latches
+(``vddd_droop_mv``), never against the bench ground, which carries the
+package's ground bounce. The first cut read v(vddd) against the bench ground.
 
 Drawn array
 -----------
@@ -223,8 +250,40 @@ Design failures
   Fix: A ``.nodeset`` near the bias solution; every sample and corner then converges.
 
 **step.** Settling 3.96 ns at ss_hot and 4.92 ns at ff_cold, not settled at tt (step, extracted array, first clean-clone run).
-  Cause: With the package estimate the switch gates move charge between the VDDD and VDDA domains on a full-scale step, and it returns through the 1 nH package loop. VDDD, VBP and VBC bounce by up to 0.3 V for about 1.5 ns. The same circuit on 0.2 ohm ideal supplies settled in 1.73 ns at ff_cold, and without the package inductance the bounce was gone.
-  Fix: Not built. A 2 ohm substrate tie between VSSA and VSSD in the fixture gave 4.85 ns and was not kept. The circuit needs a local return for the gate charge between the domains, or a gate drive whose charge stays in one domain. The row stands in the pending list.
+  Cause: The array current did not move (VDDA - VBP within 0.08 mV and VDDA - VBC within 0.45 mV at quiet instants, design review R26). The two supply domains rang against each other through their package leads, VSSA - VSSD -411/+535 mV at about 5 GHz, and an on switch holds node C one VSG above its gate, which sat on VSSD, so the ring moved charge on node C and out of the output current. The first record of this failure named the bounce of VDDD and the bias lines against the bench ground as the cause; those readings carried the ground bounce of the package and were not the cause.
+  Fix: The latch drivers' output stages moved onto VDDA and VSSA, so the switch gates move with the array, and the leaf block ``decap`` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. At the shipped trim code the step then settles in 1.92 ns at tt, 2.20 ns at ss_cold, 2.33 ns at ss_hot and 1.70 ns at ff_cold, the worse of both logic delays, which differ by under 1 ps (step, one ``signoff sim`` run each). Attempts on the way: a 2 ohm substrate tie between VSSA and VSSD in the fixture (diagnostic, 4.85 ns at ff_cold, not kept); 100 pF of MIM across VDDA - VSSA alone, or 40 pF across each domain pair, with the output stage still on VDDD (design review trial, no better).
+
+**decap.** Four decoupling units (105 pF) settled in 2.61 ns at ff_cold, past the 2.5 ns aimed at (step, ff_cold, shipped code 8).
+  Cause: Less capacitance lets VDDA - VSSA droop further on the gate charge of a full-scale step (32.6 mV against 26.6 mV with eight units, same runs).
+  Fix: Eight units (209 pF), 1.70 ns at ff_cold.
+
+**step.** The step bench read bias_recovery_ns of 40.4 to 40.9 ns in every run, about the whole record after the last step (step, every corner, first form of the bench).
+  Cause: The measure, not the bias. It compared VBC and VBP with their value at the last time point of the record, which sits at another phase of the clock ripple than the samples before it, so the tolerance of 0.1 LSB was never met for long. Against the same clock phase 15 ns later the bias lines stay within 0.1 LSB of full scale from about 1.3 ns after the last step on, so they do not creep by that much over those 15 ns; the drift of IREF of about 0.19 LSB over 67 ns that the design review saw was not examined further here.
+  Fix: The bias lines are compared with the same clock phase three periods later (``yerix.measure.recovery_time``), with the ripple subtracted; the bias then recovers in 0.86 to 1.32 ns (step, every corner, shipped code). The record now ends three periods after the last judged instant, 78 ns in place of 100 ns.
+
+**biasgen.** Cascode margin 43.0 mV at ss_hot at the shipped code 22 (headroom, ss_hot), with the switch n-wells on VDDA and the 12.5 um VBC diode of the design review's trial.
+  Cause: At the shipped code the ss_hot part carries 9% more current than at code 16, so the switch VSG and the cascode VDSAT grew and the cascode, which sits below the source, took the loss.
+  Fix: VBC diode widths of 14 and 16 um moved the margin to the source (48.2 and 27.4 mV left there); 13.5 um balances them, 54.2 mV source and 56.0 mV cascode at ss_hot, 69.3 mV at ss_cold, 76.6 mV at tt and 100.8 mV at ff_cold (headroom, one ``signoff sim`` run each), and at least 65.1 mV at the five crossing corners (``make crossings``).
+
+**benches.** The step at ss_hot ran more than four times slower with the 13.5 um VBC diode than with 12.5 um, with the same time points and Newton iterations (12 ns of the step deck: 327 s against 78 s, of which matrix factoring 241 s against 5 s).
+  Cause: The Sparse 1.3 solver kept a pivot order, chosen at the operating point, that fills the matrix in; which order it chooses depends on the values at the operating point.
+  Fix: The step bench solves with KLU, 68 s for the same 12 ns. The first cut's step had stopped on a timestep too small with KLU; with the output stages on VDDA and the damped decoupling it completes at every corner (step, CI run).
+
+**benches.** The latchdrv bench found no fall and rise times at the crossing ss, -40 C with VDDD 1.32 V and VDDA 1.08 V (``make crossings``).
+  Cause: Its 10% and 90% thresholds came from VDDD, while the gates now swing on VDDA, so 90% of 1.32 V was never reached.
+  Fix: Gate thresholds from the output stages' VDDA, clock thresholds from VDDD.
+
+**benches.** The model bench failed at ss_hot, sample 10: the operating point at 27 C and 1.2 V that finds the shipped code did not converge, ngspice went on with NaN currents, picked code 0, and then the corner's operating point failed at code 0 in all three of the bench's retries (model, ss_hot, samples 1 to 10, one ``signoff sim`` run).
+  Cause: The convergence trap of the kit's ESD diode, met from a circuit read in at 1.2 V and 27 C; and the control lines judged a full scale only by its sign, which NaN passes.
+  Fix: The model and linearity benches, whose supplies and trim store are DC sources, move them and the temperature with ``alter`` and ``option`` instead of ``reset``, so the circuit is read once at its corner; that operating point converged for sample 10 (code 23) and gives the same figures as the reset at ss_hot samples 1 and 2. A full scale that is NaN, not positive or above 10 mA now stops the run, and the model bench counts it as a failed operating point to retry.
+
+**benches.** signoff refused the headroom bench: its deck never used {vdd} once the fixture's supplies followed the trimming convention.
+  Cause: The convention wrote the supplies as {trimming ? 1.2 : vdd}.
+  Fix: ``benches/common.inc`` takes the corner's supplies as parameters cornera={vdd} and cornerd={vddd}.
+
+**benches.** The step bench took about 9 CPU minutes a run with the record at 78 ns and the minimum-delay run at 43 ns (step, ff_cold).
+  Cause: Every clock edge costs about 100 time points at reltol 1e-4, and the reset held the logic for 3.5 clock periods before code 0 came out.
+  Fix: RST_N rises after one clock edge, so every step comes 10 ns earlier with code 0 still out for 10 ns before the first judged step, and the minimum-delay run ends after the two judged steps and takes its held levels from the nominal record. The figures moved by at most 2 ps and 0.0003 LSB, and the minimum-delay run's time points fell from 4,382 to 3,557 (step, ff_cold, before and after, with the Sparse solver).
 
 **benches.** Step at ss_cold, glitch at ff_cold and start-up at ss_cold stopped with 'timestep too small' (first clean-clone run).
   Cause: The package inductors at the first time point (step, glitch) and the ESD diode of OUTP during the supply ramp (start-up).

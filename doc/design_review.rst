@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it
 and worked from the requirements and the plan alone. Each finding is a
 concrete failing case, with the fix taken into the plan and the run or test
 that covers it. Findings R10 to R12 come from a second reading of the plan.
-Findings R13 to R20 come from a review of the built first cut, and R21 to R25
-from a review of the revised plan.
+Findings R13 to R20 come from a review of the built first cut, R21 to R25
+from a review of the revised plan, R26 to R29 from a review of the corners,
+the drawn array and the model, and R32 to R35 from a review of the plan as
+revised after them. R30, R31 and R36 are not yet taken up and stand in the
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +171,51 @@ from a review of the revised plan.
      - The step bench judges the worse of the nominal and the minimum delay; ``set_min_delay`` from the rising edge comes with the flow.
      - ``step`` bench; flow hold slack
      - yes: ``set_min_delay`` from the rising edge binds beside ``set_output_delay -min 0.0``, hold slack 0.265 ns (flow, fast corner)
+   * - R26
+     - Settling missed, 4.92 ns at ff_cold and 3.96 ns at ss_hot, unsettled at tt. The array current did not move; the two supply domains rang against each other through their package leads, and an on switch holds node C one VSG above its gate, which sat on VSSD, so the ring moved charge on node C and out of the output current.
+     - high
+     - The latch drivers' output stages on VDDA and VSSA; the leaf block ``decap``, 209 pF of thin-oxide MOS damped by 2.06 ohm of rppd, across VDDA - VSSA. The latches, pre-drivers and clock buffer stay on VDDD.
+     - ``step`` bench at every corner with both logic delays; ``latchdrv`` bench and ``make crossings`` with VDDA 0.24 V above and below VDDD
+     - yes: 1.92 ns tt, 2.20 ns ss_cold, 2.33 ns ss_hot, 1.70 ns ff_cold at the shipped code, both delays within 1 ps (step, one ``signoff sim`` run each); the clean-clone figures are in the README
+   * - R27
+     - Every macro-level bench ran at trim code 16, a part that the tester never ships at ss or ff, and the record said the switch stays saturated at the ff, 85 C crossing where the shipped part's switch leaves saturation.
+     - high
+     - Every macro-level bench (step, sine, glitch, start-up, headroom, ramp, model, linearity, and the array bench) finds the shipped code in its own run and runs at it, and prints it as ``trim_code``. The switch margin is mended by R33.
+     - ``trim_code`` in every run of those benches; ``headroom`` at every corner and ``make crossings``
+     - yes: code 16 at tt, 22 at ss_cold and ss_hot, 8 at ff_cold (step and headroom, one ``signoff sim`` run each)
+   * - R28
+     - The row model_agreement judged a model whose cell conductance came from another extraction than the one that made the SFDR figures.
+     - medium
+     - One function, ``yerix.extraction.cell_lines``, gives each cell's current and output conductance as the secant between its readings at both ends of the transfer's range, and the linearity and model benches both call it; the model bench reads each cell at both ends by clamping OUTN near one unary cell's voltage while code 0 is held.
+     - ``tests/test_model.py`` (cell_lines on known lines, either order, bad readings); ``linearity`` and ``model`` benches
+     - yes: model_agreement 0.0086 to 0.0088 LSB (linearity, tt, samples 1 and 2)
+   * - R29
+     - The switch pairs' n-wells sat on node C, and the kit's PMOS model carries no well junction, so the well's capacitance and leakage were missing from the node that sets settling and glitch.
+     - medium
+     - The n-wells of the switches and kick dummies are tied to VDDA, which takes the junction off node C. No well of the macro sits on a signal node now: every PMOS bulk is VDDA or VDDD (``cells/``), so no well junction needs adding.
+     - ``step`` and ``glitch`` benches; the bulk connections of every PMOS in ``cells/``
+     - yes
+   * - R32
+     - Finding the shipped code with the procedure's five readings in each of about 105 runs of CI would have taken the run past 200 CPU minutes.
+     - high
+     - One operating point at 27 C, 1.2 V and code 16 reads the whole array current as the sum of every switch current, the ladder's ratio law R(code)/R(16) = 1 + (16 - code) x 488/37,500 gives the nearest code, and ``reset`` puts the corner back at that code (``shipped_trim_lines`` in ``benches/static_path.py``). The trim bench prints this pick beside the whole procedure's and fails if they differ. The kit's mismatch draw is the same before and after ``alterparam`` and ``reset``.
+     - ``trim`` bench at every corner (``one_point_code``); ``tests/test_trim.py`` (one_point_code against pick_code over 25 sheets and gains); ``tests/test_mismatch_hold.py``; CPU table in the README
+     - yes: one-point code 16 equals the procedure's at tt (trim, ``signoff sim``); the clean-clone run covers every corner
+   * - R33
+     - An on switch's margin is about its threshold magnitude less V(OUTP); at ff and 85 C with res wcs a shipped part's OUTP reaches about 220 mV, which leaves about -1 mV.
+     - high
+     - Switch n-wells on VDDA, whose body effect adds 70 to 90 mV of threshold magnitude; the VBC diode widened from 10 to 13.5 um so that source and cascode share the margin at ss_hot at the shipped code 22 (12.5 um left the cascode 43 mV, 14 um the source 48 mV, headroom, ss_hot). The biasgen replica switch has its well on VDDA as well.
+     - ``headroom`` at every corner and ``make crossings`` at the shipped code
+     - yes: least margin 54.2 mV at ss_hot (source; cascode 56.0 mV), 69.3 mV ss_cold, 76.6 mV tt, 100.8 mV ff_cold (headroom, one ``signoff sim`` run each), at least 65.1 mV at the five crossing corners with a switch margin of 120 mV at ff, 85 C, res wcs, code 22 (``make crossings``); the clean-clone figures are in the README
+   * - R34
+     - With VDDA 1.32 V and VDDD 1.08 V the output stage's PMOS whose input is high sits at VSG 0.24 V and leaks most at ff and 85 C.
+     - low
+     - The crossing ff, 85 C, VDDA 1.32 V, VDDD 1.08 V is in ``make crossings``, and the latchdrv bench prints the drivers' static VDDA current and the held gate levels.
+     - ``make crossings`` (ff_hot_vdda_high), ``latchdrv`` bench
+     - yes: at ff, 85 C, VDDA 1.32 V and VDDD 1.08 V the 19 output stages draw 96.4 uA of static VDDA current (0.13 mW), the held low gate sits 0.27 mV above VSSA and the gates cross at 0.16 to 0.20 V (``make crossings``, latchdrv)
+   * - R35
+     - With VDDA up and VDDD at 0 V both switches of every pair are off, node C charges to about VDDA and the outputs sit at 0 V until VDDD comes up.
+     - low
+     - The datasheet states the supply order, VDDD with or before VDDA, and what happens otherwise.
+     - ``startup`` bench, one run with VDDD 3 us late (``signoff sim signoff/yerix.toml startup --corner ss_hot --at vdddlate=3u``)
+     - yes: before VDDD the output sum read 0.10 mV and node C 1,080 mV above VSSA; after VDDD began to rise, full scale was within 1% in 0.98 us, node C within 5 mV in 0.74 us and VBC within 1 mV in 1.12 us (that run)

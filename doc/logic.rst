@@ -115,10 +115,14 @@ edge the output holds whatever state the latches took at power-up.
 Latch driver
 ------------
 
-``latchdrv D CLK GP GN VDDD VSSD weight=W`` is a master-slave latch of 30
-devices. The master is transparent while CLK is high, and the slave while CLK
-is low, so the driver captures D on the falling edge. D = 1 steers the cell to
-OUTP, with GP low and GN high. Both outputs swing from VSSD to VDDD.
+``latchdrv D CLK GP GN VDDD VSSD VDDA VSSA weight=W`` is a master-slave latch
+of 30 devices. The master is transparent while CLK is high, and the slave while
+CLK is low, so the driver captures D on the falling edge. D = 1 steers the cell
+to OUTP, with GP low and GN high. The latches and the pad stage run on VDDD and
+VSSD; the output stage runs on VDDA and VSSA, so both outputs swing from VSSA
+to VDDA, the rails of the array that the switches sit in. The slave's levels
+on VDDD drive the output stage directly, which switches cleanly with VDDA up
+to 0.24 V above or below VDDD (``latchdrv`` bench and ``make crossings``).
 
 The master is a clocked inverter with its clock devices next to its output,
 an inverter for the complement and a long, weak keeper. It is small and slow

@@ -72,16 +72,22 @@ The model bench (``benches/model_bench.py``) makes its block runs in one
 ngspice run of the whole netlist at the corner and sample of the row: logic
 through d_cosim, every analog block, the package estimate, and a 0 V ammeter
 in each output of every switch pair. The codes registered at the rising edges
-are 0, 0, 240, 255, 255 and 0, with a 1 mA test current into OUTN while the
-first code 0 is held. From the 33 ns transient the bench takes:
+are 0, 0, 240, 255, 255 and 0. While the first code 0 is held, a clamp holds
+OUTN at 12.8 mV, one unary cell alone on its load, and releases it at 7.5 ns.
+The run first finds the shipped trim code from one operating point at 27 C
+and 1.2 V (as every macro-level bench does) and then runs at the corner with
+that code. From the 33 ns transient the bench takes:
 
 ==========================  =================================================
 Parameter                   Taken from
 ==========================  =================================================
-G_k                         the change of each cell's OUTN current with the
-                            test current
-I_k                         each cell's OUTP current at code 255, taken back
-                            to 0 V with G_k
+I_k, G_k                    each cell's OUTN current with OUTN clamped and
+                            free, through ``yerix.extraction.cell_lines``:
+                            the secant between the two readings, the
+                            function that the linearity bench calls too
+C_k                         each cell's charge on the release of the clamp,
+                            while no cell switches; its C dV/dt is added back
+                            to the ammeter currents before the fits below
 R, tau_load                 each side's voltage over its current; the area
                             between R times the current and the voltage on
                             the 240-unit step
@@ -96,9 +102,11 @@ master kick                 the charge on each side while 255 is held and
                             the masters follow the next 0
 ==========================  =================================================
 
-The linearity bench runs the model's static transfer in its own run, from
-the cell currents alone and the conductance between each cell alone and code
-255, so that the model and the transistors see one mismatch draw. It stops
+The linearity bench runs the model's static transfer in its own run, with
+each cell's current and conductance from the same ``cell_lines`` on its
+readings of each cell alone and at code 255, so that the model and the
+transistors see one mismatch draw and the row model_agreement judges the
+extraction that makes the SFDR figures. It stops
 when the model's full-scale current misses that of the run by more than 0.05
 LSB, and prints ``model_error_lsb``, the largest difference over all 256
 codes.

@@ -301,3 +301,68 @@ def test_aligned_difference_rejects_nan():
     garbled[500] = np.nan
     with pytest.raises(ValueError):
         aligned_difference(time, garbled, 1.0, time, judged, 1.0, 1.5, 5.0)
+
+
+# Recovery against a quiet record of the same phase
+
+from yerix.measure import recovery_time, spice_number  # noqa: E402
+
+
+def clocked_bias(disturbance, tau, period=5.0, start=50.0):
+    time = np.linspace(0, 100, 40001)
+    ripple = 0.02 * np.sin(2 * np.pi * time / period) + 0.01 * np.sin(4 * np.pi * time / period)
+    step = np.where(time > start, disturbance * np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
+    return time, ripple + step
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_ignores_the_clock_ripple(sign):
+    time, value = clocked_bias(sign * 0.5, 2.0)
+    found = recovery_time(time, value, 50.0, time, value, 85.0, 10.0, 0.5 * np.exp(-3))
+    assert found == pytest.approx(6.0, abs=0.01)
+
+
+def test_recovery_scales_with_the_time_constant():
+    time, value = clocked_bias(0.5, 1.0)
+    assert recovery_time(time, value, 50.0, time, value, 85.0, 10.0, 0.5 * np.exp(-3)) == pytest.approx(3.0, abs=0.01)
+
+
+def test_recovery_within_the_band_is_zero():
+    time, value = clocked_bias(0.001, 2.0)
+    assert recovery_time(time, value, 50.0, time, value, 85.0, 10.0, 0.01) == 0.0
+
+
+def test_recovery_fails_when_still_off_at_the_window_end():
+    time, value = clocked_bias(0.5, 20.0)
+    with pytest.raises(ValueError):
+        recovery_time(time, value, 50.0, time, value, 85.0, 10.0, 0.01)
+
+
+@pytest.mark.parametrize("edge, reference, stop, tolerance", [
+    (50.0, 95.0, 10.0, 0.01), (-5.0, 85.0, 10.0, 0.01), (50.0, 85.0, -1.0, 0.01), (50.0, 85.0, 10.0, 0.0),
+    (50.0, 85.0, 10.0, None)])
+def test_recovery_rejects_bad_windows(edge, reference, stop, tolerance):
+    time, value = clocked_bias(0.5, 2.0)
+    with pytest.raises(ValueError):
+        recovery_time(time, value, edge, time, value, reference, stop, tolerance)
+
+
+def test_recovery_rejects_nan():
+    time, value = clocked_bias(0.5, 2.0)
+    value[100] = np.nan
+    with pytest.raises(ValueError):
+        recovery_time(time, value, 50.0, time, value, 85.0, 10.0, 0.01)
+
+
+# SPICE numbers
+
+@pytest.mark.parametrize("text, value", [("0", 0.0), ("3u", 3e-6), ("3e-6", 3e-6), ("2.5meg", 2.5e6), ("1.5M", 1.5e-3),
+                                         ("10n", 1e-8), (" 4 ", 4.0)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "3x", "abc", "nan", None])
+def test_spice_number_rejects_garbage(text):
+    with pytest.raises(ValueError):
+        spice_number(text)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from yerix import model
+from yerix import extraction, model
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import static_path  # noqa: E402
@@ -192,3 +192,82 @@ def test_decay_fit_reads_sign_and_time_constant():
         found, tau = model.fit_decay(time, value, 0.0, 5e-9)
         assert found == pytest.approx(amplitude, rel=1e-3)
         assert tau == pytest.approx(0.4e-9, rel=1e-3)
+
+
+# Cell currents and output conductances
+
+def test_cell_lines_read_a_known_line():
+    # 128 uA and 0.3 uS, 8 uA and 0.02 uS, read at the cell alone and at full scale
+    volts = np.array([[0.0128, 0.204], [0.0008, 0.204]])
+    amperes = np.array([[128e-6 - 0.3e-6 * 0.0128, 128e-6 - 0.3e-6 * 0.204],
+                        [8e-6 - 0.02e-6 * 0.0008, 8e-6 - 0.02e-6 * 0.204]])
+    current, conductance = extraction.cell_lines(volts, amperes)
+    print("cell lines:", current, conductance)
+    assert current == pytest.approx([128e-6, 8e-6], rel=1e-12)
+    assert conductance == pytest.approx([0.3e-6, 0.02e-6], rel=1e-9)
+
+
+def test_cell_lines_take_the_secant_in_either_order():
+    volts = np.array([[0.2, 0.0, 0.1]])
+    amperes = np.array([[127.9e-6, 128.0e-6, 127.99e-6]])
+    forward = extraction.cell_lines(volts, amperes)
+    reverse = extraction.cell_lines(volts[:, ::-1], amperes[:, ::-1])
+    assert forward[0] == pytest.approx([128.0e-6], rel=1e-12)
+    assert forward[1] == pytest.approx([0.5e-6], rel=1e-9)
+    assert reverse[0] == pytest.approx(forward[0], rel=1e-12)
+    assert reverse[1] == pytest.approx(forward[1], rel=1e-9)
+
+
+@pytest.mark.parametrize("volts, amperes, match", [
+    (None, [[1e-6, 1e-6]], "missing"),
+    ([[0.0, 0.2]], None, "missing"),
+    ([[0.0, 0.2]], [[8e-6, -8e-6]], "sign"),
+    ([[0.0, 0.2]], [[8e-6, np.nan]], "NaN"),
+    ([["0", "0.2"]], [[8e-6, 8e-6]], "numeric"),
+    ([[0.0, 0.2]], [[8e-6, 8e-6], [8e-6, 8e-6]], "shape"),
+    ([[0.0], [0.2]], [[8e-6], [8e-6]], "two readings"),
+    ([[0.10, 0.12]], [[8e-6, 8e-6]], "span"),
+])
+def test_cell_lines_reject_bad_readings(volts, amperes, match):
+    with pytest.raises(extraction.ExtractionError, match=match):
+        extraction.cell_lines(volts, amperes)
+
+
+# Shipped trim code read from a bench's log
+
+@pytest.mark.parametrize("log, expected", [
+    ("trim_code = 22\ntrim_fs16_ma = 1.8728\n", (22, 1.8728)),
+    ("note\ntrim_code = 8\ntrim_fs16_ma = 2.26\nmore\n", (8, 2.26)),
+])
+def test_shipped_trim_read(log, expected):
+    assert static_path.read_shipped_trim(log) == expected
+
+
+@pytest.mark.parametrize("log", [
+    "",                                                            # no pick at all
+    "trim_code = 0\ntrim_fs16_ma = NAN\n",                         # a failed operating point
+    "trim_code = 16\ntrim_fs16_ma = 1e43\n",                       # an unconverged one
+    "trim_code = 16\ntrim_fs16_ma = -2.0\n",
+    "trim_code = 2.5\ntrim_fs16_ma = 2.0\n",
+    "trim_code = 40\ntrim_fs16_ma = 2.0\n",
+    "trim_code = 16\ntrim_fs16_ma = 2.0\ntrim_code = 17\ntrim_fs16_ma = 2.0\n",   # two picks in one run
+])
+def test_shipped_trim_rejects(log):
+    with pytest.raises(static_path.PathError):
+        static_path.read_shipped_trim(log)
+
+
+def test_shipped_trim_alter_lines_restore_the_corner():
+    lines = static_path.shipped_trim_alter_lines("xtop", ["xsu1"], [("xmp", "sg13_lv_pmos")], 85, 1.08, 1.32,
+                                                 ["vsupa"], ["vsupd"], static_path.TRIM_SOURCES)
+    text = "\n".join(lines)
+    print(text)
+    # the tester's state before the operating point, code 16 = bit 4 alone
+    before = text[:text.index("\nop\n")]
+    assert "option temp=27" in before and "alter vsupa dc=1.2" in before and "alter vsupd dc=1.2" in before
+    assert "alter vt4 dc=1.2" in before and all("alter vt%d dc=0" % bit in before for bit in range(4))
+    # the corner after it, with no reset that would reload the circuit
+    after = text[text.index("\nop\n"):]
+    assert after.rstrip().endswith("option temp=85\n.endc") and "reset" not in lines
+    assert "alter vsupa dc=1.08" in after and "alter vsupd dc=1.32" in after
+    assert all("alter vt%d dc=$&trim_level" % bit in after for bit in range(5))

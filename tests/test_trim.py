@@ -8,8 +8,8 @@ import pytest
 
 from yerix.trim import (CODES, CONFIRM_TOLERANCE, FORCE_MA, FULL_SCALE_CODE, LIMIT, MAX_ACCURACY, MEASURE_CODES,
                         PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, Reading, TrimError, TrimLine, guard_band,
-                        ladder_fs, load_window, main, measure_loads, pick_code, planned_readings, slope_window, trim,
-                        trim_at_pins)
+                        ladder_fs, law_line, load_window, main, measure_loads, one_point_code, pick_code,
+                        planned_readings, slope_window, trim, trim_at_pins)
 
 ALL_CODES = np.arange(32)
 BIT_PAIRS = list(itertools.combinations(range(5), 2))
@@ -507,3 +507,44 @@ def test_command_line_garbled(arguments):
     with pytest.raises(SystemExit) as caught:
         main(arguments)
     assert caught.value.code == 2
+
+
+# One-point pick of the benches
+
+def test_one_point_known_answer():
+    # At the nominal sheet the law puts 2.04 mA at code 16; a sheet 10% high ships the code that
+    # brings ladder_fs back nearest the target
+    assert one_point_code(float(ladder_fs(16))) == 16
+    assert one_point_code(float(ladder_fs(16, 285.0))) == brute_force_code(285.0)
+    assert one_point_code(float(ladder_fs(16, 235.0))) == brute_force_code(235.0)
+    assert brute_force_code(285.0) > 16 > brute_force_code(235.0)
+
+
+def test_one_point_law_line_passes_through_the_readings():
+    fs16 = float(ladder_fs(16, 270.0, 0.97))
+    line = law_line(fs16)
+    assert np.allclose(line.full_scale(ALL_CODES), ladder_fs(ALL_CODES, 270.0, 0.97), rtol=1e-12)
+
+
+@pytest.mark.parametrize("sheet", [235.0, 247.0, 260.0, 273.0, 285.0])
+@pytest.mark.parametrize("gain", [0.9, 0.96, 1.0, 1.03, 1.1])
+def test_one_point_agrees_with_pick_code(sheet, gain):
+    # a line fitted through the law's full scale at every code, as the tester's fit would be
+    full_scale = ladder_fs(ALL_CODES, sheet, gain)
+    slope, intercept = np.polyfit(ALL_CODES, 1.0 / full_scale, 1)
+    expected = pick_code(TrimLine(float(slope), float(intercept), 0.0))
+    assert one_point_code(float(ladder_fs(16, sheet, gain))) == expected == brute_force_code(sheet, gain)
+
+
+def test_one_point_ends_of_the_range():
+    # past either end the end code is chosen, like pick_code
+    assert one_point_code(10.0) == CODES[0]
+    assert one_point_code(0.5) == CODES[-1]
+    assert one_point_code(float(ladder_fs(16, 285.0, 0.8))) == CODES[-1]
+    assert one_point_code(float(ladder_fs(16, 235.0, 1.2))) == CODES[0]
+
+
+@pytest.mark.parametrize("value", [0.0, -2.04, float("nan"), float("inf"), -float("inf"), None, "2.04"])
+def test_one_point_refuses_a_bad_reading(value):
+    with pytest.raises(TrimError):
+        one_point_code(value)

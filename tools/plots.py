@@ -43,13 +43,14 @@ def linearity(out):
 
 
 def step(out):
-    record = measure.read_wrdata(run_folder("step") / "step_nominal.txt", vectors=8)
+    record = measure.read_wrdata(run_folder("step") / "step_nominal.txt", vectors=9)
     time, vdiff = record[0], record[1][0]
 
-    # the step from code 0 to 255 with code 0 registered in its period
-    window = (time > 31.5e-9) & (time < 37.5e-9)
+    # the step from code 0 to 255 with code 0 registered in its period (step_post.JUDGED)
+    launch = 22.5e-9
+    window = (time > launch - 1e-9) & (time < launch + 5e-9)
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot((time[window] - 32.5e-9) * 1e9, vdiff[window] * 1e3, lw=1)
+    axis.plot((time[window] - launch) * 1e9, vdiff[window] * 1e3, lw=1)
     axis.set_xlabel("time from the falling CLK edge (ns)")
     axis.set_ylabel("OUTP - OUTN (mV)")
     axis.set_title("Full-scale step, code 0 to 255, next code 0, tt, extracted array")
@@ -59,7 +60,7 @@ def step(out):
 
 
 def startup(out):
-    time, (vsum, vdiff) = measure.read_wrdata(run_folder("startup") / "startup.txt", vectors=2)
+    time, (vsum, vdiff, *_) = measure.read_wrdata(run_folder("startup") / "startup.txt", vectors=6)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time * 1e6, vsum * 10, lw=1, label="full scale, (OUTP + OUTN) / 100 ohm")
     axis.plot(time * 1e6, vdiff * 10, lw=1, label="(OUTP - OUTN) / 100 ohm")

@@ -333,3 +333,56 @@ def aligned_difference(t, v, edge, t_reference, v_reference, edge_reference, sta
     offset = np.unique(np.concatenate(([start, stop], offset[(offset > start) & (offset < stop)])))
     difference = np.interp(edge + offset, time, value) - np.interp(edge_ref + offset, time_ref, value_ref)
     return float(np.max(np.abs(difference - difference[0])))
+
+
+# Recovery against a quiet record of the same clock phase
+
+def recovery_time(t, v, edge, t_reference, v_reference, edge_reference, stop, tolerance):
+    tolerance = _scalar("tolerance", tolerance)
+    stop = _scalar("stop", stop)
+    if tolerance <= 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance:g}")
+    if stop <= 0:
+        raise ValueError(f"stop must be after the edge, got {stop:g}")
+    time, value = _waveform(t, v)
+    time_ref, value_ref = _waveform(t_reference, v_reference)
+    edge = _scalar("edge", edge)
+    edge_ref = _scalar("edge_reference", edge_reference)
+    for name, record, mark in (("record", time, edge), ("reference record", time_ref, edge_ref)):
+        if not (record[0] <= mark and mark + stop <= record[-1]):
+            raise ValueError(f"window {mark:g} to {mark + stop:g} is not inside the {name}")
+
+    # Subtract the reference at the same offset from its own edge, so the clock ripple cancels
+    offset = np.concatenate((time - edge, time_ref - edge_ref))
+    offset = np.unique(np.concatenate(([0.0, stop], offset[(offset > 0) & (offset < stop)])))
+    difference = np.interp(edge + offset, time, value) - np.interp(edge_ref + offset, time_ref, value_ref)
+    if abs(difference[-1]) > tolerance:
+        raise ValueError(f"still {difference[-1]:g} off the reference at {stop:g} after the edge, "
+                         f"outside +- {tolerance:g}")
+    return settling_time(offset, difference, 0.0, 0.0, tolerance)
+
+
+# SPICE numbers with a scale suffix, as a parameter reaches a script
+
+_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    if not isinstance(text, str) or not text.strip():
+        raise ValueError(f"not a SPICE number: {text!r}")
+    word = text.strip().lower()
+    for suffix in ("meg", *[key for key in _SCALES if key != "meg"]):
+        if word.endswith(suffix) and len(word) > len(suffix):
+            try:
+                value = float(word[:-len(suffix)]) * _SCALES[suffix]
+            except ValueError:
+                continue
+            break
+    else:
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"not a SPICE number: {text!r}") from None
+    if not np.isfinite(value):
+        raise ValueError(f"not a finite number: {text!r}")
+    return value

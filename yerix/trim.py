@@ -225,6 +225,29 @@ def pick_code(line, target_ma=TARGET_MA):
     return int(CODES[int(np.argmin(np.abs(predicted - target_ma)))])
 
 
+# One-point pick of the benches
+
+def law_line(fs_nominal_ma):
+    """The 1/FS line that the ladder's ratio law draws through the full scale at NOMINAL_CODE.
+
+    R(code) / R(NOMINAL_CODE) = 1 + (NOMINAL_CODE - code) x SEGMENT_OHM / ROOT_OHM, and the
+    full scale goes as 1/R, so 1/FS(code) = (1 + (NOMINAL_CODE - code) x step) / FS(NOMINAL_CODE).
+    """
+    fs_nominal_ma = _positive("full scale at trim code %d" % NOMINAL_CODE, fs_nominal_ma)
+    step = SEGMENT_OHM / ROOT_OHM
+    return TrimLine(-step / fs_nominal_ma, (1 + NOMINAL_CODE * step) / fs_nominal_ma, 0.0)
+
+
+def one_point_code(fs_nominal_ma, target_ma=TARGET_MA):
+    """The code that the tester ships, from the full scale (mA) at NOMINAL_CODE, 27 C and 1.2 V.
+
+    The benches read the whole array current at code 16 in one operating point and
+    pick by the ratio law, with the criterion of pick_code. benches/static_path.py
+    writes the same arithmetic as ngspice control lines (shipped_trim_lines).
+    """
+    return pick_code(law_line(fs_nominal_ma), _positive("target", target_ma))
+
+
 # Procedure
 
 def trim(read_fs: Callable[[int], Optional[float]], accuracy, target_ma=TARGET_MA, loads=None) -> TrimResult:
