@@ -40,9 +40,11 @@ OPTIONS = "method=trap xmu=0.2 reltol=1e-3 klu"
 # The operating point can stop with 'timestep too small' in the kit's ESD
 # diode on OUTP, and which settings pass it depends on the draw: at ss_hot,
 # sample 4, the circuit passed without rshunt and failed with it, and the
-# planted model fault did the reverse. A failed operating point is therefore
-# tried again with the next settings, and the log names the ones used.
-RETRIES = ["", "rshunt=1e12", "rshunt=1e12 chgtol=1e-16 gmin=1e-11"]
+# planted model fault did the reverse; at ff_cold, sample 2, the planted fault
+# failed the first three settings at trim code 9 and passed with a junction
+# gmin of 1e-10 alone. A failed operating point is therefore tried again with
+# the next settings, and the log names the ones used.
+RETRIES = ["", "rshunt=1e12", "rshunt=1e12 chgtol=1e-16 gmin=1e-11", "gmin=1e-10"]
 OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated|"
                                     r"shipped trim: the operating point")
 

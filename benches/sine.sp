@@ -1,6 +1,9 @@
 Yerix clocked sine
 .include $ROOT/benches/common.inc
-.option reltol=1e-3 method=trap xmu=0.2 itl4=100 klu
+.option reltol=1e-3 method=gear itl4=100 klu
+* Gear integration: with trapezoidal steps damped by xmu=0.2 the run at ss_cold
+* stopped on a timestep too small in the ESD diode of OUTP at the shipped code
+* (CI run of commit d99174e), also with chgtol=1e-16, rshunt=1e12 or gmin=1e-10.
 
 * reset for three clocks
 VRST rst_s 0 pwl(0 0 {3*period+period/2} 0 {3*period+period/2+edge} {vddd})

@@ -165,6 +165,31 @@ def one_point(folder, header_text, netlist):
         raise BenchError("one_point.log: %s" % error)
 
 
+def hold_run(folder, header_text, netlist, tester):
+    """A run of row fs_held: the shipped code held at the run's own supply and temperature.
+
+    The code is the one-point pick at 27 C and 1.2 V, as in every macro bench;
+    the run of the same corner at 27 C and 1.2 V shows that it is the code that
+    the whole procedure ships, and fails where it is not. TRIM is a static input
+    from the trim store, so the part settles to this operating point after any
+    power-up; the start-up bench covers the way there.
+    """
+    try:
+        code, fs16_ma = one_point(folder, header_text, netlist)
+        (_, held), = tester.run([trim.full_scale_reading(code)], header_text)
+    except BenchError as error:
+        sys.exit("trim: %s" % error)
+    print("trim: hold run, code %d from the one-point pick (%.5f mA at code 16), held %.4f mA"
+          % (code, fs16_ma, held), file=sys.stderr)
+    print("trim_code = %d" % code)
+    print("one_point_code = %d" % code)
+    print("one_point_fs16_ma = %.5f" % fs16_ma)
+    print("fs_hold_ma = %.5f" % held)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("trim: the one-point run and %d hold run, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime),
+          file=sys.stderr)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -173,6 +198,11 @@ def main():
     # trim as the tester does, at 27 C and 1.2 V
     tester_header = header_at(header_text, TESTER_TEMP, TESTER_VDD)
     tester = BenchTester(folder, tester_header, netlist, trim.planned_readings())
+    at_tester = (static_path.header_temp(header_text) == TESTER_TEMP
+                 and static_path.header_value(header_text, "vdd") == TESTER_VDD)
+    if not at_tester:
+        hold_run(folder, header_text, netlist, tester)
+        return
     try:
         result = trim.trim_at_pins(tester, TESTER_ACCURACY)
     except (BenchError, trim.TrimError) as error:
@@ -206,15 +236,7 @@ def main():
     # that the whole procedure ships, and its ngspice arithmetic must agree with
     # yerix.trim.one_point_code. Both are taken at 27 C and 1.2 V whatever the
     # run, so the run of each corner at the tester's conditions (row fs_trimmed)
-    # compares them, and the hold runs of the same corner do not repeat it.
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    at_tester = (static_path.header_temp(header_text) == TESTER_TEMP
-                 and static_path.header_value(header_text, "vdd") == TESTER_VDD)
-    if not at_tester:
-        print("trim: one-point pick not repeated in this hold run; the corner's run at 27 C and 1.2 V compares it",
-              file=sys.stderr)
-        print("trim: %d ngspice runs, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
-        return
+    # compares them.
     try:
         code, fs16_ma = one_point(folder, header_text, netlist)
         python_code = trim.one_point_code(fs16_ma)

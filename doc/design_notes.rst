@@ -115,9 +115,9 @@ this circuit a sine run took about 10 minutes and the ramp 33.5 minutes
 (wall time of loaded runs, see the README).
 
 At reltol 1e-4 ngspice resolves every clock edge in steps of 1 to 2 ps, so the
-time points follow the tolerance and not the maximum step. The ramp and the
-sine therefore integrate with trapezoidal steps damped by ``xmu=0.2``, as the
-linearity bench does, which takes the ramp from 39,201 to 21,423 time points
+time points follow the tolerance and not the maximum step. The ramp therefore
+integrates with trapezoidal steps damped by ``xmu=0.2``, as the linearity
+bench does (the sine did too until it stopped at ss_cold, see below), which takes the ramp from 39,201 to 21,423 time points
 (ramp, tt). The glitch bench runs at reltol 1e-3, which moves its area by
 0.016 pV s (glitch, tt). The headroom bench stops the clock after the falling
 edge that launches code 255, because the margins are read from a held state.
@@ -284,6 +284,18 @@ Design failures
 **benches.** The step bench took about 9 CPU minutes a run with the record at 78 ns and the minimum-delay run at 43 ns (step, ff_cold).
   Cause: Every clock edge costs about 100 time points at reltol 1e-4, and the reset held the logic for 3.5 clock periods before code 0 came out.
   Fix: RST_N rises after one clock edge, so every step comes 10 ns earlier with code 0 still out for 10 ns before the first judged step, and the minimum-delay run ends after the two judged steps and takes its held levels from the nominal record. The figures moved by at most 2 ps and 0.0003 LSB, and the minimum-delay run's time points fell from 4,382 to 3,557 (step, ff_cold, before and after, with the Sparse solver).
+
+**sine.** The sine at ss_cold stopped at 281.7 ns on a timestep too small in the ESD diode of OUTP (CI run of commit d99174e, the first at the shipped trim code).
+  Cause: The convergence trap of the kit's ESD diode, met under trapezoidal integration; with chgtol=1e-16 or rshunt=1e12 the same run stopped at 56.9 ns, with gmin=1e-10 at 166.7 ns (sine, ss_cold, one ``signoff sim`` run each).
+  Fix: Gear integration at the same reltol of 1e-3. The run at ss_cold then completed with a level error of 0.0112 LSB and 2.57 mW, and took about 1.5 times the CPU time of the trapezoidal runs.
+
+**faults.** The planted model fault was not caught: 33 of its 40 runs stopped in the model bench instead of reading a low SFDR (CI run of commit d99174e).
+  Cause: The new extraction reads each cell on OUTN while code 0 is held, and the cell whose gate lines the fault crosses sits on OUTP there, so its OUTN current read -0.7 nA to +0.07 nA; the extraction refused any current not above zero as a sign error. At ff_cold, sample 2, the fault's operating point at the corner also failed with all three of the bench's settings.
+  Fix: The extraction refuses only currents below -0.1 uA, so a cell with no current on the side read is a reading near zero; the bench tries a fourth setting, a junction gmin of 1e-10, which passes that operating point. The patched copy then read 27.9 to 28.0 dBc at tt and ff_cold, all 20 runs (model, samples 1 to 10 at each corner).
+
+**benches.** The first whole CI run at the shipped trim code took 216 CPU minutes (CI run of commit d99174e, user and system time of ``.ci/run``), past the 200 aimed at.
+  Cause: The shipped code adds an operating point with gmin stepping (about 10 CPU s) to each of about 105 runs and a reset to some, the trim bench's 16 hold runs each repeated the whole procedure (three reading runs) to learn their code, and the 80 model runs, planted fault included, cost about 52 CPU s each against 34 s before.
+  Fix: The hold runs of the trim bench take the code from the one-point pick, which the run of the same corner at 27 C and 1.2 V shows to equal the procedure's, about 20 CPU s a run against 57 s; the model and linearity benches move their sources with ``alter`` instead of a reset, about 4 CPU s a run less. The sine's Gear integration costs about 12 CPU minutes more. The CPU table in the README gives the next clean-clone run's figures.
 
 **benches.** Step at ss_cold, glitch at ff_cold and start-up at ss_cold stopped with 'timestep too small' (first clean-clone run).
   Cause: The package inductors at the first time point (step, glitch) and the ESD diode of OUTP during the supply ramp (start-up).

@@ -207,6 +207,15 @@ def test_cell_lines_read_a_known_line():
     assert conductance == pytest.approx([0.3e-6, 0.02e-6], rel=1e-9)
 
 
+def test_cell_lines_read_a_cell_with_no_current():
+    # a cell steered the wrong way leaks a few nA on the side read, of either sign
+    volts = np.array([[0.0128, 0.204], [0.0128, 0.204]])
+    amperes = np.array([[128e-6, 127.9e-6], [-7e-10, -7.4e-11]])
+    current, conductance = extraction.cell_lines(volts, amperes)
+    assert abs(current[1]) < 1e-9 and abs(conductance[1]) < 1e-8
+    assert current[0] == pytest.approx(128e-6, rel=1e-3)
+
+
 def test_cell_lines_take_the_secant_in_either_order():
     volts = np.array([[0.2, 0.0, 0.1]])
     amperes = np.array([[127.9e-6, 128.0e-6, 127.99e-6]])
@@ -222,6 +231,7 @@ def test_cell_lines_take_the_secant_in_either_order():
     (None, [[1e-6, 1e-6]], "missing"),
     ([[0.0, 0.2]], None, "missing"),
     ([[0.0, 0.2]], [[8e-6, -8e-6]], "sign"),
+    ([[0.0, 0.2]], [[-0.2e-6, -0.2e-6]], "sign"),
     ([[0.0, 0.2]], [[8e-6, np.nan]], "NaN"),
     ([["0", "0.2"]], [[8e-6, 8e-6]], "numeric"),
     ([[0.0, 0.2]], [[8e-6, 8e-6], [8e-6, 8e-6]], "shape"),

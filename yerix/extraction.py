@@ -3,6 +3,7 @@
 import numpy as np
 
 MINIMUM_SPAN = 0.05     # V between a cell's lowest and highest reading
+SIGN_TOLERANCE = 1e-7   # A; a cell with no current on the side read leaks a few nA either way
 
 
 class ExtractionError(ValueError):
@@ -33,8 +34,12 @@ def cell_lines(volts, amperes, minimum_span=MINIMUM_SPAN):
         raise ExtractionError("volts has shape %s and amperes %s" % (volts.shape, amperes.shape))
     if volts.shape[0] < 1 or volts.shape[1] < 2:
         raise ExtractionError("each cell needs at least two readings, got shape %s" % (volts.shape,))
-    if np.any(amperes <= 0):
-        raise ExtractionError("cell currents %s are not positive, current sign reversed?" % amperes[amperes <= 0])
+    # A cell that carries no current on the side read (a dead cell, or one
+    # steered the wrong way) is a reading like any other, and its line is near
+    # zero; a current well below zero means the sign convention is wrong.
+    if np.any(amperes < -SIGN_TOLERANCE):
+        raise ExtractionError("cell currents %s are negative, current sign reversed?"
+                              % amperes[amperes < -SIGN_TOLERANCE])
 
     # secant between the lowest and highest voltage of each cell
     rows = np.arange(volts.shape[0])

@@ -44,9 +44,11 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 | glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.92 pV s (ss_hot) | glitch, CI run, every corner |
 | logic_power (reported): OpenROAD estimate | | 0.156 mW, fast corner only | flow, CI run |
 
-The settling row is the open design problem of this circuit. On a full-scale step the switch gates move charge between the VDDD and VDDA domains, and it returns through the 1 nH loop of the package estimate, so the die supplies and the bias lines bounce by up to 0.3 V for about 1.5 ns (step, ff_cold). With 0.2 ohm ideal supplies the same circuit settled in 1.73 ns at ff_cold. `signoff/pending` lists it with its attempts, together with every other row and part that is not met or not built.
+The settling row was the open design problem of the previous circuit: the two supply domains rang against each other through their package leads, and a switch gate held on VSSD carried the ring into node C and out of the output current (design review R26). The latch drivers' output stages now run on VDDA and VSSA, and the leaf block `decap` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. Every macro-level bench runs at the trim code that the tester ships for its corner and sample (code 16 at tt, 22 at the ss corners, 8 at ff_cold with no mismatch) and prints it as `trim_code`; each run finds it from one operating point at 27 C and 1.2 V and the ladder's ratio law, and the trim bench fails where that pick differs from the whole procedure's. `signoff/pending` lists every row and part that is not met or not built.
 
-The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`. The loop, the reference and the latch driver work at all four. The project row headroom misses at the two fast hot crossings (8.7 mV at ff, 85 C, 1.32 V with res wcs, and 16.2 mV at ff, 85 C and 1.08 V), and stands in the pending list. The record was made before the headroom bench stopped its clock after the full-scale launch and moved to KLU; the present bench reads 8.61 and 16.08 mV there (headroom, `signoff sim` at ff_res_wcs and ff_hot_low).
+The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`, at the shipped trim code. The loop, the reference, the latch driver and the project row headroom hold at all five, the headroom by 65.1 mV at least (ff, 85 C, 1.08 V), and the switch keeps 120 mV of margin at ff, 85 C with res wcs and code 22. With VDDA at 1.32 V and VDDD at 1.08 V (ff, 85 C) the 19 output stages draw 96.4 uA of static VDDA current.
+
+A start-up with VDDD 3 us late is run once by `signoff sim signoff/yerix.toml startup --corner ss_hot --at vdddlate=3u`: before VDDD comes up both switches of every pair are off, node C sits at VDDA and the output sum at 0.1 mV; once VDDD rises, full scale is within 1% in 0.98 us, node C within 5 mV in 0.74 us and VBC within 1 mV in 1.11 us. The datasheet therefore asks for VDDD with or before VDDA.
 
 ## CPU time
 
