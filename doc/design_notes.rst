@@ -251,7 +251,7 @@ Design failures
 
 **step.** Settling 3.96 ns at ss_hot and 4.92 ns at ff_cold, not settled at tt (step, extracted array, first clean-clone run).
   Cause: The array current did not move (VDDA - VBP within 0.08 mV and VDDA - VBC within 0.45 mV at quiet instants, design review R26). The two supply domains rang against each other through their package leads, VSSA - VSSD -411/+535 mV at about 5 GHz, and an on switch holds node C one VSG above its gate, which sat on VSSD, so the ring moved charge on node C and out of the output current. The first record of this failure named the bounce of VDDD and the bias lines against the bench ground as the cause; those readings carried the ground bounce of the package and were not the cause.
-  Fix: The latch drivers' output stages moved onto VDDA and VSSA, so the switch gates move with the array, and the leaf block ``decap`` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. At the shipped trim code the step then settles in 1.92 ns at tt, 2.20 ns at ss_cold, 2.33 ns at ss_hot and 1.70 ns at ff_cold, the worse of both logic delays, which differ by under 1 ps (step, one ``signoff sim`` run each). Attempts on the way: a 2 ohm substrate tie between VSSA and VSSD in the fixture (diagnostic, 4.85 ns at ff_cold, not kept); 100 pF of MIM across VDDA - VSSA alone, or 40 pF across each domain pair, with the output stage still on VDDD (design review trial, no better).
+  Fix: The latch drivers' output stages moved onto VDDA and VSSA, so the switch gates move with the array, and the leaf block ``decap`` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. At the shipped trim code the step then settles in 1.92 ns at tt, 2.20 ns at ss_cold, 2.32 ns at ss_hot and 1.70 ns at ff_cold, the worse of both logic delays, which differ by under 1 ps (step, clean-clone CI run of commit 8973bce). Attempts on the way: a 2 ohm substrate tie between VSSA and VSSD in the fixture (diagnostic, 4.85 ns at ff_cold, not kept); 100 pF of MIM across VDDA - VSSA alone, or 40 pF across each domain pair, with the output stage still on VDDD (design review trial, no better).
 
 **decap.** Four decoupling units (105 pF) settled in 2.61 ns at ff_cold, past the 2.5 ns aimed at (step, ff_cold, shipped code 8).
   Cause: Less capacitance lets VDDA - VSSA droop further on the gate charge of a full-scale step (32.6 mV against 26.6 mV with eight units, same runs).
@@ -295,7 +295,7 @@ Design failures
 
 **benches.** The first whole CI run at the shipped trim code took 216 CPU minutes (CI run of commit d99174e, user and system time of ``.ci/run``), past the 200 aimed at.
   Cause: The shipped code adds an operating point with gmin stepping (about 10 CPU s) to each of about 105 runs and a reset to some, the trim bench's 16 hold runs each repeated the whole procedure (three reading runs) to learn their code, and the 80 model runs, planted fault included, cost about 52 CPU s each against 34 s before.
-  Fix: The hold runs of the trim bench take the code from the one-point pick, which the run of the same corner at 27 C and 1.2 V shows to equal the procedure's, about 20 CPU s a run against 57 s; the model and linearity benches move their sources with ``alter`` instead of a reset, about 4 CPU s a run less. The sine's Gear integration costs about 12 CPU minutes more. The CPU table in the README gives the next clean-clone run's figures.
+  Fix: The hold runs of the trim bench take the code from the one-point pick, which the run of the same corner at 27 C and 1.2 V shows to equal the procedure's, about 20 CPU s a run against 57 s; the model and linearity benches move their sources with ``alter`` instead of a reset, about 4 CPU s a run less. The sine's Gear integration costs about 18 CPU minutes more. The next clean-clone run (commit 8973bce) took 245 CPU minutes, still past 200, and stands in the pending list as cpu_budget; the README's CPU table gives its benches.
 
 **benches.** Step at ss_cold, glitch at ff_cold and start-up at ss_cold stopped with 'timestep too small' (first clean-clone run).
   Cause: The package inductors at the first time point (step, glitch) and the ESD diode of OUTP during the supply ramp (start-up).

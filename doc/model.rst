@@ -129,27 +129,28 @@ Results
 -------
 
 The table gives the spread over the ten mismatch samples of each corner in
-the clean-clone CI run of commit c923895 (model bench, samples 1 to 10).
+the clean-clone CI run of commit 8973bce (model bench, samples 1 to 10), at
+the trim code that the tester ships for each corner and sample (7 to 25).
 
 =========  ==============  =========================================
 Corner     sfdr_dbc        Worst spur of the worst sample
 =========  ==============  =========================================
-tt         62.9 to 68.0    30.0 MHz (third harmonic), sample 6
-ss_cold    53.9 to 56.6    30.0 MHz, sample 7
-ss_hot     53.5 to 55.2    30.0 MHz, sample 7
-ff_cold    63.9 to 68.1    20.0 MHz (second harmonic), sample 8
+tt         67.9 to 68.1    20.0 MHz (second harmonic), sample 9
+ss_cold    66.0 to 68.1    20.0 MHz (second harmonic), sample 8
+ss_hot     67.9 to 68.1    42.2 MHz, sample 1
+ff_cold    67.4 to 68.1    20.0 MHz (second harmonic), sample 8
 =========  ==============  =========================================
 
-In the same run the linearity bench read ``model_error_lsb`` of 0.0088 to
-0.0116 LSB (tt, samples 1 to 10).
+An ideal 8-bit DAC reads 68.0 dBc on this tone, so at most corners the model
+now finds the quantization error alone. In the same run the linearity bench
+read ``model_error_lsb`` of 0.0086 to 0.0119 LSB (tt, samples 1 to 10).
 
-The block run costs 27 to 46 CPU s, 34 s on average, with eight runs sharing
-the machine, and the model itself 0.3 s. One run of the 40 (ss_hot, sample 7,
-45.9 CPU s) went past the 45 s aimed at. With a maximum time step of 0.2 ns in
-place of 0.05 ns, a tt run went from 35 to 29 CPU s while it was written, and
-its SFDR moved from 65.1 to 64.5 dBc.
+The previous clean-clone run (commit c923895, code 16 at every corner, the
+first cut's extraction) read 53.5 to 68.1 dBc, 53.5 to 56.6 at the slow
+corners. The model has been compared with the transistors only on the static
+transfer; on a tone it is not yet checked (design review R36, pending as
+model_tone), so the rise from about 54 to 66 dBc and more is not yet shown to
+be the circuit's and not the extraction's.
 
-The stretch row (56 dBc) is missed at the slow corners. The third harmonic
-there comes from the terms that grow with the number of switched units, the
-bias disturbance and the charge of node C, which are larger where the
-switches are slow.
+The block run costs 47 to 126 CPU s, as the bench's own logs read, most of it
+the 33 ns block run and the two operating points, and the model itself 0.3 s.

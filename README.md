@@ -15,34 +15,38 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit c923895 (named CI run below), and is the worst over the corners and samples of the row.
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 8973bce (named CI run below), which ended in SIGNOFF PASS for `signoff/csarray.toml` and `signoff/yerix.toml`, and is the worst over the corners and samples of the row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0301 to 2.0498 mA | trim, CI run, every corner at 27 C and 1.2 V |
-| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0129 to 2.0606 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
+| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0298 to 2.0494 mA | trim, CI run, every corner at 27 C and 1.2 V |
+| fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0126 to 2.0603 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
 | inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, CI run, tt, samples 1 to 10 |
-| dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.108 LSB (sample 2) | as inl |
-| settling: full-scale step with a different code registered | at most 3 ns | missed: 3.96 ns at ss_hot, 4.92 ns at ff_cold, not settled at tt, no convergence at ss_cold | step, CI run; pending |
-| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 53.5 dBc (ss_hot, sample 7) | model, CI run, every corner, samples 1 to 10 |
-| power: analog blocks and latch drivers | at most 6 mW | 2.96 mW | sine, CI run, tt |
-| function_typical: 256-code ramp | at most 1 LSB | 0.032 LSB | ramp, CI run, tt |
-| function_corners: clocked sine | at most 1 LSB | 0.046 LSB (ff_cold) | sine, CI run |
+| dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.105 LSB (sample 2) | as inl |
+| settling: full-scale step with a different code registered | at most 3 ns | 2.324 ns (ss_hot); 1.915 tt, 2.195 ss_cold, 1.698 ff_cold; the minimum logic delay within 1 ps of the nominal | step, CI run, both logic delays |
+| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 66.0 dBc (ss_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
+| power: analog blocks and latch drivers | at most 6 mW | 2.93 mW | sine, CI run, tt |
+| function_typical: 256-code ramp | at most 1 LSB | 0.022 LSB | ramp, CI run, tt |
+| function_corners: clocked sine | at most 1 LSB | 0.011 LSB (ss_cold) | sine, CI run |
 | loop_phase_margin, codes 0 and 31 | at least 60 deg | 84.5 deg (ss_hot) | loop, CI run |
 | loop_gain_margin | at least 10 dB | 15.4 dB (ff_cold) | loop, CI run |
-| startup | at most 10 us | 2.72 us (ss_hot) | startup, CI run, every corner |
-| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0116 LSB (sample 7) | linearity, CI run, tt, samples 1 to 10 |
+| startup | at most 10 us | 2.84 us (ss_hot) | startup, CI run, every corner |
+| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0119 LSB (sample 6) | linearity, CI run, tt, samples 1 to 10 |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 of 3697 checks | logic, CI run |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 of 23 checks | logic, CI run |
-| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 0.660 ns (slow, BIN[1]) | flow, CI run |
+| logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 0.660 ns (slow) | flow, CI run |
 | logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.265 ns (fast, minimum output delay) | flow, CI run |
 | logic_routed: route and DRC violations | 0 | 0 (the 15 chip-wide density and fill rules are counted apart) | flow, CI run |
-| array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.094 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
-| headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 103.2 mV (ss_hot) | headroom, CI run |
-| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 13.5 mV (ff_cold); no figure at tt and ss_cold | step, CI run; pending |
-| sfdr_stretch | at least 56 dBc | missed, 53.5 dBc (ss_hot, sample 7); 19 of 40 runs below 56 | model, CI run |
-| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.92 pV s (ss_hot) | glitch, CI run, every corner |
+| array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.092 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
+| headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 54.2 mV (ss_hot, source; cascode 56.0 mV) | headroom, CI run |
+| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 4.41 mV (ff_cold); 2.35 tt, 3.07 ss_cold, 2.32 ss_hot | step, CI run |
+| sfdr_stretch | at least 56 dBc | 66.0 dBc (ss_cold, sample 8) | model, CI run |
+| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.65 pV s (ss_cold) | glitch, CI run, every corner |
 | logic_power (reported): OpenROAD estimate | | 0.156 mW, fast corner only | flow, CI run |
+
+The step bench of the same run also reads the held-output disturbance when the latch masters follow a different next code, 0.133 LSB at ff_cold, 0.082 LSB at tt and 0.038 to 0.042 LSB at the ss corners, against the plan's 0.1 LSB (pending as held_output); the droop of VDDA - VSSA at the array, 12.1 to 26.6 mV, and of VDDD - VSSD at the latches, 5.3 to 14.0 mV; and the recovery of VBC and VBP to 0.1 LSB of full scale after the last step, 0.86 to 1.31 ns. The shipped trim codes of that run are 16 at tt, 22 at ss_cold and ss_hot and 8 at ff_cold, and 7 to 25 over the model's mismatch samples.
+
+The model's SFDR figures stand on its agreement with the transistors on the static transfer (model_agreement) and have not yet been compared with the transistors on a tone (design review R36, pending as model_tone). They moved from 53.5 dBc at worst in the previous clean-clone run to 66.0 dBc with the circuit of this issue and the model bench's new extraction, which reads each cell at both ends of the transfer and adds each cell's own output capacitance back to its channel current.
 
 The settling row was the open design problem of the previous circuit: the two supply domains rang against each other through their package leads, and a switch gate held on VSSD carried the ring into node C and out of the output current (design review R26). The latch drivers' output stages now run on VDDA and VSSA, and the leaf block `decap` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. Every macro-level bench runs at the trim code that the tester ships for its corner and sample (code 16 at tt, 22 at the ss corners, 8 at ff_cold with no mismatch) and prints it as `trim_code`; each run finds it from one operating point at 27 C and 1.2 V and the ladder's ratio law, and the trim bench fails where that pick differs from the whole procedure's. `signoff/pending` lists every row and part that is not met or not built.
 
@@ -52,33 +56,33 @@ A start-up with VDDD 3 us late is run once by `signoff sim signoff/yerix.toml st
 
 ## CPU time
 
-The CI run took 2,237 s of wall time on 8 cores, from the package installation to the verdict. The table below is read from its sign-off run folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
+The CI run took 3,469 s of wall time on 8 cores, from the package installation to the verdict, and 245 CPU minutes (243.8 minutes of user and 1.0 of system time of `.ci/run` and every process it waited for, as its last lines print). That is past the 200 CPU minutes aimed at, and on a 2-core machine the run would take about 123 minutes, past the 120 that CI allows; `signoff/pending` holds it as cpu_budget. The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
 
 | Configuration | Bench or check | Runs | CPU minutes |
 |---|---|---|---|
-| csarray | array | 10 | 1.1 |
+| csarray | array | 10 | 3.3 |
 | csarray | drc | 1 | 0.2 |
 | csarray | fault fault_layout | 1 | 0.1 |
 | csarray | lvs | 1 | 0.1 |
 | csarray | pex | 1 | 0.1 |
 | yerix | fault fault_logic | 1 | 0.1 |
 | yerix | fault fault_loop | 4 | 0.2 |
-| yerix | fault fault_model | 40 | 24.8 |
-| yerix | flow | 1 | 1.4 |
-| yerix | glitch | 4 | 6.2 |
-| yerix | headroom | 4 | 4.6 |
-| yerix | linearity | 10 | 20.9 |
+| yerix | fault fault_model | 40 | 42.7 |
+| yerix | flow | 1 | 1.5 |
+| yerix | glitch | 4 | 10.1 |
+| yerix | headroom | 4 | 7.7 |
+| yerix | linearity | 10 | 26.7 |
 | yerix | logic | 1 | 0.1 |
 | yerix | loop | 4 | 0.2 |
-| yerix | model | 40 | 23.4 |
-| yerix | ramp | 1 | 14.5 |
-| yerix | sine | 4 | 19.0 |
-| yerix | startup | 4 | 16.0 |
-| yerix | step | 4 | 29.3 |
-| yerix | trim | 20 | 13.1 |
-| all | | | 175.2 |
+| yerix | model | 40 | 38.7 |
+| yerix | ramp | 1 | 22.1 |
+| yerix | sine | 4 | 41.2 |
+| yerix | startup | 4 | 10.0 |
+| yerix | step | 4 | 28.4 |
+| yerix | trim | 20 | 10.5 |
+| all | | | 243.9 |
 
-The model bench costs 27 to 46 CPU s a run, 34 s on average, as its own logs read, most of it the 33 ns block run on the whole netlist, and the model itself runs in 0.3 s. One run of the 40 (ss_hot, sample 7, 45.9 CPU s) went past the 45 s aimed at. Its 40 runs and the 40 of its planted fault are a quarter of the total. The step bench (about 7 minutes a run) is now the dearest bench a run, because the package estimate makes its edges ring and its numerics could not be relaxed without moving its figures (see the design notes). On a 2-core machine the whole run would take about 90 minutes.
+The model bench's own logs read 47 to 126 CPU s a run (126 s where a failed operating point was tried again) and 38 minutes for its 40 runs, 42 minutes for the 40 of its planted fault; each run finds the shipped code from an operating point at 27 C and 1.2 V and then solves the corner's operating point, both with gmin stepping, about 22 of its CPU s. The sine (about 10 minutes a run) integrates with Gear since the trapezoidal run stopped at ss_cold (see the design notes), about 1.6 times the trapezoidal cost. The step costs about 7 minutes a run, the linearity 2.6 minutes, and the trim bench 60 CPU s in the run of each corner at 27 C and 1.2 V and 20 s in each hold run. Against the previous clean-clone run (175 CPU minutes by this table), the sine, the model and its fault, and the operating points of the shipped trim code in every run make the difference.
 
 ## Using it
 
