@@ -97,7 +97,7 @@ These commands do all the set-up on a fresh machine:
 | `make test` | runs the Python tests, then the whole sign-off of both configurations, `signoff/csarray.toml` and `signoff/yerix.toml` |
 | `make layout` | draws the source array with Magic into `build/layout/` (`layout/csarray.tcl`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes the record, failures included, to `doc/crossings.txt` |
-| `make generated` | rewrites the generated netlists, the layout script and the stimulus from `tools/` and fails if they differ from the committed files |
+| `make generated` | rewrites the generated netlists, the layout script, the stimulus and the shipped-trim control lines (`benches/shipped_trim.inc`, `benches/array_trim.inc`) from `tools/` and fails if they differ from the committed files |
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`, and for the model), Icarus Verilog (the logic testbenches), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
