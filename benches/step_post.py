@@ -29,12 +29,12 @@ class Figures:
         self.missing = []
 
     def put(self, name, scale, digits, compute):
-        # A figure that can't be measured prints as nan, which fails any row on it
+        # A figure that can't be measured is printed nowhere; the script goes on
+        # with the others and exits non-zero at the end, which voids the run
         try:
             value = compute()
         except ValueError as error:
             print("%s not measured: %s" % (name, error), file=sys.stderr)
-            print("%s = nan" % name)
             self.missing.append(name)
             return None
         print("%s = %.*f" % (name, digits, value * scale))
@@ -220,7 +220,7 @@ def main():
     figures.put("bias_recovery_ns", 1e9, 3, from_nominal(recovery))
 
     if figures.missing:
-        print("not measured: %s" % ", ".join(figures.missing), file=sys.stderr)
+        sys.exit("step: not measured: %s" % ", ".join(figures.missing))
 
 
 if __name__ == "__main__":
