@@ -272,18 +272,18 @@ SHIPPED_TRIM = re.compile(r"(?m)^trim_code\s*=\s*(\S+)\s*\n\s*trim_fs16_ma\s*=\s
 
 
 def switch_pairs(top_text=None, name="yerix_analog"):
-    """The swpair instances of the analog top level, lower case, in netlist order."""
-    found, inside = [], False
+    """The swpair instances of subcircuit name (None: the deck's own top), lower case, in netlist order."""
+    found, inside = [], name is None
     for line in logical_lines(top_text if top_text is not None else TOP.read_text()):
         words = line.split()
         if words[0].lower() == ".subckt":
             inside = words[1].lower() == name
         elif words[0].lower().startswith(".ends"):
-            inside = False
+            inside = name is None
         elif inside and words[0][0] in "xX" and instance(line)[2].lower() == "swpair":
             found.append(words[0].lower())
     if len(found) != 19:
-        raise PathError("expected 19 switch pairs in %s, found %d" % (name, len(found)))
+        raise PathError("expected 19 switch pairs in %s, found %d" % (name or "the deck", len(found)))
     return found
 
 

@@ -315,7 +315,8 @@ def excursion(t, v, start, stop, reference, sign=0):
     return max(0.0, float(error.max()))
 
 
-def aligned_difference(t, v, edge, t_reference, v_reference, edge_reference, start, stop):
+def _aligned(t, v, edge, t_reference, v_reference, edge_reference, start, stop):
+    """Offsets from each record's own edge, start to stop, and the record less the reference there."""
     time, value = _waveform(t, v)
     time_ref, value_ref = _waveform(t_reference, v_reference)
     edge = _scalar("edge", edge)
@@ -332,6 +333,11 @@ def aligned_difference(t, v, edge, t_reference, v_reference, edge_reference, sta
     offset = np.concatenate((time - edge, time_ref - edge_ref))
     offset = np.unique(np.concatenate(([start, stop], offset[(offset > start) & (offset < stop)])))
     difference = np.interp(edge + offset, time, value) - np.interp(edge_ref + offset, time_ref, value_ref)
+    return offset, difference
+
+
+def aligned_difference(t, v, edge, t_reference, v_reference, edge_reference, start, stop):
+    _, difference = _aligned(t, v, edge, t_reference, v_reference, edge_reference, start, stop)
     return float(np.max(np.abs(difference - difference[0])))
 
 
@@ -339,25 +345,13 @@ def aligned_difference(t, v, edge, t_reference, v_reference, edge_reference, sta
 
 def recovery_time(t, v, edge, t_reference, v_reference, edge_reference, stop, tolerance):
     tolerance = _scalar("tolerance", tolerance)
-    stop = _scalar("stop", stop)
     if tolerance <= 0:
         raise ValueError(f"tolerance must be positive, got {tolerance:g}")
-    if stop <= 0:
-        raise ValueError(f"stop must be after the edge, got {stop:g}")
-    time, value = _waveform(t, v)
-    time_ref, value_ref = _waveform(t_reference, v_reference)
-    edge = _scalar("edge", edge)
-    edge_ref = _scalar("edge_reference", edge_reference)
-    for name, record, mark in (("record", time, edge), ("reference record", time_ref, edge_ref)):
-        if not (record[0] <= mark and mark + stop <= record[-1]):
-            raise ValueError(f"window {mark:g} to {mark + stop:g} is not inside the {name}")
 
     # Subtract the reference at the same offset from its own edge, so the clock ripple cancels
-    offset = np.concatenate((time - edge, time_ref - edge_ref))
-    offset = np.unique(np.concatenate(([0.0, stop], offset[(offset > 0) & (offset < stop)])))
-    difference = np.interp(edge + offset, time, value) - np.interp(edge_ref + offset, time_ref, value_ref)
+    offset, difference = _aligned(t, v, edge, t_reference, v_reference, edge_reference, 0.0, stop)
     if abs(difference[-1]) > tolerance:
-        raise ValueError(f"still {difference[-1]:g} off the reference at {stop:g} after the edge, "
+        raise ValueError(f"still {difference[-1]:g} off the reference at {offset[-1]:g} after the edge, "
                          f"outside +- {tolerance:g}")
     return settling_time(offset, difference, 0.0, 0.0, tolerance)
 
