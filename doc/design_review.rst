@@ -176,7 +176,7 @@ pending list.
      - high
      - The latch drivers' output stages on VDDA and VSSA; the leaf block ``decap``, 209 pF of thin-oxide MOS damped by 2.06 ohm of rppd, across VDDA - VSSA. The latches, pre-drivers and clock buffer stay on VDDD.
      - ``step`` bench at every corner with both logic delays; ``latchdrv`` bench and ``make crossings`` with VDDA 0.24 V above and below VDDD
-     - yes: 1.92 ns tt, 2.20 ns ss_cold, 2.32 ns ss_hot, 1.70 ns ff_cold at the shipped code, both delays within 1 ps, kick 2.3 to 4.4 mV (step, clean-clone CI run of commit 8973bce)
+     - yes: 1.92 ns tt, 2.20 ns ss_cold, 2.32 ns ss_hot, 1.70 ns ff_cold at the shipped code, both delays within 1 ps, kick 2.3 to 4.4 mV (step, clean-clone CI run of commit 974174c)
    * - R27
      - Every macro-level bench ran at trim code 16, a part that the tester never ships at ss or ff, and the record said the switch stays saturated at the ff, 85 C crossing where the shipped part's switch leaves saturation.
      - high

@@ -129,7 +129,7 @@ Results
 -------
 
 The table gives the spread over the ten mismatch samples of each corner in
-the clean-clone CI run of commit 8973bce (model bench, samples 1 to 10), at
+the clean-clone CI run of commit 974174c (model bench, samples 1 to 10), at
 the trim code that the tester ships for each corner and sample (7 to 25).
 
 =========  ==============  =========================================
@@ -152,5 +152,5 @@ transfer; on a tone it is not yet checked (design review R36, pending as
 model_tone), so the rise from about 54 to 66 dBc and more is not yet shown to
 be the circuit's and not the extraction's.
 
-The block run costs 47 to 126 CPU s, as the bench's own logs read, most of it
+The block run costs 47 to 127 CPU s, as the bench's own logs read, most of it
 the 33 ns block run and the two operating points, and the model itself 0.3 s.

@@ -15,7 +15,7 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 8973bce (named CI run below), which ended in SIGNOFF PASS for `signoff/csarray.toml` and `signoff/yerix.toml`, and is the worst over the corners and samples of the row.
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 974174c (named CI run below; its figures equal those of the run of commit 8973bce), which ended in SIGNOFF PASS for `signoff/csarray.toml` and `signoff/yerix.toml`, and is the worst over the corners and samples of the row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -56,33 +56,33 @@ A start-up with VDDD 3 us late is run once by `signoff sim signoff/yerix.toml st
 
 ## CPU time
 
-The CI run took 3,469 s of wall time on 8 cores, from the package installation to the verdict, and 245 CPU minutes (243.8 minutes of user and 1.0 of system time of `.ci/run` and every process it waited for, as its last lines print). That is past the 200 CPU minutes aimed at, and on a 2-core machine the run would take about 123 minutes, past the 120 that CI allows; `signoff/pending` holds it as cpu_budget. The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
+The CI run took 3,416 s of wall time on 8 cores, from the package installation to the verdict, and 241.5 CPU minutes (240.5 minutes of user and 1.0 of system time of `.ci/run` and every process it waited for, as its last lines print). That is past the 200 CPU minutes aimed at, and on a 2-core machine the run would take about 121 minutes, past the 120 that CI allows; `signoff/pending` holds it as cpu_budget. The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
 
 | Configuration | Bench or check | Runs | CPU minutes |
 |---|---|---|---|
-| csarray | array | 10 | 3.3 |
-| csarray | drc | 1 | 0.2 |
+| csarray | array | 10 | 4.2 |
+| csarray | drc | 1 | 0.3 |
 | csarray | fault fault_layout | 1 | 0.1 |
 | csarray | lvs | 1 | 0.1 |
 | csarray | pex | 1 | 0.1 |
 | yerix | fault fault_logic | 1 | 0.1 |
 | yerix | fault fault_loop | 4 | 0.2 |
-| yerix | fault fault_model | 40 | 42.7 |
-| yerix | flow | 1 | 1.5 |
-| yerix | glitch | 4 | 10.1 |
-| yerix | headroom | 4 | 7.7 |
-| yerix | linearity | 10 | 26.7 |
+| yerix | fault fault_model | 40 | 42.4 |
+| yerix | flow | 1 | 1.3 |
+| yerix | glitch | 4 | 9.4 |
+| yerix | headroom | 4 | 6.6 |
+| yerix | linearity | 10 | 29.6 |
 | yerix | logic | 1 | 0.1 |
 | yerix | loop | 4 | 0.2 |
-| yerix | model | 40 | 38.7 |
-| yerix | ramp | 1 | 22.1 |
-| yerix | sine | 4 | 41.2 |
-| yerix | startup | 4 | 10.0 |
-| yerix | step | 4 | 28.4 |
-| yerix | trim | 20 | 10.5 |
-| all | | | 243.9 |
+| yerix | model | 40 | 37.9 |
+| yerix | ramp | 1 | 20.6 |
+| yerix | sine | 4 | 37.4 |
+| yerix | startup | 4 | 8.8 |
+| yerix | step | 4 | 28.7 |
+| yerix | trim | 20 | 12.1 |
+| all | | | 240.4 |
 
-The model bench's own logs read 47 to 126 CPU s a run (126 s where a failed operating point was tried again) and 38 minutes for its 40 runs, 42 minutes for the 40 of its planted fault; each run finds the shipped code from an operating point at 27 C and 1.2 V and then solves the corner's operating point, both with gmin stepping, about 22 of its CPU s. The sine (about 10 minutes a run) integrates with Gear since the trapezoidal run stopped at ss_cold (see the design notes), about 1.6 times the trapezoidal cost. The step costs about 7 minutes a run, the linearity 2.6 minutes, and the trim bench 60 CPU s in the run of each corner at 27 C and 1.2 V and 20 s in each hold run. Against the previous clean-clone run (175 CPU minutes by this table), the sine, the model and its fault, and the operating points of the shipped trim code in every run make the difference.
+The model bench's own logs read 47 to 127 CPU s a run (127 s where a failed operating point was tried again) and 37 minutes for its 40 runs, 42 minutes for the 40 of its planted fault; each run finds the shipped code from an operating point at 27 C and 1.2 V and then solves the corner's operating point, both with gmin stepping, about 22 of its CPU s. The sine (about 10 minutes a run) integrates with Gear since the trapezoidal run stopped at ss_cold (see the design notes), about 1.6 times the trapezoidal cost. The step costs about 7 minutes a run, the linearity 2.6 minutes, and the trim bench 60 CPU s in the run of each corner at 27 C and 1.2 V and 20 s in each hold run. Against the previous clean-clone run (175 CPU minutes by this table), the sine, the model and its fault, and the operating points of the shipped trim code in every run make the difference.
 
 ## Using it
 
