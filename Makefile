@@ -83,6 +83,14 @@ crossings: logic layout
 	  echo "signoff sim exit status $$?"; } > doc/crossings.txt
 	cat doc/crossings.txt
 
+# full-scale step with the switch nodes probed, nominal logic delay, no mismatch
+.PHONY: probe-step
+probe-step: logic layout
+	{ echo "make probe-step: $(SIGNOFF) sim benches/probe.toml step_probe --corner ss_hot,ff_cold --samples 0"; \
+	  $(SIGNOFF) sim benches/probe.toml step_probe --corner ss_hot,ff_cold --samples 0 --out build/probe_step -j 2 2>&1; \
+	  echo "signoff sim exit status $$?"; } > build/probe_step.log
+	cat build/probe_step.log
+
 plots:
 	$(PYTHON) tools/plots.py doc/plots
 

@@ -19,6 +19,10 @@ HIGH_END = 42.5e-9
 LOW_END = 57.5e-9
 LAST_STEP = 47.5e-9
 
+# An overshoot under 0.05 LSB reads a decay time of 0, because its tail is
+# lost among the step's own ripple.
+OVERSHOOT_FLOOR = 0.05
+
 # The bias after the last step is compared with the same clock phase three
 # periods later, where code 0 has been held for 15 ns.
 SETTLED = LAST_STEP + 3 * PERIOD
@@ -118,6 +122,18 @@ class Record:
             kicks.append(measure.excursion(self.time, self.vdiff, edge, stop, start, -direction))
         return max(kicks)
 
+    def overshoot(self, kind):
+        # Overshoot of a judged step past its held level, in LSB, and its decay time
+        high, low, lsb = self.levels()
+        launch, direction = JUDGED[kind]
+        edge = self.edge(launch)
+        final = high if direction > 0 else low
+        peak, decay = measure.overshoot(self.time, self.vdiff, edge, edge + 0.99 * PERIOD, final, direction,
+                                        OVERSHOOT_FLOOR * lsb)
+        print("%s: %s overshoot %.3f LSB, decay %.3f ns" % (self.name, kind, peak / lsb, decay * 1e9),
+              file=sys.stderr)
+        return peak / lsb, decay
+
     def held(self):
         # Held output with the next code against the same step without it, from the rising edge on
         lsb = self.levels()[2]
@@ -203,6 +219,9 @@ def main():
             figures.put(name, 1e9, 4, record.settle)
     figures.put("settle_ns", 1e9, 4, each(Record.settle))
     figures.put("excursion_mv", 1e3, 2, each(Record.kick))
+    for kind, suffix in (("rise", ""), ("fall", "_fall")):
+        figures.put("overshoot%s_lsb" % suffix, 1, 3, each(lambda record, kind=kind: record.overshoot(kind)[0]))
+        figures.put("overshoot%s_decay_ns" % suffix, 1e9, 3, each(lambda record, kind=kind: record.overshoot(kind)[1]))
     # The minimum-delay record ends after the judged steps, so the held output
     # and the droops come from the nominal record, which holds every step
     figures.put("held_disturbance_lsb", 1, 4, from_nominal(Record.held))

@@ -195,19 +195,21 @@ def main():
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # trim as the tester does, at 27 C and 1.2 V
+    # trim as the tester does, at 27 C and 1.2 V, each load read between two forced currents
     tester_header = header_at(header_text, TESTER_TEMP, TESTER_VDD)
-    tester = BenchTester(folder, tester_header, netlist, trim.planned_readings())
+    force_ma = trim.forced_currents()
+    tester = BenchTester(folder, tester_header, netlist, trim.planned_readings(force_ma))
     at_tester = (static_path.header_temp(header_text) == TESTER_TEMP
                  and static_path.header_value(header_text, "vdd") == TESTER_VDD)
     if not at_tester:
         hold_run(folder, header_text, netlist, tester)
         return
     try:
-        result = trim.trim_at_pins(tester, TESTER_ACCURACY)
+        result = trim.trim_at_pins(tester, TESTER_ACCURACY, force_ma=force_ma)
     except (BenchError, trim.TrimError) as error:
         sys.exit("trim: %s" % error)
     delivered = tester.delivered[result.code]
+    print("trim: loads read as the slope between %g and %g mA forced" % force_ma, file=sys.stderr)
     print("trim: code %d chosen, loads %.3f and %.3f ohm, %.4f mA predicted, %.4f mA at the pins, %.4f mA delivered"
           % (result.code, result.loads.outp_ohm, result.loads.outn_ohm, result.predicted_ma, result.confirmed_ma,
              delivered), file=sys.stderr)

@@ -417,3 +417,76 @@ Design failures
 **faults.** The model fault was not counted as caught: 39 of its 40 runs read 28 dBc, but at ss_hot, sample 4 the operating point failed with 'timestep too small' in the ESD diode of OUTP, and a run with no value is no catch (first clean-clone run of the model).
   Cause: The same convergence trap of the kit's diode as in the start-up and trim benches.
   Fix: First rshunt=1e12, 1 pA a volt on every node, which completed all four samples at ss_hot on a patched copy, where a charge tolerance of 1e-16 C did not (model, ss_hot, samples 1 to 4, one run each). The next clean-clone run then failed the same operating point on the circuit without the fault (model, ss_hot, sample 4), which had passed without rshunt. The bench now tries its operating point again with the next settings when it fails, first without rshunt, then with it, then with a charge tolerance and gmin as well, and its log names the settings that served.
+
+**faults.** The planted model fault reran all 40 model runs, 42.4 CPU minutes of the CI run of commit 974174c, because it was aimed at the sfdr row (four corners, ten samples).
+  Cause: A fault that only moves a cell's own current is read into the model's parameters from the same patched netlist, so it cannot fail ``model_agreement``, and the sfdr row was the only model row left to aim at (design review R24).
+  Fix: The fault now breaks the independence of the cells, which the model assumes when it composes the transfer from each cell's own lines: the OUTN switch of the fifth unary cell takes its gate from the sixth cell's driver (GNU6 for GNU5). With ON4 high and ON5 low both switches of that cell conduct and it puts 66 uA on OUTP in place of 128 uA. On a patched copy the linearity bench read model_error_lsb of 4.86 and 4.90 LSB against the 0.25 LSB limit, inl 7.84 and 7.91 LSB and dnl 7.83 and 8.00 LSB (linearity, tt, samples 1 and 2, one ``signoff sim`` run, 166 CPU s a run). The fault is aimed at ``model_agreement``, whose ten samples at tt cost about 28 CPU minutes against 42.
+
+**sine.** A trapezoidal sine that runs again on Gear where it stops short was tried for CPU time, and failed (sine, ss_cold, one ``signoff sim`` run).
+  Cause: The trapezoidal run at ss_cold stopped at 281.7 ns in the ESD diode of OUTP as before, ``option method=gear`` with ``reset`` in the control block did not change the integration method, and the second run stopped at the same instant. signoff also reads the first run's 'Timestep too small' in the log as a run with no value.
+  Fix: None. The sine stays on Gear at every corner. On the same circuit at tt the trapezoidal run took 4.8 minutes of wall time against 7.3 minutes on Gear, with 2.9653 against 2.9304 mW and a level error of 0.0092 against 0.0089 LSB (sine, tt, one ``signoff sim`` run each, lightly loaded machine).
+
+**benches.** An initial guess by ``.nodeset`` did not keep the operating points of the model bench out of gmin stepping (model, tt, samples 1 and 2, one ``signoff sim`` run each, on a clean copy of commit f233d91).
+  Cause: Both operating points report a singular matrix at the first Newton attempt, before at the source-cascode node of one extracted unit of cell C4 and at the reference's TOP node. The guess named the reference and bias loop at their tt values, every node C at 0.47 V, the outputs, CLKD and each latch's state for code 0 with CLK low; the singular node then moved to OUTP and the bias mirror, and without a guess on the outputs to the ladder and an op-amp bias resistor. The operating-point iterations went from 2,126 to 1,908 at sample 1 and from 1,632 to 1,920 at sample 2, both points still in gmin stepping. sfdr_dbc (67.942 and 67.990 dBc) and trim_code (16) were unchanged, but the fitted delays, bias time constant and bias per unit moved by up to 2%, because the guess picks the latch state that the first clock periods start from.
+  Fix: None yet. The guess was taken out, and cpu_budget stays in the pending list. The first Newton step that no single node guess repairs is the next thing to find.
+
+**loads.** With 0.5 ohm of return shared by the two loads, the linearity bench read model_error_lsb of 0.634 and 0.637 LSB against the 0.25 LSB limit, while inl and dnl stayed at 0.073 to 0.085 and 0.096 to 0.105 LSB (linearity, tt, samples 1 and 2).
+  Cause: The shared return carries the whole full-scale current at every code, so each output read against VSSA carries an offset of about 1 mV that the model's load, taken as a voltage over a current at one end of the transfer, turns into a gain error.
+  Fix: The linearity bench reads each output against the loads' own return node. The differential output, which the rows judge, does not see the shared return.
+
+Full-scale step overshoot
+-------------------------
+
+The full-scale rise overshoots its final level by 4.56 LSB at ss_hot and by
+2.18 LSB at ff_cold, and the fall by 4.66 and 2.23 LSB (bench step_probe,
+nominal logic delay, no mismatch, shipped trim code 22 at ss_hot and 8 at
+ff_cold). The overshoot comes from node C of every cell that turns on. The
+table gives the probed cells of the judged 0 to 255 rise, with times from the
+launching CLK edge.
+
+========================================  ==================  ==================
+Quantity                                  ss_hot              ff_cold
+========================================  ==================  ==================
+GP fall, 10 to 90%                        0.34 to 0.47 ns     0.14 to 0.20 ns
+GN rise, 10 to 90%                        0.55 to 0.82 ns     0.22 to 0.34 ns
+C pulled down, unary cells 1 and 8        97 to 98 mV         119 to 121 mV
+C pulled down, binary cell 3              92 mV               111 mV
+C above its final level (all three)       29 to 31 mV         37 to 39 mV
+Return of C, time to 1/e                  0.23 to 0.26 ns     0.15 to 0.17 ns
+Unary cell current, final                 126.3 uA            129.1 uA
+Unary cell current, lowest                41 uA, 0.51 ns      1.3 uA, 0.21 ns
+Unary cell current, peak                  178 uA, 0.78 ns     211 uA, 0.35 ns
+Unary cell current over final             41%                 63 to 64%
+Binary cell 3 current, peak (final)       88 uA (63 uA)       105 uA (65 uA)
+VDDA - VBC, largest move                  +14.3 mV            +19.0 mV
+VDDA - VBP, largest move                  +1.1 mV             +1.1 mV
+VDDA - VSSA droop                         12.0 mV, 0.43 ns    26.5 mV, 0.18 ns
+Output overshoot, peak                    4.56 LSB, 1.29 ns   2.18 LSB, 0.94 ns
+Output overshoot, time to 1/e             0.58 ns             0.55 ns
+========================================  ==================  ==================
+
+GP falls first and pulls node C down through the switch's gate capacitance,
+so the cell's current into the outputs dips. GN then rises, lifts C above its
+final level and the cell delivers more than its current until C has returned
+through the on switch. The peak cell current coincides with the end of the GN
+edge at both corners. VBC moves with the GP edge and VBP by about 1 mV, so
+neither bias line nor the droop, which peaks before the cell current does,
+carries the overshoot. The output peaks 0.5 to 0.6 ns after the cell current
+and decays more slowly than C returns, because the excess charge is filtered
+by the output pole. Note that the output decay (``overshoot_decay_ns``) is
+therefore not the return time of C. At ss_hot one unary cell's excess current
+through a single 0.3 ns pole gives about 5.7 LSB at 1.38 ns, near the 4.56 LSB
+at 1.29 ns measured. At ff_cold the excess charge after the cell current has
+reached its final value is only about 1.1 fC a unary cell against 16 fC at
+ss_hot, yet the output still overshoots by 2.2 LSB, so the shaping by the
+output network is not fully explained there.
+
+The mend, less gate charge into node C or less capacitance on it, is not yet
+built, and the overshoot stands in the pending list as step_overshoot.
+
+The step bench prints the overshoot of the judged rise and fall in LSB of the
+run's own full scale (``overshoot_lsb``, ``overshoot_fall_lsb``) and the time
+from the peak to its fall to 1/e of the peak (``overshoot_decay_ns``,
+``overshoot_fall_decay_ns``), the worse of both logic delays. A step that
+never passes its final level reads 0, and an overshoot under 0.05 LSB reads a
+decay time of 0.

@@ -8,8 +8,9 @@ that covers it. Findings R10 to R12 come from a second reading of the plan.
 Findings R13 to R20 come from a review of the built first cut, R21 to R25
 from a review of the revised plan, R26 to R29 from a review of the corners,
 the drawn array and the model, and R32 to R35 from a review of the plan as
-revised after them. R30, R31 and R36 are not yet taken up and stand in the
-pending list.
+revised after them. R37 to R44 come from a review of the signed-off macro
+and the plan of the 10-bit version. R30, R31, R36, R42 and R44 are not yet
+taken up or not yet mended, and stand in the pending list with R37.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +163,9 @@ pending list.
    * - R24
      - A model fault aimed at ``model_agreement`` cannot fail it, because the model takes its parameters from the same patched netlist.
      - medium
-     - ``fault_model`` is aimed at ``sfdr``.
-     - ``fault_model`` (one unary cell's gate lines crossed at its switch pair, a 16 LSB move of that cell)
-     - yes: the model bench reads 28.0 dBc on a patched copy (model, tt)
+     - ``fault_model`` first aimed at ``sfdr`` with one unary cell's gate lines crossed. It now breaks what the model assumes rather than a cell's own current: the OUTN switch of the fifth unary cell takes its gate from the sixth cell's driver, so that cell no longer follows its own select alone, and it is aimed at ``model_agreement`` (10 runs in place of 40, design review R37).
+     - ``fault_model``
+     - yes: on a patched copy model_error_lsb read 4.86 and 4.90 LSB against 0.25 (linearity, tt, samples 1 and 2)
    * - R25
      - A minimum-delay bound written against the falling edge checks nothing, and the step at minimum delay was only recorded.
      - medium
@@ -219,3 +220,51 @@ pending list.
      - The datasheet states the supply order, VDDD with or before VDDA, and what happens otherwise.
      - ``startup`` bench, one run with VDDD 3 us late (``signoff sim signoff/yerix.toml startup --corner ss_hot --at vdddlate=3u``)
      - yes: before VDDD the output sum read 0.10 mV and node C 1,080 mV above VSSA; after VDDD began to rise, full scale was within 1% in 0.98 us, node C within 5 mV in 0.74 us and VBC within 1 mV in 1.12 us (that run)
+   * - R37
+     - Yerix's sign-off took 241.5 CPU minutes, with no room left for a second macro within 200.
+     - high
+     - Cheaper fault_model, operating points without gmin stepping, fewer rejected time points of the step, Gear only where the sine needs it.
+     - CPU table of the README, from the clean-clone run; design notes
+     - no: the fault now aims at ``model_agreement`` (about 28 CPU minutes against 42); a .nodeset initial guess did not avoid gmin stepping and a Gear fallback of the sine did not run; pending as cpu_budget
+   * - R38
+     - A resistance that the two loads share inside the sense loop adds I_FS x R to a load read with one forced current: 0.5 ohm ships Yerix 0.5% high and a 25 ohm part 2% high.
+     - medium
+     - Each load is read as the slope of the pad voltage between two forced currents at code 0 (1 and 2 mA for Yerix), so the shared return cancels in the load and in the full-scale reading. ``loads`` carries 0.5 ohm of shared return, a Metal4 strap of 5.7 squares, and the linearity bench reads the outputs against that return.
+     - ``tests/test_trim.py`` (0.5 ohm shared at 100 ohm and 2.04 mA and at 25 ohm and 8.184 mA, slope and single-current readings); ``trim`` bench
+     - yes: the slope reading ships within 1.5% at 235, 260 and 285 ohm/sq on both parts, and the single-current reading reads 0.36 to 0.53% low on Yerix and 1.41 to 2.05% low on the 25 ohm part (tests); the trim bench reads 100.39 ohm on both loads and ships 2.0486 mA at code 16 (trim, tt)
+   * - R39
+     - The held-output disturbance of 19 masters grows to about 0.47 LSB with 67 masters, against 0.25 LSB.
+     - medium
+     - Halve the disturbance per master for the 10-bit version.
+     - step bench of the 10-bit version
+     - no: the 10-bit version's work (pending as yerix10)
+   * - R40
+     - A 16 Mohm unit into 25 ohm bows the single-ended transfer by 0.41 LSB.
+     - low
+     - INL and DNL of the 10-bit version judged on OUTP - OUTN.
+     - linearity bench of the 10-bit version
+     - no: the 10-bit version's work (pending as yerix10)
+   * - R41
+     - 8.2 mA through one VDDA and one VSSA pin takes about 7 mV from the cascode margin at ss_hot.
+     - low
+     - Two VDDA and two VSSA pins in the 10-bit version's package estimate.
+     - headroom of the 10-bit version at ss_hot
+     - no: the 10-bit version's work (pending as yerix10)
+   * - R42
+     - The full-scale step overshoots by about 4.4 LSB at ss_hot, with no recorded cause, and four times the cells would take it to about 17.6 LSB of 10 bits.
+     - medium
+     - Record the cause from the circuit's own runs and halve the overshoot or its time constant.
+     - ``step_probe`` (``make probe-step``); the step bench prints ``overshoot_lsb`` and ``overshoot_decay_ns``
+     - partly: cause recorded in the design notes (GP pulls node C down through the switch gate, GN then lifts it about 30 mV above its final level, each turning-on cell delivers 41 to 63% over its current); 4.565 LSB with 0.583 ns decay at ss_hot (step); the mend is pending as step_overshoot
+   * - R43
+     - The model's third harmonic sits 2.0 to 2.8 dB above the transistors' and its second 5 to 15 dB below on the sine bench's tone.
+     - medium
+     - Find the even-order term and bring H2 and H3 within 2 dB before the model judges the 10-bit version.
+     - ``make model-check``
+     - no: with R36, pending as model_tone
+   * - R44
+     - The 10-bit version stands nowhere in the pending list.
+     - low
+     - A pending row ``yerix10`` until its configuration is met.
+     - ``signoff/pending``
+     - yes: row ``yerix10``

@@ -6,14 +6,15 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
-from yerix.trim import (CODES, CONFIRM_TOLERANCE, FORCE_MA, FULL_SCALE_CODE, LIMIT, MAX_ACCURACY, MEASURE_CODES,
-                        PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, Reading, TrimError, TrimLine, guard_band,
-                        ladder_fs, law_line, load_window, main, measure_loads, one_point_code, pick_code,
-                        planned_readings, slope_window, trim, trim_at_pins)
+from yerix.trim import (CODES, CONFIRM_TOLERANCE, FULL_SCALE_CODE, LIMIT, MAX_ACCURACY, MEASURE_CODES,
+                        PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, YERIX, Design, Reading, TrimError, TrimLine,
+                        forced_currents, guard_band, ladder_fs, law_line, load_window, main, measure_loads,
+                        one_point_code, pick_code, planned_readings, slope_window, trim, trim_at_pins)
 
 ALL_CODES = np.arange(32)
 BIT_PAIRS = list(itertools.combinations(range(5), 2))
 ACCURACY = 0.005
+TEN_BIT = Design(full_scale_ma=8.184, load_ohm=25.0)
 
 
 def swap_bits(code, first, second):
@@ -26,8 +27,8 @@ def brute_force_code(sheet, gain=1.0):
     return int(np.argmin(np.abs(ladder_fs(ALL_CODES, sheet, gain) - TARGET_MA)))
 
 
-def shipped_error(code, sheet, gain=1.0):
-    return float(ladder_fs(code, sheet, gain) / TARGET_MA - 1)
+def shipped_error(code, sheet, gain=1.0, design=YERIX):
+    return float(ladder_fs(code, sheet, gain, design) / design.full_scale_ma - 1)
 
 
 # Tester's pin interface
@@ -54,11 +55,14 @@ class Meter:
 
 
 class LadderPart:
-    """A part on the tester: ladder law, rppd loads, contacts on each output pad and a meter."""
+    """A part on the tester: ladder law, rppd loads, a return shared by both loads, contacts and a meter."""
 
-    def __init__(self, sheet, load_sheet=None, swap=None, gain=1.0, contacts=None, meter=None):
+    def __init__(self, sheet, load_sheet=None, swap=None, gain=1.0, contacts=None, meter=None, shared_ohm=0.0,
+                 design=YERIX):
         self.sheet = sheet
-        self.load_kohm = 0.1 * (load_sheet or sheet) / 260.0
+        self.design = design
+        self.load_kohm = design.load_ohm * 1e-3 * (load_sheet or sheet) / 260.0
+        self.shared_kohm = shared_ohm * 1e-3
         self.swap = swap
         self.gain = gain
         self.contacts = {"OUTP": Contact(), "OUTN": Contact()}
@@ -69,27 +73,30 @@ class LadderPart:
     def delivered(self, code):
         if self.swap:
             code = swap_bits(code, *self.swap)
-        return float(ladder_fs(code, self.sheet, self.gain))
+        return float(ladder_fs(code, self.sheet, self.gain, self.design))
 
     def read(self, reading):
         self.log.append(reading)
         assert reading.dac_code in (0, FULL_SCALE_CODE)
         on_pad = (reading.pad == "OUTP") == (reading.dac_code == FULL_SCALE_CODE)
-        dac = self.delivered(reading.trim_code) if on_pad else 0.0
+        full_scale = self.delivered(reading.trim_code)
+        dac = full_scale if on_pad else 0.0
 
         # The sense contact carries no current, so only the force contact can drop a voltage
         contact = self.contacts[reading.pad]
         forced = self.meter.current(reading.force_ma) * (1 - contact.lost)
-        volts = (dac + forced) * self.load_kohm
+        volts = (dac + forced) * self.load_kohm + (full_scale + forced) * self.shared_kohm
         if not contact.kelvin:
             volts += forced * contact.force_ohm * 1e-3
         return self.meter.voltage(volts)
 
 
-def single_load_trim(part, accuracy=ACCURACY):
-    # Old procedure: OUTP load only, no pair
-    load_kohm = part.read(Reading("OUTP", MEASURE_CODES[0], 0, FORCE_MA)) / FORCE_MA
-    return trim(lambda code: part.read(Reading("OUTP", code, FULL_SCALE_CODE)) / load_kohm, accuracy)
+def single_load_trim(part, accuracy=ACCURACY, force_ma=None):
+    # Old procedure: OUTP load only, the full scale forced, no pair
+    design = part.design
+    force_ma = force_ma or design.full_scale_ma
+    load_kohm = part.read(Reading("OUTP", MEASURE_CODES[0], 0, force_ma)) / force_ma
+    return trim(lambda code: part.read(Reading("OUTP", code, FULL_SCALE_CODE)) / load_kohm, accuracy, design=design)
 
 
 # Measured codes
@@ -261,9 +268,10 @@ def test_pin_reading_follows_the_load():
 def test_readings_are_what_a_tester_takes():
     part = LadderPart(260.0)
     trim_at_pins(part, ACCURACY)
-    assert tuple(part.log[:5]) == planned_readings()
-    assert part.log[5] == Reading("OUTP", 16, FULL_SCALE_CODE)
-    assert len(part.log) == 6
+    assert tuple(part.log[:7]) == planned_readings()
+    assert [reading.force_ma for reading in part.log[:4]] == [1.0, 2.0, 1.0, 2.0]
+    assert part.log[7] == Reading("OUTP", 16, FULL_SCALE_CODE)
+    assert len(part.log) == 8
 
 
 def test_ladder_and_load_both_high():
@@ -294,7 +302,8 @@ def test_garbled_load_reading(outp, outn):
         trim_at_pins(Part(260.0), ACCURACY)
 
 
-@pytest.mark.parametrize("force", [0.0, -2.0, None, float("nan"), "2"])
+@pytest.mark.parametrize("force", [(0.0, 2.0), (1.0, -2.0), (1.0, None), (float("nan"), 2.0), ("1", "2"),
+                                   (2.0, 1.0), (2.0, 2.0), (2.0,), "2"])
 def test_garbled_forced_current(force):
     with pytest.raises(TrimError, match="forced current"):
         trim_at_pins(LadderPart(260.0), ACCURACY, force_ma=force)
@@ -374,6 +383,53 @@ def test_load_outside_the_rppd_range(pad, factor):
     part = LadderPart(260.0, contacts={pad: Contact(lost=1 - factor)})
     with pytest.raises(TrimError, match=f"{pad} load reads .* outside the rppd range"):
         trim_at_pins(part, ACCURACY)
+
+
+# Return shared by both loads
+
+@pytest.mark.parametrize("design, low, high", [(YERIX, 0.0035, 0.0055), (TEN_BIT, 0.014, 0.021)])
+def test_shared_return_biases_a_single_current_reading(design, low, high):
+    # The DAC current on the other side drops I_FS x 0.5 ohm in the return, read as load
+    for sheet in (235.0, 260.0, 285.0):
+        part = LadderPart(sheet, shared_ohm=0.5, design=design)
+        result = single_load_trim(part)
+        reading_error = result.confirmed_ma / part.delivered(result.code) - 1
+        error = shipped_error(result.code, sheet, design=design)
+        print(f"{design.load_ohm:g} ohm, {design.full_scale_ma} mA, {sheet} ohm/sq, one current: "
+              f"code {result.code}, reads {reading_error:+.2%}, ships {error:+.2%}")
+        assert low < -reading_error < high
+        assert result.code >= np.argmin(np.abs(ladder_fs(ALL_CODES, sheet, design=design) - design.full_scale_ma))
+
+
+@pytest.mark.parametrize("design", [YERIX, TEN_BIT])
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+def test_shared_return_cancels_in_the_slope(design, sheet):
+    part = LadderPart(sheet, shared_ohm=0.5, design=design)
+    result = trim_at_pins(part, ACCURACY, design=design)
+    error = shipped_error(result.code, sheet, design=design)
+    print(f"{design.load_ohm:g} ohm, {design.full_scale_ma} mA, {sheet} ohm/sq, slope: code {result.code}, "
+          f"loads {result.loads.outp_ohm:.3f} ohm, reads {result.confirmed_ma / part.delivered(result.code) - 1:+.4%}, "
+          f"ships {error:+.2%}")
+    assert result.loads.outp_ohm == pytest.approx(design.load_ohm * sheet / 260.0 + 0.5, rel=1e-9)
+    assert result.confirmed_ma == pytest.approx(part.delivered(result.code), rel=1e-9)
+    assert result.code == int(np.argmin(np.abs(ladder_fs(ALL_CODES, sheet, design=design) - design.full_scale_ma)))
+    assert abs(error) <= LIMIT
+
+
+def test_ten_bit_part_ships_past_the_limit_with_a_single_current():
+    # The bias and the rounding to the nearest code add up past 1.5% on most sheets
+    sheets = np.linspace(235.0, 285.0, 11)
+    errors = [shipped_error(single_load_trim(LadderPart(sheet, shared_ohm=0.5, design=TEN_BIT)).code, sheet,
+                            design=TEN_BIT) for sheet in sheets]
+    print("25 ohm, one current, ships " + ", ".join(f"{error:+.2%}" for error in errors))
+    assert max(errors) > 0.02
+    assert sum(error > LIMIT for error in errors) >= 6
+
+
+def test_forced_currents_scale_with_the_design():
+    assert forced_currents() == (1.0, 2.0)
+    assert forced_currents(TEN_BIT) == (4.0, 8.0)
+    assert load_window(TEN_BIT) == pytest.approx(tuple(value / 4 for value in load_window()))
 
 
 # Meter error
@@ -464,7 +520,14 @@ def test_garbled_readings_raise(name, changes, message):
         trim(reader(changes), ACCURACY)
 
 
-@pytest.mark.parametrize("target", [None, "2.04", float("nan"), 0.0, -2.04])
+def test_target_defaults_to_the_design():
+    part = LadderPart(260.0, design=TEN_BIT)
+    result = trim_at_pins(part, ACCURACY, design=TEN_BIT)
+    assert result.code == 16
+    assert result.confirmed_ma == pytest.approx(TEN_BIT.full_scale_ma, rel=1e-12)
+
+
+@pytest.mark.parametrize("target", ["2.04", float("nan"), 0.0, -2.04])
 def test_garbled_target(target):
     with pytest.raises(TrimError, match="target"):
         trim(reader({}), ACCURACY, target_ma=target)
@@ -485,23 +548,37 @@ def test_trim_error_is_a_value_error():
 # Command line
 
 def test_command_line(capsys):
-    loads = ["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "0.005"]
+    loads = ["--outp-load", "0.1", "0.2", "--outn-load", "0.1", "0.2", "--accuracy", "0.005"]
     readings = [f"{code}={ladder_fs(code) * 0.1:.6f}" for code in MEASURE_CODES + (16,)]
     assert main(loads + readings) == 0
     assert "code 16" in capsys.readouterr().out
     assert main(loads + readings[:3]) == 1
     assert "no reading" in capsys.readouterr().err
-    assert main(["--outp-load", "0.2", "--outn-load", "0.21", "--accuracy", "0.005"] + readings) == 1
+    assert main(["--outp-load", "0.1", "0.2", "--outn-load", "0.1", "0.21", "--accuracy", "0.005"] + readings) == 1
     assert "apart" in capsys.readouterr().err
-    assert main(["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "0.01"] + readings) == 1
+    assert main(loads[:6] + ["--accuracy", "0.01"] + readings) == 1
     assert "accuracy" in capsys.readouterr().err
 
 
+def test_command_line_with_a_shared_return(capsys):
+    # Voltages of a 25 ohm part with 0.5 ohm shared, read at 4 and 8 mA
+    part = LadderPart(260.0, shared_ohm=0.5, design=TEN_BIT)
+    volts = {current: part.read(Reading("OUTP", 5, 0, current)) for current in (4.0, 8.0)}
+    loads = [f"{volts[4.0]:.6f}", f"{volts[8.0]:.6f}"]
+    readings = [f"{code}={part.read(Reading('OUTP', code, FULL_SCALE_CODE)):.6f}" for code in MEASURE_CODES + (16,)]
+    arguments = ["--target", "8.184", "--load", "25", "--accuracy", "0.005", "--outp-load", *loads, "--outn-load", *loads]
+    assert main(arguments + readings) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "code 16" in output and "loads 25.50 and 25.50 ohm" in output
+
+
 @pytest.mark.parametrize("arguments", [
-    ["--outp-load", "0.2", "--outn-load", "0.2", "5=0.18"],
-    ["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "half", "5=0.18"],
-    ["--outp-load", "0.2", "--outn-load", "0.2", "--accuracy", "0.005", "5:0.18"],
-    ["--outn-load", "0.2", "--accuracy", "0.005", "5=0.18"],
+    ["--outp-load", "0.1", "0.2", "--outn-load", "0.1", "0.2", "5=0.18"],
+    ["--outp-load", "0.1", "0.2", "--outn-load", "0.1", "0.2", "--accuracy", "half", "5=0.18"],
+    ["--outp-load", "0.1", "0.2", "--outn-load", "0.1", "0.2", "--accuracy", "0.005", "5:0.18"],
+    ["--outn-load", "0.1", "0.2", "--accuracy", "0.005", "5=0.18"],
+    ["--outp-load", "0.2", "--outn-load", "0.1", "0.2", "--accuracy", "0.005", "5=0.18"],
 ])
 def test_command_line_garbled(arguments):
     with pytest.raises(SystemExit) as caught:

@@ -315,6 +315,43 @@ def excursion(t, v, start, stop, reference, sign=0):
     return max(0.0, float(error.max()))
 
 
+
+# Overshoot past the final level and its decay time
+
+def overshoot(t, v, start, stop, final, direction, floor=0.0):
+    time, value = _waveform(t, v)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    final = _scalar("final", final)
+    floor = _scalar("floor", floor)
+    if direction not in (-1, 1):
+        raise ValueError(f"direction must be -1 or 1, got {direction!r}")
+    if floor < 0:
+        raise ValueError(f"floor must not be negative, got {floor:g}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} is not inside the record {time[0]:g} to {time[-1]:g}")
+
+    # Find the peak past the final level
+    inside_time, inside = _window(time, value, start, stop)
+    error = direction * (inside - final)
+    peak_index = int(np.argmax(error))
+    peak = float(error[peak_index])
+    if peak <= floor:
+        return max(0.0, peak), 0.0
+
+    # Take the decay as the time from the peak to the first fall to peak / e.
+    # An exponential tail reads its time constant; a tail still above peak / e
+    # at the end of the window reads the rest of the window, a lower bound.
+    level = peak / np.e
+    below = np.flatnonzero(error[peak_index:] <= level)
+    if below.size == 0:
+        return peak, float(stop - inside_time[peak_index])
+    index = peak_index + int(below[0])
+    fraction = (error[index - 1] - level) / (error[index - 1] - error[index])
+    crossing = inside_time[index - 1] + fraction * (inside_time[index] - inside_time[index - 1])
+    return peak, float(crossing - inside_time[peak_index])
+
+
 def _aligned(t, v, edge, t_reference, v_reference, edge_reference, start, stop):
     """Offsets from each record's own edge, start to stop, and the record less the reference there."""
     time, value = _waveform(t, v)

@@ -20,8 +20,7 @@ SEGMENT_OHM = 488.0
 SHEET_NOMINAL = 260.0
 SHEET_RANGE = (235.0, 285.0)
 
-# Loads, read with the same forced current on both pads
-FORCE_MA = 2.0
+# Loads, each read as the slope between two forced currents
 LOAD_NOMINAL_OHM = 100.0
 LOAD_MARGIN = 0.05
 PAIR_TOLERANCE = 0.005
@@ -57,6 +56,15 @@ CONFIRM_TOLERANCE = 0.005
 
 class TrimError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Design:
+    full_scale_ma: float = TARGET_MA
+    load_ohm: float = LOAD_NOMINAL_OHM
+
+
+YERIX = Design()
 
 
 @dataclass(frozen=True)
@@ -101,20 +109,26 @@ class TrimResult:
     loads: Optional[Loads] = None
 
 
-def ladder_fs(code, sheet=SHEET_NOMINAL, gain=1.0):
+def ladder_fs(code, sheet=SHEET_NOMINAL, gain=1.0, design=YERIX):
     resistance = ROOT_OHM + (NOMINAL_CODE - np.asarray(code, dtype=float)) * SEGMENT_OHM
-    return gain * TARGET_MA * ROOT_OHM / (sheet / SHEET_NOMINAL * resistance)
+    return gain * design.full_scale_ma * ROOT_OHM / (sheet / SHEET_NOMINAL * resistance)
 
 
-def slope_window():
-    per_code = SEGMENT_OHM / (ROOT_OHM * TARGET_MA)
+def slope_window(design=YERIX):
+    per_code = SEGMENT_OHM / (ROOT_OHM * design.full_scale_ma)
     low, high = (sheet / SHEET_NOMINAL * per_code for sheet in SHEET_RANGE)
     return low * (1 - SLOPE_MARGIN), high * (1 + SLOPE_MARGIN)
 
 
-def load_window():
-    low, high = (LOAD_NOMINAL_OHM * sheet / SHEET_NOMINAL for sheet in SHEET_RANGE)
+def load_window(design=YERIX):
+    low, high = (design.load_ohm * sheet / SHEET_NOMINAL for sheet in SHEET_RANGE)
     return low * (1 - LOAD_MARGIN), high * (1 + LOAD_MARGIN)
+
+
+def forced_currents(design=YERIX):
+    # The full scale to one significant figure and half of it, 1 and 2 mA for Yerix
+    high = float(f"{design.full_scale_ma:.1g}")
+    return high / 2, high
 
 
 def _number(name, value):
@@ -147,27 +161,42 @@ def guard_band(accuracy):
 
 # Readings at the pins
 
-def load_readings(force_ma=FORCE_MA):
+def load_readings(force_ma=None):
     # OUTP at code 0 and OUTN at full scale, each pad idle while the DAC current flows on the other
-    return (Reading("OUTP", MEASURE_CODES[0], 0, force_ma),
-            Reading("OUTN", MEASURE_CODES[0], FULL_SCALE_CODE, force_ma))
+    force_ma = force_ma or forced_currents()
+    return tuple(Reading(pad, MEASURE_CODES[0], dac_code, current)
+                 for pad, dac_code in (("OUTP", 0), ("OUTN", FULL_SCALE_CODE)) for current in force_ma)
 
 
 def full_scale_reading(code):
     return Reading("OUTP", code, FULL_SCALE_CODE)
 
 
-def planned_readings(force_ma=FORCE_MA):
+def planned_readings(force_ma=None):
     return load_readings(force_ma) + tuple(full_scale_reading(code) for code in MEASURE_CODES)
 
 
-def measure_loads(tester: Tester, force_ma=FORCE_MA) -> Loads:
-    force_ma = _positive("forced current", force_ma)
-    outp, outn = (_positive(f"{reading.pad} load voltage", tester.read(reading)) / force_ma * 1e3
-                  for reading in load_readings(force_ma))
+def _forced_pair(force_ma):
+    if force_ma is None or isinstance(force_ma, str) or len(force_ma) != 2:
+        raise TrimError(f"forced currents {force_ma!r} are not a pair")
+    low, high = (_positive("forced current", current) for current in force_ma)
+    if high <= low:
+        raise TrimError(f"forced current {high:g} mA is not above {low:g} mA")
+    return low, high
+
+
+def measure_loads(tester: Tester, force_ma=None, design=YERIX) -> Loads:
+    force_ma = _forced_pair(force_ma or forced_currents(design))
+    readings = load_readings(force_ma)
+    volts = [_positive(f"{reading.pad} load voltage at {reading.force_ma:g} mA", tester.read(reading))
+             for reading in readings]
+
+    # Take each load as the slope, so the drop of the DAC current in the shared return cancels
+    step = force_ma[1] - force_ma[0]
+    outp, outn = ((volts[index + 1] - volts[index]) / step * 1e3 for index in (0, 2))
 
     # Check each load against the rppd range
-    low, high = load_window()
+    low, high = load_window(design)
     for pad, ohm in (("OUTP", outp), ("OUTN", outn)):
         if not low <= ohm <= high:
             raise TrimError(f"{pad} load reads {ohm:.2f} ohm, outside the rppd range {low:.1f} to {high:.1f} ohm, "
@@ -191,7 +220,7 @@ def pin_read_fs(tester: Tester, loads: Loads) -> Callable[[int], float]:
 
 # Fit and pick
 
-def fit_line(readings):
+def fit_line(readings, design=YERIX):
     codes = np.array(sorted(readings), dtype=float)
     full_scale = np.array([readings[code] for code in sorted(readings)])
 
@@ -206,7 +235,7 @@ def fit_line(readings):
     slope, intercept = np.polyfit(codes, 1.0 / full_scale, 1)
     if slope >= 0:
         raise TrimError(f"1/FS slope {slope:.5g} per code is not negative")
-    low, high = slope_window()
+    low, high = slope_window(design)
     if not low <= -slope <= high:
         raise TrimError(f"1/FS slope {slope:.5g} per code is outside {-high:.5g} to {-low:.5g}")
 
@@ -250,11 +279,12 @@ def one_point_code(fs_nominal_ma, target_ma=TARGET_MA):
 
 # Procedure
 
-def trim(read_fs: Callable[[int], Optional[float]], accuracy, target_ma=TARGET_MA, loads=None) -> TrimResult:
-    target_ma = _positive("target", target_ma)
+def trim(read_fs: Callable[[int], Optional[float]], accuracy, target_ma=None, loads=None,
+         design=YERIX) -> TrimResult:
+    target_ma = _positive("target", design.full_scale_ma if target_ma is None else target_ma)
     window = LIMIT - guard_band(accuracy)
     readings = {code: _positive(f"code {code}", read_fs(code)) for code in MEASURE_CODES}
-    line = fit_line(readings)
+    line = fit_line(readings, design)
     code = pick_code(line, target_ma)
     predicted = float(line.full_scale(code))
 
@@ -273,10 +303,10 @@ def trim(read_fs: Callable[[int], Optional[float]], accuracy, target_ma=TARGET_M
     return TrimResult(code, line, readings, predicted, confirmed, window, loads)
 
 
-def trim_at_pins(tester: Tester, accuracy, target_ma=TARGET_MA, force_ma=FORCE_MA) -> TrimResult:
+def trim_at_pins(tester: Tester, accuracy, target_ma=None, force_ma=None, design=YERIX) -> TrimResult:
     guard_band(accuracy)
-    loads = measure_loads(tester, force_ma)
-    return trim(pin_read_fs(tester, loads), accuracy, target_ma, loads)
+    loads = measure_loads(tester, force_ma, design)
+    return trim(pin_read_fs(tester, loads), accuracy, target_ma, loads, design)
 
 
 # Command line
@@ -288,7 +318,7 @@ class TableTester:
 
     def read(self, reading):
         if reading.force_ma:
-            return self.loads[reading.pad]
+            return self.loads.get((reading.pad, reading.force_ma))
         return self.full_scale.get(reading.trim_code)
 
 
@@ -300,11 +330,17 @@ def main(argv=None):
                     "then add the reading at the code that the first run asks for.")
     parser.add_argument("readings", nargs="+", metavar="CODE=V", help="OUTP voltage at DAC code 255 and this trim code")
     parser.add_argument("--accuracy", required=True, help="stated tester accuracy of a full-scale reading, as a fraction")
-    parser.add_argument("--outp-load", required=True, metavar="V", help="OUTP voltage with the current forced at DAC code 0")
-    parser.add_argument("--outn-load", required=True, metavar="V", help="OUTN voltage with the current forced at DAC code 255")
-    parser.add_argument("--force", type=float, default=FORCE_MA, metavar="MA", help="forced current")
+    parser.add_argument("--outp-load", required=True, nargs=2, metavar=("V1", "V2"),
+                        help="OUTP voltages at DAC code 0 with the low and the high current forced")
+    parser.add_argument("--outn-load", required=True, nargs=2, metavar=("V1", "V2"),
+                        help="OUTN voltages at DAC code 255 with the low and the high current forced")
+    parser.add_argument("--force", type=float, nargs=2, metavar=("MA1", "MA2"),
+                        help="low and high forced currents (default: the target to one figure and half of it)")
     parser.add_argument("--target", type=float, default=TARGET_MA, help="target full scale in mA")
+    parser.add_argument("--load", type=float, default=LOAD_NOMINAL_OHM, help="nominal load in ohm")
     arguments = parser.parse_args(argv)
+    design = Design(arguments.target, arguments.load)
+    force_ma = tuple(arguments.force) if arguments.force else forced_currents(design)
 
     # Parse every number, refusing text
     def number(text):
@@ -320,10 +356,14 @@ def main(argv=None):
             table[int(code)] = float(value)
         except ValueError:
             parser.error(f"cannot read {item!r} as CODE=V")
-    tester = TableTester({"OUTP": number(arguments.outp_load), "OUTN": number(arguments.outn_load)}, table)
+    loads = {}
+    for pad, voltages in (("OUTP", arguments.outp_load), ("OUTN", arguments.outn_load)):
+        for current, text in zip(force_ma, voltages):
+            loads[pad, current] = number(text)
+    tester = TableTester(loads, table)
 
     try:
-        result = trim_at_pins(tester, number(arguments.accuracy), arguments.target, arguments.force)
+        result = trim_at_pins(tester, number(arguments.accuracy), force_ma=force_ma, design=design)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

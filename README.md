@@ -130,16 +130,16 @@ Each output pad takes two contacts: a force contact, which carries the forced cu
 | TRIM[4:0] | the trim code of each reading |
 | D[7:0], CLK | the DAC code of each reading, registered before it is read |
 
-The tester takes these readings, the forced current being 2 mA:
+The tester takes these readings. The forced currents are the target full scale rounded to one significant figure and half of it (1 and 2 mA for Yerix, 4 and 8 mA for a part of 8.184 mA and 25 ohm loads).
 
 | Step | TRIM | DAC code | Forced | Read | Gives |
 |---|---|---|---|---|---|
-| 1 | 5 | 0 | into OUTP | OUTP | load of OUTP |
-| 2 | 5 | 255 | into OUTN | OUTN | load of OUTN |
+| 1 | 5 | 0 | 1 mA, then 2 mA into OUTP | OUTP | load of OUTP, the slope of the two voltages |
+| 2 | 5 | 255 | 1 mA, then 2 mA into OUTN | OUTN | load of OUTN, the slope of the two voltages |
 | 3 | 5, 18, 25 | 255 | none | OUTP | full scale at each code, over the OUTP load |
 | 4 | chosen | 255 | none | OUTP | confirmation, over the OUTP load |
 
-In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%, because the rppd range alone allows plus or minus 10% and a contact that loses 15% of the forced current at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low.
+In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The two loads return to the VSSA pad through a shared piece of metal (about 0.5 ohm), and the whole full-scale current flows in it during every reading. A load is therefore read as the slope of the pad voltage between the two forced currents, which gives the load plus the shared return and leaves out the drop of the DAC current. The full-scale reading at code 255 is the full scale times the same sum, so the shared return cancels. A load read from one forced current equal to the full scale would read 101 ohm with 0.5 ohm shared and ship Yerix about 0.5% high, and a part with 25 ohm loads and 8.184 mA about 2% high. The pair check cannot see this offset, because both loads carry it. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%, because the rppd range alone allows plus or minus 10% and a contact that loses 15% of the forced current at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low.
 
 The law of the ladder makes 1/FS a straight line in the code, and that line is fitted through the three readings. Codes 5, 18 and 25 give every TRIM bit its own pattern, so a swapped bit order either breaks the rise of the readings with the code or leaves a residual of at least 1.1 steps. The chosen code is the one whose predicted full scale is nearest 2.04 mA, and where the target lies past either end of the range the end code (0 or 31) is chosen and judged like any other.
 
@@ -149,7 +149,8 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 |---|---|
 | stated tester accuracy above 0.69%, negative or not a number | the tester is not fit to trim |
 | a reading, the forced current or the target missing, not a number, not finite or not positive | meter or handler fault |
-| a load outside 85.9 to 115.1 ohm (the rppd range and 5%) | open or lossy force contact |
+| a load outside 85.9 to 115.1 ohm (the rppd range and 5%, scaled with the nominal load) | open or lossy force contact |
+| forced currents not positive, or the second not above the first | tester set-up fault |
 | loads more than 0.5% apart | part of the forced current lost at one pad |
 | identical readings | meter stuck |
 | readings that do not rise with the code | TRIM not reaching the part, garbled readings |
@@ -160,7 +161,29 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 | confirmation outside the limit less the guard band | the part cannot be trimmed into the window |
 | end code (0 or 31) outside the limit less the guard band | the target lies outside the trim range |
 
-The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. At every corner the tester's reading matches the delivered current to 0.01 uA (trim, every corner, `signoff sim`, 20 runs of 32 to 46 CPU s, 805 CPU s in all). The previous procedure read against the bench ground, 0.44% low at tt and 0.37% low at ss_cold, where it picked code 23 and shipped 2.0589 mA against 2.0301 mA at code 22 now (trim, ss_cold, 27 C and 1.2 V). At tt this procedure reads both loads at 99.89 ohm, without the force contacts, picks the same code 16, and reads 2.0489 mA, the delivered current (trim, tt, 27 C and 1.2 V).
+### Worked example
+
+These are the voltages of the trim bench at tt, 27 C and 1.2 V (trim, tt, no mismatch). The loads read 101.287 mV at 1 mA and 201.678 mV at 2 mA on both pads, which is 100.39 ohm each. With the three full-scale readings alone, the command picks the code and asks for its confirmation:
+
+```
+$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.201678 \
+      5=0.180074 18=0.211100 25=0.232715
+trim: OUTP voltage at trim code 16: no reading
+```
+
+You then read OUTP at code 16 and run it again with that reading added:
+
+```
+$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.201678 \
+      5=0.180074 18=0.211100 25=0.232715 16=0.205661
+code 16, predicted 2.0486 mA, read 2.0486 mA, loads 100.39 and 100.39 ohm, residual 0.003 steps
+```
+
+For a part of another full scale, give `--target` (mA) and `--load` (nominal load in ohm). The forced currents follow the target unless you set them with `--force`.
+
+### Trim bench
+
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. At every corner the tester's reading matches the delivered current to 0.01 uA (trim, every corner, `signoff sim`, 20 runs of 32 to 46 CPU s, 805 CPU s in all). The previous procedure read against the bench ground, 0.44% low at tt and 0.37% low at ss_cold, where it picked code 23 and shipped 2.0589 mA against 2.0301 mA at code 22 now (trim, ss_cold, 27 C and 1.2 V). At tt the procedure reads both loads at 100.39 ohm, the 99.89 ohm rppd and the shared return, picks code 16 and reads 2.0486 mA, the delivered current (trim, tt, 27 C and 1.2 V).
 
 ## Documents
 
