@@ -430,9 +430,9 @@ Design failures
   Cause: Both operating points report a singular matrix at the first Newton attempt, before at the source-cascode node of one extracted unit of cell C4 and at the reference's TOP node. The guess named the reference and bias loop at their tt values, every node C at 0.47 V, the outputs, CLKD and each latch's state for code 0 with CLK low; the singular node then moved to OUTP and the bias mirror, and without a guess on the outputs to the ladder and an op-amp bias resistor. The operating-point iterations went from 2,126 to 1,908 at sample 1 and from 1,632 to 1,920 at sample 2, both points still in gmin stepping. sfdr_dbc (67.942 and 67.990 dBc) and trim_code (16) were unchanged, but the fitted delays, bias time constant and bias per unit moved by up to 2%, because the guess picks the latch state that the first clock periods start from.
   Fix: None yet. The guess was taken out, and cpu_budget stays in the pending list. The first Newton step that no single node guess repairs is the next thing to find.
 
-**loads.** With 0.5 ohm of return shared by the two loads, the linearity bench read model_error_lsb of 0.634 and 0.637 LSB against the 0.25 LSB limit, while inl and dnl stayed at 0.073 to 0.085 and 0.096 to 0.105 LSB (linearity, tt, samples 1 and 2).
-  Cause: The shared return carries the whole full-scale current at every code, so each output read against VSSA carries an offset of about 1 mV that the model's load, taken as a voltage over a current at one end of the transfer, turns into a gain error.
-  Fix: The linearity bench reads each output against the loads' own return node. The differential output, which the rows judge, does not see the shared return.
+**loads.** With 0.5 ohm of return shared by the two loads (a Metal4 strap of 5.7 squares at 88 mohm/sq), the linearity bench read model_error_lsb of 0.634 and 0.637 LSB against the 0.25 LSB limit (linearity, tt, samples 1 and 2), and in the clean-clone run of commit a9a0e3c the model bench's block run at tt, sample 8 stopped at 26.5 ns on a timestep too small in the ESD diode of OUTP.
+  Cause: The shared return carries the whole full-scale current at every code, so each output read against VSSA carries an offset of about 1 mV that the model's load, taken as a voltage over a current at one end of the transfer, turns into a gain error. Reading the outputs against the loads' own return node brought the error to 0.0087 and 0.0088 LSB (same samples). The stop at sample 8 is the known convergence trap of the kit's ESD diode under damped trapezoidal integration, met at another bias of OUTP; the bench retries only its operating points, not the block run.
+  Fix: None yet. The loads return to VSSA directly again, as in the signed-off circuit, and the shared return stands in the pending list as shared_return. The trim procedure's slope reading does not depend on it, and its tests carry the 0.5 ohm.
 
 Full-scale step overshoot
 -------------------------

@@ -229,9 +229,9 @@ taken up or not yet mended, and stand in the pending list with R37.
    * - R38
      - A resistance that the two loads share inside the sense loop adds I_FS x R to a load read with one forced current: 0.5 ohm ships Yerix 0.5% high and a 25 ohm part 2% high.
      - medium
-     - Each load is read as the slope of the pad voltage between two forced currents at code 0 (1 and 2 mA for Yerix), so the shared return cancels in the load and in the full-scale reading. ``loads`` carries 0.5 ohm of shared return, a Metal4 strap of 5.7 squares, and the linearity bench reads the outputs against that return.
+     - Each load is read as the slope of the pad voltage between two forced currents at code 0 (1 and 2 mA for Yerix), so the shared return cancels in the load and in the full-scale reading. The 0.5 ohm estimate of the shared return (a Metal4 strap of 5.7 squares) is not yet in ``loads``: with it the model bench stopped at tt, sample 8 (pending as shared_return).
      - ``tests/test_trim.py`` (0.5 ohm shared at 100 ohm and 2.04 mA and at 25 ohm and 8.184 mA, slope and single-current readings); ``trim`` bench
-     - yes: the slope reading ships within 1.5% at 235, 260 and 285 ohm/sq on both parts, and the single-current reading reads 0.36 to 0.53% low on Yerix and 1.41 to 2.05% low on the 25 ohm part (tests); the trim bench reads 100.39 ohm on both loads and ships 2.0486 mA at code 16 (trim, tt)
+     - partly: the slope reading ships within 1.5% at 235, 260 and 285 ohm/sq on both parts, and the single-current reading reads 0.36 to 0.53% low on Yerix and 1.41 to 2.05% low on the 25 ohm part (tests); with the return in the loads the trim bench read 100.39 ohm on both loads and shipped 2.0486 mA at code 16 (trim, tt, commit a9a0e3c); the return in the schematic is pending
    * - R39
      - The held-output disturbance of 19 masters grows to about 0.47 LSB with 67 masters, against 0.25 LSB.
      - medium
