@@ -84,6 +84,8 @@ The CI run took 3,416 s of wall time on 8 cores, from the package installation t
 
 The model bench's own logs read 47 to 127 CPU s a run (127 s where a failed operating point was tried again) and 37 minutes for its 40 runs, 42 minutes for the 40 of its planted fault; each run finds the shipped code from an operating point at 27 C and 1.2 V and then solves the corner's operating point, both with gmin stepping, about 22 of its CPU s. The sine (about 10 minutes a run) integrates with Gear since the trapezoidal run stopped at ss_cold (see the design notes), about 1.6 times the trapezoidal cost. The step costs about 7 minutes a run, the linearity 2.6 minutes, and the trim bench 60 CPU s in the run of each corner at 27 C and 1.2 V and 20 s in each hold run. Against the previous clean-clone run (175 CPU minutes by this table), the sine, the model and its fault, and the operating points of the shipped trim code in every run make the difference.
 
+The clean-clone run of commit a9a0e3c, whose loads carried a 0.5 ohm shared return that the next commit took out again, took 3,322 s of wall time on 8 cores and 254.9 CPU minutes (253.5 user, 1.4 system), with other simulations of the same machine running beside it for part of the time. It failed on one run (model, tt, sample 8, see the pending row shared_return) and passed every other row and all three faults. By `tools/cpu_table.py` on that run, the planted model fault, now aimed at model_agreement, took 27.1 CPU minutes for its 10 linearity runs against 42.4 minutes for 40 model runs before; the step bench now prints its overshoot and decay (2.19 LSB and 0.57 ns at ff_cold, 2.51 and 0.58 at tt, 3.08 and 0.59 at ss_cold, 4.56 and 0.59 at ss_hot, worse of both logic delays); the trim bench took 13.4 minutes with the slope reading's two extra load readings. The table above is still the run of record of the circuit, which is the same in both commits but for the return.
+
 ## Using it
 
 These commands do all the set-up on a fresh machine:
