@@ -75,6 +75,7 @@ class Record:
         # A record that ends after the judged steps takes its held levels from
         # a full record of the same run (levels_from), which holds the same codes
         self.levels_from = None
+        self.overshoots = {}
 
     def edge(self, near):
         return falling_edge(self.time, self.clock, near)
@@ -124,6 +125,8 @@ class Record:
 
     def overshoot(self, kind):
         # Overshoot of a judged step past its held level, in LSB, and its decay time
+        if kind in self.overshoots:
+            return self.overshoots[kind]
         high, low, lsb = self.levels()
         launch, direction = JUDGED[kind]
         edge = self.edge(launch)
@@ -132,7 +135,8 @@ class Record:
                                         OVERSHOOT_FLOOR * lsb)
         print("%s: %s overshoot %.3f LSB, decay %.3f ns" % (self.name, kind, peak / lsb, decay * 1e9),
               file=sys.stderr)
-        return peak / lsb, decay
+        self.overshoots[kind] = peak / lsb, decay
+        return self.overshoots[kind]
 
     def held(self):
         # Held output with the next code against the same step without it, from the rising edge on

@@ -315,7 +315,6 @@ def excursion(t, v, start, stop, reference, sign=0):
     return max(0.0, float(error.max()))
 
 
-
 # Overshoot past the final level and its decay time
 
 def overshoot(t, v, start, stop, final, direction, floor=0.0):
