@@ -422,6 +422,10 @@ Design failures
   Cause: A fault that only moves a cell's own current is read into the model's parameters from the same patched netlist, so it cannot fail ``model_agreement``, and the sfdr row was the only model row left to aim at (design review R24).
   Fix: The fault now breaks the independence of the cells, which the model assumes when it composes the transfer from each cell's own lines: the OUTN switch of the fifth unary cell takes its gate from the sixth cell's driver (GNU6 for GNU5). With ON4 high and ON5 low both switches of that cell conduct and it puts 66 uA on OUTP in place of 128 uA. On a patched copy the linearity bench read model_error_lsb of 4.86 and 4.90 LSB against the 0.25 LSB limit, inl 7.84 and 7.91 LSB and dnl 7.83 and 8.00 LSB (linearity, tt, samples 1 and 2, one ``signoff sim`` run, 166 CPU s a run). The fault is aimed at ``model_agreement``, whose ten samples at tt cost about 28 CPU minutes against 42.
 
+**faults.** The planted model fault gave no value at tt, sample 6 in the CI run of commit 12dde93: the linearity bench reported that ngspice failed on the patched copy, and a crash is no catch, so the faults check failed with 2 of 3.
+  Cause: The run's log stayed on the CI machine and was not read. With the OUTN switch of cell 5 on cell 6's gate, the step of the linearity bench that turns cell 6 on alone leaves both switches of cell 5 off, and that cell's sources then drive node C towards VDDA with no path for their current. Any gate swapped between two cells leaves such a step in the bench.
+  Fix: The fault is planted in the model's code, which the netlist does not feed: its select vector joins the unary and binary selects in the wrong order (``{on, bin}`` for ``{bin, on}``), and the fault's entry rebuilds the model with ``make model``. The transistor runs are then those of the good circuit. On a patched copy model_error_lsb read 49.004 and 49.021 LSB against the 0.25 LSB limit (linearity, tt, samples 1 and 2, one ``signoff sim`` run).
+
 **sine.** A trapezoidal sine that runs again on Gear where it stops short was tried for CPU time, and failed (sine, ss_cold, one ``signoff sim`` run).
   Cause: The trapezoidal run at ss_cold stopped at 281.7 ns in the ESD diode of OUTP as before, ``option method=gear`` with ``reset`` in the control block did not change the integration method, and the second run stopped at the same instant. signoff also reads the first run's 'Timestep too small' in the log as a run with no value.
   Fix: None. The sine stays on Gear at every corner. On the same circuit at tt the trapezoidal run took 4.8 minutes of wall time against 7.3 minutes on Gear, with 2.9653 against 2.9304 mW and a level error of 0.0092 against 0.0089 LSB (sine, tt, one ``signoff sim`` run each, lightly loaded machine).

@@ -163,7 +163,7 @@ taken up or not yet mended, and stand in the pending list with R37.
    * - R24
      - A model fault aimed at ``model_agreement`` cannot fail it, because the model takes its parameters from the same patched netlist.
      - medium
-     - ``fault_model`` first aimed at ``sfdr`` with one unary cell's gate lines crossed. It now breaks what the model assumes rather than a cell's own current: the OUTN switch of the fifth unary cell takes its gate from the sixth cell's driver, so that cell no longer follows its own select alone, and it is aimed at ``model_agreement`` (10 runs in place of 40, design review R37).
+     - ``fault_model`` first aimed at ``sfdr`` with one unary cell's gate lines crossed. It is now planted in the model's own code, which the netlist does not feed: the select vector joins the unary and binary selects in the wrong order, so each cell's current follows another cell's select. It is aimed at ``model_agreement`` (10 runs in place of 40, design review R37), and a patched copy read model_error_lsb of 49.0 LSB against 0.25 (linearity, tt, samples 1 and 2). A fault that crossed two cells' gates in the netlist left both switches of a cell off in one step of the linearity bench, and one of its ten runs crashed in CI, which is no catch.
      - ``fault_model``
      - yes: on a patched copy model_error_lsb read 4.86 and 4.90 LSB against 0.25 (linearity, tt, samples 1 and 2)
    * - R25
