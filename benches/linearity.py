@@ -80,7 +80,7 @@ def deck(header, netlist, top, ports, patterns, ends, probes, record):
         lines += data_source(port, [pattern[port] for pattern in patterns], [0.0] + list(ends[:-1]))
 
     stop = ends[-1]
-    vectors = "v(outp) v(outn) v(vssa) " + " ".join(probes)
+    vectors = "v(outp) v(outn) v(xtop.xload.return) " + " ".join(probes)
 
     # the shipped trim code, found before the transfer is run; supplies and trim store move without a reset
     lines += [".option %s" % OPTIONS]
@@ -99,7 +99,9 @@ def model_agreement(folder, time, values, cells, table, table_n, ends, levels, l
     def at(wave, instant):
         return float(np.interp(instant, time, wave))
 
-    # the loads return to VSSA, which sits a few mV above the bench ground
+    # Read each output against the loads' own return. The shared return carries
+    # the whole full-scale current at every code, so against VSSA each side reads
+    # an offset that the model's load would take for a gain error.
     outp, outn = values[0] - values[2], values[1] - values[2]
     alone, code0, code255 = ends[CODES:CODES + len(cells)], ends[0], ends[CODES - 1]
 

@@ -48,6 +48,14 @@ RETRIES = ["", "rshunt=1e12", "rshunt=1e12 chgtol=1e-16 gmin=1e-11", "gmin=1e-10
 OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated|"
                                     r"shipped trim: the operating point")
 
+# The block run can stop on a timestep too small while the masters switch at
+# about 26.5 ns. At tt, sample 8, with the loads' shared return, the step had
+# grown to 0.1 ns through that transition, the next step of 0.2 ns failed, and
+# every step cut from it failed too, down to 2.5e-22 s. A run that stops is
+# therefore run again with a smaller largest step, and the log names the step.
+MAX_STEPS = [0.2e-9, 0.1e-9, 0.05e-9]
+STOPPED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted")
+
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|simulation\(s\) aborted|"
                     r"timestep too small|is not available|no such vector")
 
@@ -113,7 +121,7 @@ def data_port_of_cell():
     return ports
 
 
-def deck(header, netlist, record, options=OPTIONS):
+def deck(header, netlist, record, options=OPTIONS, max_step=MAX_STEPS[0]):
     top, ports, cells = probed_top()
     lines = ["* Yerix model block runs"] + static_path.includes(header, netlist)
     lines += static_path.expand_includes(ROOT / "benches" / "logic.inc")
@@ -156,7 +164,7 @@ def deck(header, netlist, record, options=OPTIONS):
     for cell in cells:
         lines += ["VAP%s p_%s outp 0" % (cell, cell), "VAN%s n_%s outn 0" % (cell, cell)]
 
-    vectors = ["v(clk)", "v(outp)", "v(outn)", "v(vssa)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
+    vectors = ["v(clk)", "v(outp)", "v(outn)", "v(xanalog.xload.return)"] + ["i(vap%s)" % cell for cell in cells] + ["i(van%s)" % cell for cell in cells]
     # the shipped trim code, found before the block runs; the supplies and the
     # trim store are DC sources, so they move without a reset
     header_text = Path(header).read_text()
@@ -166,7 +174,7 @@ def deck(header, netlist, record, options=OPTIONS):
         static_path.header_value(header_text, "vdd"), static_path.header_value(header_text, "vddd"),
         ["vsupa"], ["vsupd", "vsupl"], static_path.TRIM_SOURCES)
     lines += [".control", "set xtrtol=7", "save %s" % " ".join(vectors),
-              "tran 0.02n %gn 0 0.2n" % (STOP * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
+              "tran 0.02n %gn 0 %gn" % (STOP * 1e9, max_step * 1e9), "wrdata %s %s" % (record, " ".join(vectors)),
               "rusage all", ".endc", ".end"]
     return lines, cells, len(vectors)
 
@@ -185,10 +193,12 @@ def edges(time, clock, level, kind):
 def extract(time, values, cells, data_port, vddd):
     """Model parameters from one block run."""
     grid = np.arange(time[0], time[-1], 5e-12)
-    clock, outp, outn, vssa = (np.interp(grid, time, values[index]) for index in range(4))
+    clock, outp, outn, shared = (np.interp(grid, time, values[index]) for index in range(4))
 
-    # the loads return to VSSA, which moves against the bench ground
-    outp, outn = outp - vssa, outn - vssa
+    # Read each output against the loads' own return, which carries the whole
+    # full-scale current. The model takes each side's load as a voltage over
+    # that side's current alone.
+    outp, outn = outp - shared, outn - shared
     count = len(cells)
     into_p = {cell: np.interp(grid, time, values[4 + index]) for index, cell in enumerate(cells)}
     into_n = {cell: np.interp(grid, time, values[4 + count + index]) for index, cell in enumerate(cells)}
@@ -310,20 +320,29 @@ def main():
 
     # block runs on the whole netlist
     record = "model_blocks.txt"
-    for attempt, extra in enumerate(RETRIES):
-        options = (OPTIONS + " " + extra).strip()
-        lines, cells, vectors = deck(header, netlist, record, options)
+    setting, step, attempt = 0, 0, 0
+    while True:
+        options = (OPTIONS + " " + RETRIES[setting]).strip()
+        lines, cells, vectors = deck(header, netlist, record, options, MAX_STEPS[step])
         (folder / "model_blocks.sp").write_text("\n".join(lines) + "\n")
-        print("model: block runs, %d cells with ammeters, %.0f ns, options %s" % (len(cells), STOP * 1e9, options),
-              file=sys.stderr)
+        print("model: block runs, %d cells with ammeters, %.0f ns, options %s, largest step %g ns"
+              % (len(cells), STOP * 1e9, options, MAX_STEPS[step] * 1e9), file=sys.stderr)
         result = subprocess.run(["ngspice", "-b", "model_blocks.sp"], cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (folder / ("model_blocks.log" if attempt == 0 else "model_blocks_%d.log" % attempt)).write_text(log)
+        attempt += 1
         if result.returncode == 0 and not ERRORS.search(log):
             break
-        if not OPERATING_POINT_FAILED.search(log) or attempt == len(RETRIES) - 1:
+
+        # another operating-point setting, or a smaller largest step for a run that stopped
+        if OPERATING_POINT_FAILED.search(log) and setting < len(RETRIES) - 1:
+            setting += 1
+            print("model: the operating point failed, trying again", file=sys.stderr)
+        elif STOPPED.search(log) and not OPERATING_POINT_FAILED.search(log) and step < len(MAX_STEPS) - 1:
+            step += 1
+            print("model: the block run stopped short, trying again with a smaller largest step", file=sys.stderr)
+        else:
             sys.exit("model: ngspice failed, see the model_blocks logs in %s" % folder)
-        print("model: the operating point failed, trying again", file=sys.stderr)
     trim_code, trim_fs16_ma = static_path.read_shipped_trim(log)
     time, values = measure.read_wrdata(folder / record, vectors=vectors)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -2,8 +2,13 @@
 .subckt loads OUTP OUTN VDDA VSSA
 
 * on-chip loads
-XRP OUTP VSSA VSSA rppd w=6u l=2.04u b=0 ; 99.9 ohm at tt, 6 um wide for 2 mA
-XRN OUTN VSSA VSSA rppd w=6u l=2.04u b=0 ; matched to XRP
+XRP OUTP RETURN VSSA rppd w=6u l=2.04u b=0 ; 99.9 ohm at tt, 6 um wide for 2 mA
+XRN OUTN RETURN VSSA rppd w=6u l=2.04u b=0 ; matched to XRP
+
+* shared return to the VSSA pad
+* The whole full-scale current flows here, whichever load carries it. It is a
+* plain resistor because signoff does not read the kit's Rparasitic as a wire load.
+RWRET RETURN VSSA 0.5 ; Metal4 strap 10 um wide and 57 um long, 5.7 squares at 88 mohm/sq
 
 * pad estimate, ESD pair and 200 fF of pad and route
 XDPP VDDA OUTP VSSA diodevdd_2kv ; kit ESD pair

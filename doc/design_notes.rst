@@ -435,18 +435,36 @@ Design failures
   Fix: None yet. The guess was taken out, and cpu_budget stays in the pending list. The first Newton step that no single node guess repairs is the next thing to find.
 
 **loads.** With 0.5 ohm of return shared by the two loads (a Metal4 strap of 5.7 squares at 88 mohm/sq), the linearity bench read model_error_lsb of 0.634 and 0.637 LSB against the 0.25 LSB limit (linearity, tt, samples 1 and 2), and in the clean-clone run of commit a9a0e3c the model bench's block run at tt, sample 8 stopped at 26.5 ns on a timestep too small in the ESD diode of OUTP.
-  Cause: The shared return carries the whole full-scale current at every code, so each output read against VSSA carries an offset of about 1 mV that the model's load, taken as a voltage over a current at one end of the transfer, turns into a gain error. Reading the outputs against the loads' own return node brought the error to 0.0087 and 0.0088 LSB (same samples). The stop at sample 8 is the known convergence trap of the kit's ESD diode under damped trapezoidal integration, met at another bias of OUTP; the bench retries only its operating points, not the block run.
-  Fix: None yet. The loads return to VSSA directly again, as in the signed-off circuit, and the shared return stands in the pending list as shared_return. The trim procedure's slope reading does not depend on it, and its tests carry the 0.5 ohm.
+  Cause: The shared return carries the whole full-scale current at every code, so each output read against VSSA carries an offset of about 1 mV that the model's load, taken as a voltage over a current at one end of the transfer, turns into a gain error. Reading the outputs against the loads' own return node brought the error to 0.0087 and 0.0088 LSB (same samples). The stop at sample 8 has a cause of its own, in the next entry.
+  Fix: The loads carry the return again, and the model and linearity benches read both outputs against the loads' own return node (model_error_lsb 0.00884 and 0.00865 LSB, linearity, tt, samples 1 and 2, against 0.00882 and 0.00863 LSB without the return; inl, dnl and the LSB unchanged). The trim procedure's slope reading read both loads at 100.391 ohm and shipped code 16 with 2.0486 mA, as without the return (trim, tt, 27 C and 1.2 V).
+
+**benches.** With the loads' shared return in the schematic, the model bench's block run at tt, sample 8 stopped at 26.5 ns on a timestep too small, reported in the ESD diode of OUTP (clean-clone CI run of commit a9a0e3c, and again in one ``signoff sim`` run of model, tt, sample 8).
+  Cause: The masters were switching and the time step had grown to 0.106 ns. The next step of 0.2 ns failed, and every step cut from it failed as well, the first four with a singular matrix at the source-cascode node of cell C14, down to 2.5e-22 s. The diode only reported the last voltage it limited: OUTP sat at 0.209 V against 1.199 V on VDDA, so it was reverse-biased by 0.99 V. With 0.4 ohm of return, or with a largest step of 0.1 ns, the same deck completed. With 9 fF of wiring capacitance on the return, itl4=100 or the Sparse solver it stopped at the same instant after the same 693 time points. Gear integration completed it but moved bias_per_unit from 150.6 to 53.6 ppm, so it was not used.
+  Fix: A block run that stops short is run again with a largest step of 0.1 ns, then 0.05 ns, at the same integration and tolerances, and each attempt keeps its own log. Sample 8 then read 67.981 dBc against 67.978 dBc without the return, and the 40 runs of the four corners completed with only this one retried (model, every corner, samples 1 to 10, one ``signoff sim`` run a corner). The fitted bias terms of the model scatter by up to 20% with the step sequence alone (bias_per_unit 176.4 and 149.7 ppm at tt, sample 3, without and with the return) and its SFDR by a few tenths of a dB (sample 8 at ss_hot: 67.983 and 67.444 dBc at largest steps of 0.2 and 0.1 ns, direct deck runs), which the model's check on a tone (design review R36) must take into account.
+
+
+**latchdrv.** First attempt at the step overshoot: 1.425 LSB on the rise and 1.461 LSB on the fall, decay 0.662 ns, settling 2.200 ns (a copy of the step deck cut to 33 ns with the nominal logic delay, ss_hot, no mismatch; the same copy read 4.585 LSB, 0.587 ns and 2.337 ns on the circuit before).
+  Cause: The output PMOS was grown from 0.3 to 0.6 um a unit and the slave's NMOS side from 1 to 1.5 um, so GN rose earlier and faster and node C dipped 61 mV in place of 98 mV. GN still rose mostly after the new switch conducted.
+  Fix: Not kept, because the overshoot was not halved at ss_hot.
+
+**latchdrv.** Second attempt: 0.895 LSB with 2.117 ns settling at ss_hot and 0.750 LSB with 1.644 ns at ff_cold (same cut step deck, no mismatch).
+  Cause: With a 0.8 um output PMOS, a 2 um slave NMOS side and XCN at 1 um, the GN rise overlapped the GP fall, but GP fell later because the faster CLKB loaded its slave side. A 1 um output PMOS read 0.952 LSB at ss_hot.
+  Fix: Not kept. XCN stays at 0.5 um and the slave's PMOS side grows instead.
+
+**latchdrv.** Third attempt, kept: overshoot 0.678 LSB with a decay of 0.555 ns at ss_hot, 0.688 and 0.573 at ff_cold, 0.623 and 0.542 at tt and 0.393 and 0.481 at ss_cold, against 4.56, 2.19, 2.51 and 3.08 LSB before (step, every corner, no mismatch, shipped trim code, one ``signoff sim`` run a corner).
+  Cause: The sequential gate edges coupled about 100 mV into node C, see the section on the step overshoot below.
+  Fix: The output PMOS is 0.8 um a unit, with the pad copies matched, the slave's PMOS side 5 um and its NMOS side 2.5 um, and XCN stays at 0.5 um. A 6 um PMOS side stopped the operating point of the shipped trim code at ss_hot. GN now starts to rise about 80 ps after GP starts to fall. Settling reads 2.014 ns at ss_hot, 1.611 at ff_cold, 1.741 at tt and 1.446 at ss_cold, the held output 0.1095 LSB at ff_cold against 0.133, the kick 7.2 to 11.8 mV against 2.3 to 4.4 mV, and the VDDA droop 38.4 mV at ff_cold against 26.5 mV. Glitch reads 0.311 pV s at ss_cold (glitch), headroom 54.2 mV at ss_hot as before (headroom) and power 2.988 mW at tt against 2.93 (sine). The latchdrv bench at ss_hot reads a delay mismatch of 26.5 ps against 13.3 ps and a static driver current of 0.56 uA against 0.23 uA.
 
 Full-scale step overshoot
 -------------------------
 
-The full-scale rise overshoots its final level by 4.56 LSB at ss_hot and by
-2.18 LSB at ff_cold, and the fall by 4.66 and 2.23 LSB (bench step_probe,
+Before the latch driver was changed, the full-scale rise overshot its final
+level by 4.56 LSB at ss_hot and by 2.18 LSB at ff_cold, and the fall by 4.66
+and 2.23 LSB (bench step_probe,
 nominal logic delay, no mismatch, shipped trim code 22 at ss_hot and 8 at
-ff_cold). The overshoot comes from node C of every cell that turns on. The
-table gives the probed cells of the judged 0 to 255 rise, with times from the
-launching CLK edge.
+ff_cold). The overshoot came from node C of every cell that turns on. The
+table gives the probed cells of the judged 0 to 255 rise before the change,
+with times from the launching CLK edge.
 
 ========================================  ==================  ==================
 Quantity                                  ss_hot              ff_cold
@@ -485,8 +503,40 @@ reached its final value is only about 1.1 fC a unary cell against 16 fC at
 ss_hot, yet the output still overshoots by 2.2 LSB, so the shaping by the
 output network is not fully explained there.
 
-The mend, less gate charge into node C or less capacitance on it, is not yet
-built, and the overshoot stands in the pending list as step_overshoot.
+The switch changes state only in the lowest 0.1 to 0.15 V of its gate swing,
+while its gate couples into node C over the whole swing. GP fell completely
+while the old switch still conducted, so the charge it took from C came out of
+OUTN, and GN rose completely after the new switch conducted, so the charge it
+put into C went into OUTP after the output had nearly settled. Both moved the
+differential output the same way.
+
+The latch driver now starts the rising gate about 80 ps after the falling one,
+with a stronger output PMOS and slave, so the two gate charges largely cancel
+at node C. Both switches are off for about 50 ps at ss_hot, and node C rises
+about 30 mV in that time, which the cascode's margin takes. The cell's peak
+current is still about 40% over its final value, but the excess now arrives
+while the output is still rising: after 0.9 ns it is 2.2 fC a unary cell at
+ss_hot against 5.8 fC before. The table gives the probed cells after the mend
+(bench step_probe, nominal logic delay, no mismatch).
+
+========================================  ==================  ==================
+Quantity                                  ss_hot              ff_cold
+========================================  ==================  ==================
+GP fall, 10 to 90%                        0.35 to 0.48 ns     0.14 to 0.20 ns
+GN rise, 10 to 90%                        0.43 to 0.58 ns     0.19 to 0.25 ns
+C pulled down, unary cells 1 and 8        30.5 to 31.0 mV     64.2 to 65.3 mV
+C pulled down, binary cell 3              22.6 mV             57.5 mV
+C above its final level (all three)       29.7 to 31.3 mV     28.3 to 30.0 mV
+Unary cell current, lowest                0.7 uA, 0.46 ns     0.0 uA, 0.19 ns
+Unary cell current, peak (final)          177 uA (126.1 uA)   183 uA (129.0 uA)
+VDDA - VBC, largest move                  -4.8 mV             +10.1 mV
+VDDA - VSSA droop                         18.4 mV, 0.46 ns    38.3 mV, 0.19 ns
+Output overshoot, peak                    0.68 LSB, 1.72 ns   0.69 LSB, 1.31 ns
+Output overshoot, time to 1/e             0.56 ns             0.57 ns
+========================================  ==================  ==================
+
+A slow tail of about 2 uA a cell, 1.3 to 2.4 ns after the edge, now sets the
+settling at ss_hot. Its source has not been traced.
 
 The step bench prints the overshoot of the judged rise and fall in LSB of the
 run's own full scale (``overshoot_lsb``, ``overshoot_fall_lsb``) and the time

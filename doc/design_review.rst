@@ -9,8 +9,8 @@ Findings R13 to R20 come from a review of the built first cut, R21 to R25
 from a review of the revised plan, R26 to R29 from a review of the corners,
 the drawn array and the model, and R32 to R35 from a review of the plan as
 revised after them. R37 to R44 come from a review of the signed-off macro
-and the plan of the 10-bit version. R30, R31, R36, R42 and R44 are not yet
-taken up or not yet mended, and stand in the pending list with R37.
+and the plan of the 10-bit version. R30, R31, R36 and R44 are not yet
+taken up, and stand in the pending list with R37.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +229,9 @@ taken up or not yet mended, and stand in the pending list with R37.
    * - R38
      - A resistance that the two loads share inside the sense loop adds I_FS x R to a load read with one forced current: 0.5 ohm ships Yerix 0.5% high and a 25 ohm part 2% high.
      - medium
-     - Each load is read as the slope of the pad voltage between two forced currents at code 0 (1 and 2 mA for Yerix), so the shared return cancels in the load and in the full-scale reading. The 0.5 ohm estimate of the shared return (a Metal4 strap of 5.7 squares) is not yet in ``loads``: with it the model bench stopped at tt, sample 8 (pending as shared_return).
+     - Each load is read as the slope of the pad voltage between two forced currents at code 0 (1 and 2 mA for Yerix), so the shared return cancels in the load and in the full-scale reading. ``loads`` carries the 0.5 ohm estimate of the shared return (a Metal4 strap of 5.7 squares), and the model and linearity benches read the outputs against the loads' own return. A block run of the model bench that stops short is run again with a smaller largest step (model, tt, sample 8).
      - ``tests/test_trim.py`` (0.5 ohm shared at 100 ohm and 2.04 mA and at 25 ohm and 8.184 mA, slope and single-current readings); ``trim`` bench
-     - partly: the slope reading ships within 1.5% at 235, 260 and 285 ohm/sq on both parts, and the single-current reading reads 0.36 to 0.53% low on Yerix and 1.41 to 2.05% low on the 25 ohm part (tests); with the return in the loads the trim bench read 100.39 ohm on both loads and shipped 2.0486 mA at code 16 (trim, tt, commit a9a0e3c); the return in the schematic is pending
+     - yes: the slope reading ships within 1.5% at 235, 260 and 285 ohm/sq on both parts, and the single-current reading reads 0.36 to 0.53% low on Yerix and 1.41 to 2.05% low on the 25 ohm part (tests); with the return in the loads the trim bench reads 100.391 ohm on both loads and ships 2.0486 mA at code 16 (trim, tt, 27 C and 1.2 V), and every model run of the four corners completes with it (model, samples 1 to 10)
    * - R39
      - The held-output disturbance of 19 masters grows to about 0.47 LSB with 67 masters, against 0.25 LSB.
      - medium
@@ -255,7 +255,7 @@ taken up or not yet mended, and stand in the pending list with R37.
      - medium
      - Record the cause from the circuit's own runs and halve the overshoot or its time constant.
      - ``step_probe`` (``make probe-step``); the step bench prints ``overshoot_lsb`` and ``overshoot_decay_ns``
-     - partly: cause recorded in the design notes (GP pulls node C down through the switch gate, GN then lifts it about 30 mV above its final level, each turning-on cell delivers 41 to 63% over its current); 4.565 LSB with 0.583 ns decay at ss_hot (step); the mend is pending as step_overshoot
+     - yes: cause recorded in the design notes (GP pulled node C down through the switch gate while the old switch still conducted, GN lifted it after the new one conducted); the latch driver now overlaps the two edges, and the overshoot fell from 4.56 to 0.68 LSB at ss_hot and from 2.19 to 0.69 LSB at ff_cold (step, every corner, no mismatch)
    * - R43
      - The model's third harmonic sits 2.0 to 2.8 dB above the transistors' and its second 5 to 15 dB below on the sine bench's tone.
      - medium

@@ -141,7 +141,7 @@ The tester takes these readings. The forced currents are the target full scale r
 | 3 | 5, 18, 25 | 255 | none | OUTP | full scale at each code, over the OUTP load |
 | 4 | chosen | 255 | none | OUTP | confirmation, over the OUTP load |
 
-In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The two loads return to the VSSA pad through a shared piece of metal (about 0.5 ohm is planned), and the whole full-scale current flows in it during every reading. A load is therefore read as the slope of the pad voltage between the two forced currents, which gives the load plus the shared return and leaves out the drop of the DAC current. The full-scale reading at code 255 is the full scale times the same sum, so the shared return cancels. A load read from one forced current equal to the full scale would read 101 ohm with 0.5 ohm shared and ship Yerix about 0.5% high, and a part with 25 ohm loads and 8.184 mA about 2% high. The pair check cannot see this offset, because both loads carry it. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%, because the rppd range alone allows plus or minus 10% and a contact that loses 15% of the forced current at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low.
+In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The two loads return to the VSSA pad through a shared Metal4 strap (0.5 ohm estimated, in the schematic of `loads`), and the whole full-scale current flows in it during every reading. A load is therefore read as the slope of the pad voltage between the two forced currents, which gives the load plus the shared return and leaves out the drop of the DAC current. The full-scale reading at code 255 is the full scale times the same sum, so the shared return cancels. A load read from one forced current equal to the full scale would read 101 ohm with 0.5 ohm shared and ship Yerix about 0.5% high, and a part with 25 ohm loads and 8.184 mA about 2% high. The pair check cannot see this offset, because both loads carry it. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%, because the rppd range alone allows plus or minus 10% and a contact that loses 15% of the forced current at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low.
 
 The law of the ladder makes 1/FS a straight line in the code, and that line is fitted through the three readings. Codes 5, 18 and 25 give every TRIM bit its own pattern, so a swapped bit order either breaks the rise of the readings with the code or leaves a residual of at least 1.1 steps. The chosen code is the one whose predicted full scale is nearest 2.04 mA, and where the target lies past either end of the range the end code (0 or 31) is chosen and judged like any other.
 
@@ -165,7 +165,7 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 
 ### Worked example
 
-These are the voltages of the trim bench at tt, 27 C and 1.2 V, run on loads that carried 0.5 ohm of shared return (trim, tt, no mismatch, one `signoff sim` run of commit a9a0e3c); the committed loads return to VSSA directly, see the pending row shared_return. The loads read 101.287 mV at 1 mA and 201.678 mV at 2 mA on both pads, which is 100.39 ohm each. With the three full-scale readings alone, the command picks the code and asks for its confirmation:
+These are the voltages of the trim bench at tt, 27 C and 1.2 V, whose loads carry 0.5 ohm of shared return (trim, tt, no mismatch, one `signoff sim` run). The loads read 101.287 mV at 1 mA and 201.678 mV at 2 mA on both pads, which is 100.39 ohm each. With the three full-scale readings alone, the command picks the code and asks for its confirmation:
 
 ```
 $ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.201678 \
@@ -185,7 +185,7 @@ For a part of another full scale, give `--target` (mA) and `--load` (nominal loa
 
 ### Trim bench
 
-The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. At every corner the tester's reading matches the delivered current to 0.01 uA (trim, every corner, `signoff sim`, 20 runs of 32 to 46 CPU s, 805 CPU s in all). The previous procedure read against the bench ground, 0.44% low at tt and 0.37% low at ss_cold, where it picked code 23 and shipped 2.0589 mA against 2.0301 mA at code 22 now (trim, ss_cold, 27 C and 1.2 V). With 0.5 ohm of shared return in the loads the procedure read both loads at 100.39 ohm, the 99.89 ohm rppd and the return, picked code 16 and read 2.0486 mA, the delivered current, as it does without the return (trim, tt, 27 C and 1.2 V, commit a9a0e3c).
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. At every corner the tester's reading matches the delivered current to 0.01 uA (trim, every corner, `signoff sim`, 20 runs of 32 to 46 CPU s, 805 CPU s in all). The previous procedure read against the bench ground, 0.44% low at tt and 0.37% low at ss_cold, where it picked code 23 and shipped 2.0589 mA against 2.0301 mA at code 22 now (trim, ss_cold, 27 C and 1.2 V). With the 0.5 ohm of shared return in the loads the procedure reads both loads at 100.391 ohm, the 99.89 ohm rppd and the return, picks code 16 and reads 2.0486 mA, the delivered current, as it did without the return (trim, tt, 27 C and 1.2 V).
 
 ## Documents
 
