@@ -1,4 +1,9 @@
 Yerix output branch headroom at full scale
+* Truncation tolerance for the XSPICE run, read when the shipped trim's reset
+* loads the circuit. The margins are read from a held state.
+.control
+set xtrtol=30
+.endc
 .include $ROOT/benches/common.inc
 .option reltol=1e-4 method=gear itl4=100 klu
 

@@ -1,4 +1,9 @@
 Yerix full-scale step with the next code registered
+* Truncation tolerance for the XSPICE run, read when the shipped trim's reset
+* loads the circuit. Newton still converges to reltol 1e-4.
+.control
+set xtrtol=30
+.endc
 .include $ROOT/benches/common.inc
 .option reltol=1e-4 method=gear itl4=100 klu
 

@@ -418,6 +418,18 @@ Design failures
   Cause: The same convergence trap of the kit's diode as in the start-up and trim benches.
   Fix: First rshunt=1e12, 1 pA a volt on every node, which completed all four samples at ss_hot on a patched copy, where a charge tolerance of 1e-16 C did not (model, ss_hot, samples 1 to 4, one run each). The next clean-clone run then failed the same operating point on the circuit without the fault (model, ss_hot, sample 4), which had passed without rshunt. The bench now tries its operating point again with the next settings when it fails, first without rshunt, then with it, then with a charge tolerance and gmin as well, and its log names the settings that served.
 
+**benches.** Every clock edge cost about 130 time points at reltol 1e-4, in steps of about 1 ps for the first 100 ps after the edge (step, tt, a 30 ns copy of the nominal run: 3,176 points, 833 rejected).
+  Cause: The circuit's own edges under the truncation tolerance. Clock source edges of 100 ps in place of 50 ps gave 3,229 points and logic bridge output edges of 200 ps in place of 100 ps gave 3,191. ``newtrunc`` and ``option trtol`` in the control block changed nothing, because ngspice sets trtol from xtrtol whenever it loads the circuit, which the shipped trim's ``reset`` does.
+  Fix: The step, ramp and headroom decks set xtrtol=30 in a control block ahead of the common include. At tt, no mismatch, before and after: step 386.7 and 290.7 CPU s (settling 1.9154 and 1.9181 ns, kick 2.35 and 2.27 mV, overshoot 2.512 and 2.636 LSB, held output 0.0818 and 0.0766 LSB); ramp 1,149.8 and 673.9 s (level error 0.0218 and 0.0231 LSB, 23,398 and 13,277 points); headroom 95.5 and 75.0 s (76.5498 mV both); start-up 117.1 and 86.6 s (1.7811 and 1.7806 us); linearity with trtol=30 137.4 and 102.2 s (inl 0.00399 LSB both, dnl 0.00316 and 0.00295, model_error 0.00911 and 0.00894, drift 0.00556 and 0.00639 LSB). Each was one ``signoff sim`` run on the circuit before the latch driver change. With the new latch driver and the shared return, the start-up at ss_cold with xtrtol=30 stopped at 587 ns on a timestep too small in the ESD diode of OUTP (startup, ss_cold), so the start-up keeps xtrtol 7. The linearity's ten samples with trtol=30 read a drift of up to 0.00934 LSB against 0.00839 LSB at trtol 7, within 7% of the bench's 0.01 LSB stop, for about 17 CPU s a run (linearity, tt, samples 1 to 10), so the linearity keeps trtol 7 as well. Reltol 1e-3 on the step took 211.7 s but moved the overshoot to 2.779 LSB and the held output to 0.0676 LSB, so it was not kept. The glitch bench gained only 16 s and keeps its settings.
+
+**sine.** The sine with a truncation tolerance of xtrtol=100, and again with 30, stopped at ff_cold on a timestep too small in the ESD diode of OUTP, at 26.4 ns and 161 ns (sine, ff_cold, one ``signoff sim`` run each).
+  Cause: Not traced. At tt, xtrtol=100 read 0.0088 LSB and 2.9302 mW in 208.4 CPU s against 0.0089 LSB, 2.9304 mW and 515.4 s, and it completed at ss_cold and ss_hot.
+  Fix: None. The sine keeps Gear at reltol 1e-3 with xtrtol 7, which completed at ff_cold in 514.9 CPU s.
+
+**benches.** Every operating point started with 'Starting dynamic gmin stepping' (an operating-point copy of the step deck, tt, the shipped trim's point at 27 C and 1.2 V: 1,077 iterations, 8 to 11 s).
+  Cause: Newton does not converge from zero volts through the reference loop and the bistable latches, because the PSP and r3_cmc models limit no junction or gate step. The op-amp alone as a follower needs gmin stepping (591 iterations, and 1,491 with itl1=1000 without converging), and converges in 16 iterations with a guess on its output. The singular matrix of the first attempt, at nodes that have no conductance while every device is off (PSP's noise node, the resistors' inner nodes, array and ladder nodes behind off channels), only ends that attempt early: rshunt=1e12 removed it and took the iterations to 3,277. gminfactor=100 gave 835 iterations, gmin=1e-10 with it 692, and source stepping alone failed. A guess of every node converged in 7 iterations (1.27 s), and a guess of the reference, bias, latches, nodes C, gate lines, decap and CLKD in 20. With the KLU solver, which every bench uses, ngspice refuses a ``.nodeset`` ('KLU mode cannot create a new element') and the shipped trim stops, so the earlier trial of a guess on the model bench may not have taken effect at all.
+  Fix: None yet. A guess built from the deck's supplies and the latch states of the code at t=0, solved with the default solver, is the next thing to build and must be checked at every corner and sample.
+
 **faults.** The planted model fault reran all 40 model runs, 42.4 CPU minutes of the CI run of commit 974174c, because it was aimed at the sfdr row (four corners, ten samples).
   Cause: A fault that only moves a cell's own current is read into the model's parameters from the same patched netlist, so it cannot fail ``model_agreement``, and the sfdr row was the only model row left to aim at (design review R24).
   Fix: The fault now breaks the independence of the cells, which the model assumes when it composes the transfer from each cell's own lines: the OUTN switch of the fifth unary cell takes its gate from the sixth cell's driver (GNU6 for GNU5). With ON4 high and ON5 low both switches of that cell conduct and it puts 66 uA on OUTP in place of 128 uA. On a patched copy the linearity bench read model_error_lsb of 4.86 and 4.90 LSB against the 0.25 LSB limit, inl 7.84 and 7.91 LSB and dnl 7.83 and 8.00 LSB (linearity, tt, samples 1 and 2, one ``signoff sim`` run, 166 CPU s a run). The fault is aimed at ``model_agreement``, whose ten samples at tt cost about 28 CPU minutes against 42.
