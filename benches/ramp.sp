@@ -1,9 +1,4 @@
 Yerix code ramp
-* Truncation tolerance for the XSPICE run, read when the shipped trim's reset
-* loads the circuit. The levels are read after each code has settled.
-.control
-set xtrtol=30
-.endc
 .include $ROOT/benches/common.inc
 .option reltol=1e-3 method=trap xmu=0.2 itl4=100 klu
 

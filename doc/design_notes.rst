@@ -420,7 +420,7 @@ Design failures
 
 **benches.** Every clock edge cost about 130 time points at reltol 1e-4, in steps of about 1 ps for the first 100 ps after the edge (step, tt, a 30 ns copy of the nominal run: 3,176 points, 833 rejected).
   Cause: The circuit's own edges under the truncation tolerance. Clock source edges of 100 ps in place of 50 ps gave 3,229 points and logic bridge output edges of 200 ps in place of 100 ps gave 3,191. ``newtrunc`` and ``option trtol`` in the control block changed nothing, because ngspice sets trtol from xtrtol whenever it loads the circuit, which the shipped trim's ``reset`` does.
-  Fix: The step, ramp and headroom decks set xtrtol=30 in a control block ahead of the common include. At tt, no mismatch, before and after: step 386.7 and 290.7 CPU s (settling 1.9154 and 1.9181 ns, kick 2.35 and 2.27 mV, overshoot 2.512 and 2.636 LSB, held output 0.0818 and 0.0766 LSB); ramp 1,149.8 and 673.9 s (level error 0.0218 and 0.0231 LSB, 23,398 and 13,277 points); headroom 95.5 and 75.0 s (76.5498 mV both); start-up 117.1 and 86.6 s (1.7811 and 1.7806 us); linearity with trtol=30 137.4 and 102.2 s (inl 0.00399 LSB both, dnl 0.00316 and 0.00295, model_error 0.00911 and 0.00894, drift 0.00556 and 0.00639 LSB). Each was one ``signoff sim`` run on the circuit before the latch driver change. With the new latch driver and the shared return, the start-up at ss_cold with xtrtol=30 stopped at 587 ns on a timestep too small in the ESD diode of OUTP (startup, ss_cold), so the start-up keeps xtrtol 7. The linearity's ten samples with trtol=30 read a drift of up to 0.00934 LSB against 0.00839 LSB at trtol 7, within 7% of the bench's 0.01 LSB stop, for about 17 CPU s a run (linearity, tt, samples 1 to 10), so the linearity keeps trtol 7 as well. Reltol 1e-3 on the step took 211.7 s but moved the overshoot to 2.779 LSB and the held output to 0.0676 LSB, so it was not kept. The glitch bench gained only 16 s and keeps its settings.
+  Fix: The step and headroom decks set xtrtol=30 in a control block ahead of the common include. At tt, no mismatch, before and after: step 386.7 and 290.7 CPU s (settling 1.9154 and 1.9181 ns, kick 2.35 and 2.27 mV, overshoot 2.512 and 2.636 LSB, held output 0.0818 and 0.0766 LSB); ramp 1,149.8 and 673.9 s (level error 0.0218 and 0.0231 LSB, 23,398 and 13,277 points); headroom 95.5 and 75.0 s (76.5498 mV both); start-up 117.1 and 86.6 s (1.7811 and 1.7806 us); linearity with trtol=30 137.4 and 102.2 s (inl 0.00399 LSB both, dnl 0.00316 and 0.00295, model_error 0.00911 and 0.00894, drift 0.00556 and 0.00639 LSB). Each was one ``signoff sim`` run on the circuit before the latch driver change. With the new latch driver and the shared return, the start-up at ss_cold with xtrtol=30 stopped at 587 ns on a timestep too small in the ESD diode of OUTP (startup, ss_cold), so the start-up keeps xtrtol 7. The ramp with xtrtol=30 stopped the same way at 61.6 ns (ramp, tt), so it keeps xtrtol 7 too. The linearity's ten samples with trtol=30 read a drift of up to 0.00934 LSB against 0.00839 LSB at trtol 7, within 7% of the bench's 0.01 LSB stop, for about 17 CPU s a run (linearity, tt, samples 1 to 10), so the linearity keeps trtol 7 as well. Reltol 1e-3 on the step took 211.7 s but moved the overshoot to 2.779 LSB and the held output to 0.0676 LSB, so it was not kept. The glitch bench gained only 16 s and keeps its settings.
 
 **sine.** The sine with a truncation tolerance of xtrtol=100, and again with 30, stopped at ff_cold on a timestep too small in the ESD diode of OUTP, at 26.4 ns and 161 ns (sine, ff_cold, one ``signoff sim`` run each).
   Cause: Not traced. At tt, xtrtol=100 read 0.0088 LSB and 2.9302 mW in 208.4 CPU s against 0.0089 LSB, 2.9304 mW and 515.4 s, and it completed at ss_cold and ss_hot.
