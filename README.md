@@ -15,7 +15,7 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 974174c (named CI run below; its figures equal those of the run of commit 8973bce), which ended in SIGNOFF PASS for `signoff/csarray.toml` and `signoff/yerix.toml`, and is the worst over the corners and samples of the row.
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 4390430 (named CI run below), whose spec check passed every row of `signoff/csarray.toml` and `signoff/yerix.toml`, and is the worst over the corners and samples of the row.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -23,15 +23,15 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 | fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0126 to 2.0603 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
 | inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, CI run, tt, samples 1 to 10 |
 | dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.105 LSB (sample 2) | as inl |
-| settling: full-scale step with a different code registered | at most 3 ns | 2.324 ns (ss_hot); 1.915 tt, 2.195 ss_cold, 1.698 ff_cold; the minimum logic delay within 1 ps of the nominal | step, CI run, both logic delays |
-| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 66.0 dBc (ss_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
-| power: analog blocks and latch drivers | at most 6 mW | 2.93 mW | sine, CI run, tt |
-| function_typical: 256-code ramp | at most 1 LSB | 0.022 LSB | ramp, CI run, tt |
+| settling: full-scale step with a different code registered | at most 3 ns | 2.015 ns (ss_hot); 1.742 tt, 1.445 ss_cold, 1.614 ff_cold; the minimum logic delay within 1.3 ps of the nominal | step, CI run, both logic delays |
+| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 66.8 dBc (ss_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
+| power: analog blocks and latch drivers | at most 6 mW | 2.99 mW | sine, CI run, tt |
+| function_typical: 256-code ramp | at most 1 LSB | 0.021 LSB | ramp, CI run, tt |
 | function_corners: clocked sine | at most 1 LSB | 0.011 LSB (ss_cold) | sine, CI run |
 | loop_phase_margin, codes 0 and 31 | at least 60 deg | 84.5 deg (ss_hot) | loop, CI run |
 | loop_gain_margin | at least 10 dB | 15.4 dB (ff_cold) | loop, CI run |
 | startup | at most 10 us | 2.84 us (ss_hot) | startup, CI run, every corner |
-| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0119 LSB (sample 6) | linearity, CI run, tt, samples 1 to 10 |
+| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0120 LSB (sample 6) | linearity, CI run, tt, samples 1 to 10 |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 of 3697 checks | logic, CI run |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 of 23 checks | logic, CI run |
 | logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 0.660 ns (slow) | flow, CI run |
@@ -39,52 +39,50 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 | logic_routed: route and DRC violations | 0 | 0 (the 15 chip-wide density and fill rules are counted apart) | flow, CI run |
 | array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.092 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
 | headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 54.2 mV (ss_hot, source; cascode 56.0 mV) | headroom, CI run |
-| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 4.41 mV (ff_cold); 2.35 tt, 3.07 ss_cold, 2.32 ss_hot | step, CI run |
-| sfdr_stretch | at least 56 dBc | 66.0 dBc (ss_cold, sample 8) | model, CI run |
-| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.65 pV s (ss_cold) | glitch, CI run, every corner |
+| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 11.5 mV (ss_cold); 8.41 tt, 6.99 ss_hot, 7.29 ff_cold | step, CI run |
+| sfdr_stretch | at least 56 dBc | 66.8 dBc (ss_cold, sample 8) | model, CI run |
+| glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.31 pV s (ss_cold) | glitch, CI run, every corner |
 | logic_power (reported): OpenROAD estimate | | 0.156 mW, fast corner only | flow, CI run |
 
-The step bench of the same run also reads the held-output disturbance when the latch masters follow a different next code, 0.133 LSB at ff_cold, 0.082 LSB at tt and 0.038 to 0.042 LSB at the ss corners, against the plan's 0.1 LSB (pending as held_output); the droop of VDDA - VSSA at the array, 12.1 to 26.6 mV, and of VDDD - VSSD at the latches, 5.3 to 14.0 mV; and the recovery of VBC and VBP to 0.1 LSB of full scale after the last step, 0.86 to 1.31 ns. The shipped trim codes of that run are 16 at tt, 22 at ss_cold and ss_hot and 8 at ff_cold, and 7 to 25 over the model's mismatch samples.
+The step bench of the same run also reads the overshoot of the full-scale step, 0.395 to 0.698 LSB on the rise and 0.403 to 0.706 LSB on the fall with a decay of 0.50 to 0.59 ns (4.56 LSB at ss_hot before the latch driver overlapped its gate edges, see the design notes); the held-output disturbance when the latch masters follow a different next code, 0.105 LSB at ff_cold, 0.069 LSB at tt and 0.034 to 0.037 LSB at the ss corners, against the plan's 0.1 LSB (pending as held_output); the droop of VDDA - VSSA at the array, 18.4 to 38.4 mV, and of VDDD - VSSD at the latches, 8.1 to 20.8 mV; and the recovery of VBC and VBP to 0.1 LSB of full scale after the last step, 0.79 to 1.09 ns. The shipped trim codes of that run are 16 at tt, 22 at ss_cold and ss_hot and 8 at ff_cold, and 7 to 25 over the model's mismatch samples.
 
-The model's SFDR figures stand on its agreement with the transistors on the static transfer (model_agreement) and have not yet been compared with the transistors on a tone (design review R36, pending as model_tone). They moved from 53.5 dBc at worst in the previous clean-clone run to 66.0 dBc with the circuit of this issue and the model bench's new extraction, which reads each cell at both ends of the transfer and adds each cell's own output capacitance back to its channel current.
+The model's SFDR figures stand on its agreement with the transistors on the static transfer (model_agreement) and have not yet been compared with the transistors on a tone (design review R36, pending as model_tone). They moved from 53.5 dBc at worst in an earlier clean-clone run to 66.0 dBc (commit 974174c) and 66.8 dBc now, after the model bench's new extraction, which reads each cell at both ends of the transfer and adds each cell's own output capacitance back to its channel current.
 
 The settling row was the open design problem of the previous circuit: the two supply domains rang against each other through their package leads, and a switch gate held on VSSD carried the ring into node C and out of the output current (design review R26). The latch drivers' output stages now run on VDDA and VSSA, and the leaf block `decap` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. Every macro-level bench runs at the trim code that the tester ships for its corner and sample (code 16 at tt, 22 at the ss corners, 8 at ff_cold with no mismatch) and prints it as `trim_code`; each run finds it from one operating point at 27 C and 1.2 V and the ladder's ratio law, and the trim bench fails where that pick differs from the whole procedure's. `signoff/pending` lists every row and part that is not met or not built.
 
-The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`, at the shipped trim code. The loop, the reference, the latch driver and the project row headroom hold at all five, the headroom by 65.1 mV at least (ff, 85 C, 1.08 V), and the switch keeps 120 mV of margin at ff, 85 C with res wcs and code 22. With VDDA at 1.32 V and VDDD at 1.08 V (ff, 85 C) the 19 output stages draw 96.4 uA of static VDDA current.
+The crossing corners of the plan are run by `make crossings` and recorded in `doc/crossings.txt`, at the shipped trim code. The loop, the reference, the latch driver and the project row headroom hold at all five, the headroom by 65.1 mV at least (ff, 85 C, 1.08 V), and the switch keeps 120 mV of margin at ff, 85 C with res wcs and code 22. With VDDA at 1.32 V and VDDD at 1.08 V (ff, 85 C) the 19 output stages draw 155 uA of static VDDA current, against 96.4 uA before their PMOS was widened for the step overshoot, and the gates of a weight-1 cell cross at 0.64 V, where both switches are briefly off (latchdrv, `make crossings`).
 
 A start-up with VDDD 3 us late is run once by `signoff sim signoff/yerix.toml startup --corner ss_hot --at vdddlate=3u`: before VDDD comes up both switches of every pair are off, node C sits at VDDA and the output sum at 0.1 mV; once VDDD rises, full scale is within 1% in 0.98 us, node C within 5 mV in 0.74 us and VBC within 1 mV in 1.11 us. The datasheet therefore asks for VDDD with or before VDDA.
 
 ## CPU time
 
-The CI run took 3,416 s of wall time on 8 cores, from the package installation to the verdict, and 241.5 CPU minutes (240.5 minutes of user and 1.0 of system time of `.ci/run` and every process it waited for, as its last lines print). That is past the 200 CPU minutes aimed at, and on a 2-core machine the run would take about 121 minutes, past the 120 that CI allows; `signoff/pending` holds it as cpu_budget. The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but eight runs at a time shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
+The CI run of commit 4390430 took 2,800 s of wall time on 8 cores, from the package installation to the verdict, and 196.4 CPU minutes (195.3 minutes of user and 1.1 of system time of `.ci/run` and every process it waited for, as its last lines print). Other simulations ran on the same machine for part of that time. That is within the 200 CPU minutes for both macros, and on a 2-core machine the run would take about 100 minutes, within the 120 that CI allows. It is still past the 120 CPU minutes aimed at for Yerix alone, and `signoff/pending` holds that as cpu_budget. The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but up to eight runs shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
 
 | Configuration | Bench or check | Runs | CPU minutes |
 |---|---|---|---|
-| csarray | array | 10 | 4.2 |
-| csarray | drc | 1 | 0.3 |
+| csarray | array | 10 | 3.0 |
+| csarray | drc | 1 | 0.2 |
 | csarray | fault fault_layout | 1 | 0.1 |
 | csarray | lvs | 1 | 0.1 |
 | csarray | pex | 1 | 0.1 |
 | yerix | fault fault_logic | 1 | 0.1 |
 | yerix | fault fault_loop | 4 | 0.2 |
-| yerix | fault fault_model | 40 | 42.4 |
-| yerix | flow | 1 | 1.3 |
-| yerix | glitch | 4 | 9.4 |
-| yerix | headroom | 4 | 6.6 |
-| yerix | linearity | 10 | 29.6 |
+| yerix | fault fault_model | 10 | 24.3 |
+| yerix | flow | 1 | 1.7 |
+| yerix | glitch | 4 | 9.8 |
+| yerix | headroom | 4 | 4.7 |
+| yerix | linearity | 10 | 27.9 |
 | yerix | logic | 1 | 0.1 |
 | yerix | loop | 4 | 0.2 |
-| yerix | model | 40 | 37.9 |
-| yerix | ramp | 1 | 20.6 |
-| yerix | sine | 4 | 37.4 |
-| yerix | startup | 4 | 8.8 |
-| yerix | step | 4 | 28.7 |
-| yerix | trim | 20 | 12.1 |
-| all | | | 240.4 |
+| yerix | model | 40 | 42.9 |
+| yerix | ramp | 1 | 20.5 |
+| yerix | sine | 4 | 38.4 |
+| yerix | startup | 4 | 9.1 |
+| yerix | step | 4 | 19.1 |
+| yerix | trim | 20 | 12.3 |
+| all | | | 214.8 |
 
-The model bench's own logs read 47 to 127 CPU s a run (127 s where a failed operating point was tried again) and 37 minutes for its 40 runs, 42 minutes for the 40 of its planted fault; each run finds the shipped code from an operating point at 27 C and 1.2 V and then solves the corner's operating point, both with gmin stepping, about 22 of its CPU s. The sine (about 10 minutes a run) integrates with Gear since the trapezoidal run stopped at ss_cold (see the design notes), about 1.6 times the trapezoidal cost. The step costs about 7 minutes a run, the linearity 2.6 minutes, and the trim bench 60 CPU s in the run of each corner at 27 C and 1.2 V and 20 s in each hold run. Against the previous clean-clone run (175 CPU minutes by this table), the sine, the model and its fault, and the operating points of the shipped trim code in every run make the difference.
-
-The clean-clone run of commit a9a0e3c, whose loads carried a 0.5 ohm shared return that the next commit took out again, took 3,322 s of wall time on 8 cores and 254.9 CPU minutes (253.5 user, 1.4 system), with other simulations of the same machine running beside it for part of the time. It failed on one run (model, tt, sample 8, see the pending row shared_return) and passed every other row and all three faults. By `tools/cpu_table.py` on that run, the planted model fault, now aimed at model_agreement, took 27.1 CPU minutes for its 10 linearity runs against 42.4 minutes for 40 model runs before; the step bench now prints its overshoot and decay (2.19 LSB and 0.57 ns at ff_cold, 2.51 and 0.58 at tt, 3.08 and 0.59 at ss_cold, 4.56 and 0.59 at ss_hot, worse of both logic delays); the trim bench took 13.4 minutes with the slope reading's two extra load readings. The table above is still the run of record of the circuit, which is the same in both commits but for the return.
+Against the clean-clone run of commit 974174c (240.4 minutes by the same table), the planted model fault now reruns the 10 linearity runs of model_agreement in place of the 40 model runs of the SFDR row (24.3 minutes against 42.4), and the step and headroom decks integrate at a truncation tolerance of 30 (step 19.1 minutes against 28.7). The model bench costs about 64 s a run by this table. Its two operating points, at 27 C and 1.2 V for the shipped trim code and at the corner, both go through gmin stepping and took about 22 CPU s of each run in the run of commit 974174c. The sine (about 10 minutes a run) keeps Gear, because a looser tolerance stopped it at ff_cold. The design notes record each attempt and its before and after figures.
 
 ## Using it
 
