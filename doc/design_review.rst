@@ -225,7 +225,7 @@ taken up, and stand in the pending list with R37.
      - high
      - Cheaper fault_model, operating points without gmin stepping, fewer rejected time points of the step, Gear only where the sine needs it.
      - CPU table of the README, from the clean-clone run; design notes
-     - no: the fault now aims at ``model_agreement`` (about 28 CPU minutes against 42); a .nodeset initial guess did not avoid gmin stepping and a Gear fallback of the sine did not run; pending as cpu_budget
+     - partly: 196.4 CPU minutes for both macros' sign-off (clean-clone CI run of commit 4390430), within 200 but past the 120 aimed at for Yerix; the fault reruns 10 linearity runs (24.3 minutes against 42.4) and the step integrates at a truncation tolerance of 30 (19.1 minutes against 28.7); the cause of the gmin stepping is found but the guess that avoids it is not built; pending as cpu_budget
    * - R38
      - A resistance that the two loads share inside the sense loop adds I_FS x R to a load read with one forced current: 0.5 ohm ships Yerix 0.5% high and a 25 ohm part 2% high.
      - medium
