@@ -123,10 +123,10 @@ bench does (the sine did too until it stopped at ss_cold, see below), which take
 edge that launches code 255, because the margins are read from a held state.
 These benches and the start-up bench solve with KLU.
 
-The step bench keeps gear at reltol 1e-4 and the default solver. With KLU its
-nominal run stopped at 52.5 ns on a timestep too small at VDDA (step, tt), and
-at reltol 1e-3 the peak figures read lower: VDDD droop 189 mV against 204 mV
-and VBP excursion 169 mV against 185 mV (step, tt).
+The step bench keeps Gear at reltol 1e-4, because at reltol 1e-3 the peak
+figures read lower: VDDD droop 189 mV against 204 mV and VBP excursion 169 mV
+against 185 mV (step, tt). The step and headroom decks raise xtrtol to 30, as
+the design failures below record, and the ramp, start-up and sine keep 7.
 
 Open observations
 -----------------
@@ -453,7 +453,6 @@ Design failures
 **benches.** With the loads' shared return in the schematic, the model bench's block run at tt, sample 8 stopped at 26.5 ns on a timestep too small, reported in the ESD diode of OUTP (clean-clone CI run of commit a9a0e3c, and again in one ``signoff sim`` run of model, tt, sample 8).
   Cause: The masters were switching and the time step had grown to 0.106 ns. The next step of 0.2 ns failed, and every step cut from it failed as well, the first four with a singular matrix at the source-cascode node of cell C14, down to 2.5e-22 s. The diode only reported the last voltage it limited: OUTP sat at 0.209 V against 1.199 V on VDDA, so it was reverse-biased by 0.99 V. With 0.4 ohm of return, or with a largest step of 0.1 ns, the same deck completed. With 9 fF of wiring capacitance on the return, itl4=100 or the Sparse solver it stopped at the same instant after the same 693 time points. Gear integration completed it but moved bias_per_unit from 150.6 to 53.6 ppm, so it was not used.
   Fix: A block run that stops short is run again with a largest step of 0.1 ns, then 0.05 ns, at the same integration and tolerances, and each attempt keeps its own log. Sample 8 then read 67.981 dBc against 67.978 dBc without the return, and the 40 runs of the four corners completed with only this one retried (model, every corner, samples 1 to 10, one ``signoff sim`` run a corner). The fitted bias terms of the model scatter by up to 20% with the step sequence alone (bias_per_unit 176.4 and 149.7 ppm at tt, sample 3, without and with the return) and its SFDR by a few tenths of a dB (sample 8 at ss_hot: 67.983 and 67.444 dBc at largest steps of 0.2 and 0.1 ns, direct deck runs), which the model's check on a tone (design review R36) must take into account.
-
 
 **latchdrv.** First attempt at the step overshoot: 1.425 LSB on the rise and 1.461 LSB on the fall, decay 0.662 ns, settling 2.200 ns (a copy of the step deck cut to 33 ns with the nominal logic delay, ss_hot, no mismatch; the same copy read 4.585 LSB, 0.587 ns and 2.337 ns on the circuit before).
   Cause: The output PMOS was grown from 0.3 to 0.6 um a unit and the slave's NMOS side from 1 to 1.5 um, so GN rose earlier and faster and node C dipped 61 mV in place of 98 mV. GN still rose mostly after the new switch conducted.
