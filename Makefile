@@ -70,7 +70,7 @@ generated:
 	$(PYTHON) tools/gen_top.py cells/yerix_analog.spice
 	$(PYTHON) tools/gen_stimulus.py benches
 	$(PYTHON) tools/gen_shipped_trim.py benches
-	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt benches/shipped_trim.inc benches/array_trim.inc
+	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt benches/tone_codes.txt benches/shipped_trim.inc benches/array_trim.inc
 
 # typical characterisation, one bench after another
 characterise: logic model layout
@@ -90,6 +90,17 @@ probe-step: logic layout
 	  $(SIGNOFF) sim benches/probe.toml step_probe --corner ss_hot,ff_cold --samples 0 --out build/probe_step -j 2 2>&1; \
 	  echo "signoff sim exit status $$?"; } > build/probe_step.log
 	cat build/probe_step.log
+
+# model and transistors on the sine bench's tone at every corner, no mismatch, record in doc/model_check.txt
+MODEL_CHECK_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+.PHONY: model-check
+model-check: logic model layout
+	$(SIGNOFF) sim benches/model_check.toml model tone --corner $(MODEL_CHECK_CORNERS) --samples 0 -j 4 --out build/model_check \
+		> build/model_check.log 2>&1; echo "signoff sim exit status $$?" >> build/model_check.log
+	tail -3 build/model_check.log
+	$(PYTHON) tools/model_check.py build/model_check doc/model_check.txt \
+		--name "make model-check of commit $$(git rev-parse --short HEAD)"
 
 plots:
 	$(PYTHON) tools/plots.py doc/plots

@@ -21,6 +21,7 @@ CLAMP_VOLTS = 12.8e-3    # OUTN held at one unary cell alone on the nominal load
 CLAMP_SIEMENS = 10.0
 EDGE = 50e-12
 BIAS_ONSET = 0.8e-9      # after the falling CLK edge
+CLOCK_KICK = (0.1e-9, 0.5e-9)    # before and after a rising CLK edge
 
 # Codes registered at the rising edges k x 5 ns: 0, 0, 240, 255, 255, 0. Every
 # unary cell moves up at 12.5 ns while the binary cells stay and sense VBC and
@@ -249,11 +250,23 @@ def extract(time, values, cells, data_port, vddd):
     load_tau = {"outp": max(tau_load, 1e-12), "outn": max(tau_load, 1e-12)}
 
     # VBC and VBP: the binary cells stay on OUTN while 240 units move up. The
-    # fit starts once the gate kicks are over.
+    # fit starts once the gate kicks are over and gives the recovery's time constant.
     sensed = total(binary, "outn") / static(binary, outn) - 1
     onset = unary_up + BIAS_ONSET
-    amplitude, bias_tau = model.fit_decay(grid, sensed, onset, binary_up)
-    bias_per_unit = amplitude / 240.0
+    _, bias_tau = model.fit_decay(grid, sensed, onset, binary_up)
+
+    # Size the disturbance from the 15 binary units, sensed by the unary cells
+    # held on OUTP, as the area of their relative current to the masters' edge.
+    # The 240-unit step swings the sensing cells' own output by 0.2 V and reads
+    # several times the disturbance of the tone's steps of at most 40 units, and
+    # below 100 MHz the spectrum sees only the area. The kick of the rising CLK
+    # edge, which holds the same code, is bridged by a straight line.
+    held = total(unary, "outp") / static(unary, outp) - 1
+    clock_edge = rises[MASTER_EDGE - 1]
+    before, after = clock_edge - CLOCK_KICK[0], clock_edge + CLOCK_KICK[1]
+    area = (model.integral(grid, held, binary_up + BIAS_ONSET, before) + model.integral(grid, held, after, master)
+            + (at(held, before) + at(held, after)) / 2 * (after - before))
+    bias_per_unit = area / (15.0 * bias_tau)
     bias = np.zeros_like(grid)
     for edge, moved in ((unary_up, 240), (binary_up, 15), (down, 255)):
         age = np.clip(grid - edge - BIAS_ONSET, 0, None)

@@ -10,11 +10,17 @@ SINE_SAMPLES = 64
 SINE_CYCLES = 3
 SINE_PHASE = 0.2             # keeps codes off the exact mid-scale ties
 RAMP_HOLD = 2                # clocks of code 255 after the ramp, so the counter never wraps
+TONE_LEAD = 8                # codes of the tone's last cycle ahead of its first, for a periodic record
 
 
 def sine_codes():
     return [min(255, max(0, round(127.5 + 127.5 * math.sin(2 * math.pi * SINE_CYCLES * n / SINE_SAMPLES + SINE_PHASE))))
             for n in range(SINE_SAMPLES)]
+
+
+def tone_codes():
+    codes = sine_codes()
+    return codes[-TONE_LEAD:] + codes
 
 
 def ramp_codes():
@@ -34,6 +40,7 @@ def write(path, codes, generator):
 def main(folder):
     write(Path(folder) / "ramp_codes.txt", ramp_codes(), "ramp")
     write(Path(folder) / "sine_codes.txt", sine_codes(), "sine")
+    write(Path(folder) / "tone_codes.txt", tone_codes(), "tone")
 
 
 if __name__ == "__main__":
