@@ -94,13 +94,26 @@ R, tau_load                 each side's voltage over its current; the area
 step entries                a least-squares fit of each type's share on OUTP,
                             leaving out the instants where a kick takes the
                             type's total current below half its static value
-bias recovery               the binary cells, held on OUTN while 240 units
-                            move, from 0.8 ns after the edge
+bias recovery               tau_bias from the binary cells, held on OUTN
+                            while 240 units move, from 0.8 ns after the
+                            edge; beta from the area of the unary cells'
+                            relative current, held on OUTP while the 15
+                            binary units move, up to the masters' edge
 kick entries                the charge on each side beyond the fitted share
                             in the 2.5 ns after the edge, a unit
 master kick                 the charge on each side while 255 is held and
                             the masters follow the next 0
 ==========================  =================================================
+
+The bias disturbance is sized on the 15-unit step because the SFDR tone
+moves at most 40 units a clock. On the 240-unit step the sensing cells' own
+output falls by 0.2 V, and they read several times the disturbance per unit
+that the small steps leave (model bench, samples 0, every corner: 118 to 169
+ppm a unit on the 240-unit step, -18 to 38 ppm a unit by the area of the
+15-unit step). With tau_bias near 0.5 ns the spectrum below 100 MHz sees only
+the area of the disturbance, so the area, not its peak, sets beta. The kick of
+the rising CLK edge in that window holds the same code and is bridged by a
+straight line.
 
 The linearity bench runs the model's static transfer in its own run, with
 each cell's current and conductance from the same ``cell_lines`` on its

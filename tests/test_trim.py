@@ -1,15 +1,17 @@
 # Tests of the trim procedure
 
 import itertools
+import re
 from dataclasses import dataclass
 
 import numpy as np
 import pytest
 
-from yerix.trim import (CODES, CONFIRM_TOLERANCE, FULL_SCALE_CODE, LIMIT, MAX_ACCURACY, MEASURE_CODES,
-                        PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, YERIX, Design, Reading, TrimError, TrimLine,
-                        forced_currents, guard_band, ladder_fs, law_line, load_window, main, measure_loads,
-                        one_point_code, pick_code, planned_readings, slope_window, trim, trim_at_pins)
+from yerix.trim import (CODES, CONFIRM_TOLERANCE, FULL_SCALE_CODE, LAW_ZERO, LIMIT, MAX_ACCURACY, MEASURE_CODES,
+                        NOMINAL_CODE, PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, YERIX, ZERO_RISE, ZERO_SPREAD, Design,
+                        Reading, TrimError, TrimLine, fit_line, forced_currents, guard_band, ladder_fs, law_line,
+                        load_window, main, measure_loads, one_point_code, pick_code, planned_readings, slope_window, trim,
+                        trim_at_pins, zero_window)
 
 ALL_CODES = np.arange(32)
 BIT_PAIRS = list(itertools.combinations(range(5), 2))
@@ -29,6 +31,13 @@ def brute_force_code(sheet, gain=1.0):
 
 def shipped_error(code, sheet, gain=1.0, design=YERIX):
     return float(ladder_fs(code, sheet, gain, design) / design.full_scale_ma - 1)
+
+
+def shifted_fs(code, sheet, gain=1.0, design=YERIX, zero_shift=0.0):
+    # The law with the zero of 1/FS moved by zero_shift codes and the full scale at code 16 kept
+    zero = LAW_ZERO + zero_shift
+    nominal = ladder_fs(NOMINAL_CODE, sheet, gain, design)
+    return nominal * (zero - NOMINAL_CODE) / (zero - np.asarray(code, dtype=float))
 
 
 # Tester's pin interface
@@ -58,9 +67,11 @@ class LadderPart:
     """A part on the tester: ladder law, rppd loads, a return shared by both loads, contacts and a meter."""
 
     def __init__(self, sheet, load_sheet=None, swap=None, gain=1.0, contacts=None, meter=None, shared_ohm=0.0,
-                 design=YERIX):
+                 design=YERIX, zero_shift=0.0, write_offset=0):
         self.sheet = sheet
         self.design = design
+        self.zero_shift = zero_shift
+        self.write_offset = write_offset
         self.load_kohm = design.load_ohm * 1e-3 * (load_sheet or sheet) / 260.0
         self.shared_kohm = shared_ohm * 1e-3
         self.swap = swap
@@ -70,10 +81,17 @@ class LadderPart:
         self.meter = meter or Meter()
         self.log = []
 
+    def full_scale(self, code):
+        if self.zero_shift:
+            return float(shifted_fs(code, self.sheet, self.gain, self.design, self.zero_shift))
+        return float(ladder_fs(code, self.sheet, self.gain, self.design))
+
     def delivered(self, code):
+        # The tester's TRIM write lands write_offset codes away from the code it asks for
+        code += self.write_offset
         if self.swap:
             code = swap_bits(code, *self.swap)
-        return float(ladder_fs(code, self.sheet, self.gain, self.design))
+        return self.full_scale(code)
 
     def read(self, reading):
         self.log.append(reading)
@@ -436,11 +454,13 @@ def test_forced_currents_scale_with_the_design():
 
 @pytest.mark.parametrize("sheet", [235.0, 260.0, 281.0, 286.0])
 @pytest.mark.parametrize("source_error", [-0.004, 0.004])
-def test_meter_within_its_stated_accuracy(sheet, source_error):
+@pytest.mark.parametrize("zero_shift", [0.0, ZERO_RISE])
+def test_meter_within_its_stated_accuracy(sheet, source_error, zero_shift):
     # Forced current 0.4% off and 0.02% noise, against 0.5% stated
-    result = trim_at_pins(LadderPart(sheet, meter=Meter(source_error, noise=0.0002, seed=7)), ACCURACY)
-    error = shipped_error(result.code, sheet)
-    print(f"{sheet} ohm/sq, source {source_error:+.1%}: code {result.code}, reads "
+    part = LadderPart(sheet, meter=Meter(source_error, noise=0.0002, seed=7), zero_shift=zero_shift)
+    result = trim_at_pins(part, ACCURACY)
+    error = part.full_scale(result.code) / TARGET_MA - 1
+    print(f"{sheet} ohm/sq, source {source_error:+.1%}, zero {result.line.zero:.2f}: code {result.code}, reads "
           f"{result.confirmed_ma / TARGET_MA - 1:+.2%}, ships {error:+.2%}")
     assert abs(error) <= LIMIT
 
@@ -454,6 +474,107 @@ def test_noisy_meter_worse_than_stated_is_refused():
             trim_at_pins(LadderPart(sheet, meter=meter), ACCURACY)
         reasons.append(str(caught.value).split(",")[0])
     print("\n".join(reasons))
+
+
+# TRIM written off by a constant
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+@pytest.mark.parametrize("gain", [0.97, 1.0, 1.03])
+def test_zero_is_fixed_by_the_ladder_ratio(sheet, gain):
+    line = fit_line({code: float(ladder_fs(code, sheet, gain)) for code in MEASURE_CODES})
+    assert line.zero == pytest.approx(LAW_ZERO, abs=1e-9)
+    assert LAW_ZERO == pytest.approx(92.844, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [-2, -1, 0, 1, 2])
+def test_write_offset_moves_the_zero_by_the_offset(offset):
+    line = fit_line({code: float(ladder_fs(code + offset, 270.0)) for code in MEASURE_CODES})
+    assert line.zero == pytest.approx(LAW_ZERO - offset, abs=1e-9)
+    assert line.residual_steps < 1e-9
+
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+@pytest.mark.parametrize("zero_shift", [0.0, 0.37, 0.58])
+@pytest.mark.parametrize("offset", [-4, -3, 3, 4])
+def test_write_offset_is_refused(offset, zero_shift, sheet):
+    # Zero shifts of the law itself and of the circuit at ff and at tt
+    part = LadderPart(sheet, zero_shift=zero_shift, write_offset=offset)
+    message = "reaches zero at code .* were " + re.escape(f"{offset:+d}") + " codes off"
+    with pytest.raises(TrimError, match=message):
+        trim_at_pins(part, ACCURACY)
+
+
+@pytest.mark.xfail(strict=True, reason="R31 is open: mismatch of the reference mirrors moves the zero by "
+                                       "0.55 codes (one sigma), so the window must pass a one-code offset")
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+@pytest.mark.parametrize("offset", [-1, 1])
+def test_write_offset_of_one_code_is_refused(offset, sheet):
+    with pytest.raises(TrimError, match="reaches zero"):
+        trim_at_pins(LadderPart(sheet, write_offset=offset), ACCURACY)
+
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+@pytest.mark.parametrize("offset", [-1, 1])
+def test_write_offset_of_one_code_ships_one_code_off(offset, sheet):
+    # Readings, fit and confirmation all agree, so only the zero shows the offset
+    result = trim_at_pins(LadderPart(sheet, write_offset=offset), ACCURACY)
+    error = shipped_error(result.code, sheet)
+    print(f"{sheet} ohm/sq, TRIM written {offset:+d}: zero {result.line.zero:.2f}, code {result.code}, "
+          f"reads {result.confirmed_ma / TARGET_MA - 1:+.2%}, ships {error:+.2%}")
+    assert result.code == brute_force_code(sheet) - offset
+    assert result.line.zero == pytest.approx(LAW_ZERO - offset, abs=1e-9)
+
+
+def test_write_offsets_against_mismatch():
+    # 1,000 parts with the circuit's zero at tt and its mismatch, 0.58 and 0.55 codes
+    shifts = 0.58 + 0.55 * np.random.default_rng(3).standard_normal(1000)
+    refused = {}
+    for offset in range(-4, 5):
+        count = 0
+        for shift in shifts:
+            try:
+                fit_line({code: float(shifted_fs(code + offset, 260.0, zero_shift=shift)) for code in MEASURE_CODES})
+            except TrimError:
+                count += 1
+        refused[offset] = count / len(shifts)
+    print("refused " + ", ".join(f"{offset:+d} {share:.1%}" for offset, share in refused.items()))
+    assert refused[0] == 0.0
+    assert refused[-4] > 0.95 and refused[4] > 0.95
+    assert refused[-1] < 0.1 and refused[1] < 0.1
+
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+@pytest.mark.parametrize("gain", [0.97, 1.0, 1.03])
+@pytest.mark.parametrize("edge", [0, 1])
+def test_good_part_at_the_edge_of_the_zero_window(edge, gain, sheet):
+    # A part whose zero sits just inside the window ships the code nearest the target
+    window = zero_window()
+    zero_shift = window[edge] - LAW_ZERO + (0.01 if edge == 0 else -0.01)
+    part = LadderPart(sheet, gain=gain, zero_shift=zero_shift)
+    result = trim_at_pins(part, ACCURACY)
+    error = part.full_scale(result.code) / TARGET_MA - 1
+    print(f"{sheet} ohm/sq, gain {gain}, zero {result.line.zero:.2f}: code {result.code}, ships {error:+.2%}")
+    assert result.code == int(np.argmin(np.abs(shifted_fs(ALL_CODES, sheet, gain, zero_shift=zero_shift) - TARGET_MA)))
+    assert abs(error) <= LIMIT
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_part_just_outside_the_zero_window_is_refused(edge):
+    window = zero_window()
+    zero_shift = window[edge] - LAW_ZERO + (-0.01 if edge == 0 else 0.01)
+    with pytest.raises(TrimError, match="reaches zero"):
+        trim_at_pins(LadderPart(260.0, zero_shift=zero_shift), ACCURACY)
+
+
+def test_zero_window_takes_in_the_circuit():
+    # The law and the circuit at ff and at tt or ss keep the mismatch allowance either side
+    low, high = zero_window()
+    print(f"zero window {low:.2f} to {high:.2f}, law {LAW_ZERO:.2f}")
+    for zero in (LAW_ZERO, LAW_ZERO + 0.37, LAW_ZERO + 0.58):
+        assert low + ZERO_SPREAD < zero < high - ZERO_SPREAD
+
+    # Three codes off is outside for the law itself
+    assert low > LAW_ZERO - 3 and high < LAW_ZERO + 3
 
 
 # Swapped TRIM bits

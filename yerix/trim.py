@@ -53,6 +53,27 @@ RESIDUAL_STEPS = 0.25
 # step away from the prediction is caught
 CONFIRM_TOLERANCE = 0.005
 
+# Zero of the 1/FS line. The ladder's ratio puts it at NOMINAL_CODE +
+# ROOT_OHM / SEGMENT_OHM whatever the sheet or a constant gain, and a constant
+# offset on every TRIM write, confirmation included, moves it by exactly the
+# offset, which no other check sees.
+LAW_ZERO = NOMINAL_CODE + ROOT_OHM / SEGMENT_OHM
+
+# The circuit's zero sits 0.37 codes above the law at ff and 0.58 at tt and ss
+# (27 C, 1.2 V, no mismatch). The switches' resistance gives 0.03 to 0.16 codes
+# of that and the compression of the reference mirrors the rest.
+ZERO_RISE = 0.6
+
+# Mismatch of the reference mirrors (refpass XMN1/XMN2 and XMP/XMK, the biasgen
+# reference units) moves the zero by 0.55 codes, one sigma of 20 draws at tt.
+# Four sigma either side keeps good parts, so only a write offset of about three
+# codes or more is refused. A one-code offset cannot be told from mismatch.
+ZERO_SPREAD = 2.2
+
+# Error between the three full-scale readings, all on one meter range. The
+# stated accuracy is mostly a gain error common to them and leaves the zero alone.
+READING_SPREAD = 0.0002
+
 
 class TrimError(ValueError):
     pass
@@ -94,6 +115,10 @@ class TrimLine:
     intercept: float
     residual_steps: float
 
+    @property
+    def zero(self):
+        return -self.intercept / self.slope
+
     def full_scale(self, code):
         return 1.0 / (self.intercept + self.slope * np.asarray(code, dtype=float))
 
@@ -118,6 +143,15 @@ def slope_window(design=YERIX):
     per_code = SEGMENT_OHM / (ROOT_OHM * design.full_scale_ma)
     low, high = (sheet / SHEET_NOMINAL * per_code for sheet in SHEET_RANGE)
     return low * (1 - SLOPE_MARGIN), high * (1 + SLOPE_MARGIN)
+
+
+def zero_window(codes=MEASURE_CODES):
+    # Move of the fitted zero per unit error of each reading, worst signs
+    codes = np.asarray(codes, dtype=float)
+    centred = codes - codes.mean()
+    weights = 1 / len(codes) + (LAW_ZERO - codes.mean()) * centred / np.sum(centred ** 2)
+    meter = READING_SPREAD * float(np.sum(np.abs(weights * (LAW_ZERO - codes))))
+    return LAW_ZERO - ZERO_SPREAD - meter, LAW_ZERO + ZERO_RISE + ZERO_SPREAD + meter
 
 
 def load_window(design=YERIX):
@@ -244,7 +278,15 @@ def fit_line(readings, design=YERIX):
     if residual > RESIDUAL_STEPS:
         raise TrimError(f"1/FS residual {residual:.3f} steps exceeds {RESIDUAL_STEPS}, "
                         "garbled readings or swapped TRIM bits")
-    return TrimLine(float(slope), float(intercept), float(residual))
+
+    # Check the zero against the ladder's ratio
+    line = TrimLine(float(slope), float(intercept), float(residual))
+    low, high = zero_window(codes)
+    if not low <= line.zero <= high:
+        offset = round(LAW_ZERO + ZERO_RISE / 2 - line.zero)
+        raise TrimError(f"1/FS line reaches zero at code {line.zero:.2f}, outside {low:.2f} to {high:.2f} "
+                        f"from the ladder's ratio, as if every TRIM write were {offset:+d} codes off")
+    return line
 
 
 def pick_code(line, target_ma=TARGET_MA):
@@ -369,7 +411,7 @@ def main(argv=None):
         return 1
     print(f"code {result.code}, predicted {result.predicted_ma:.4f} mA, read {result.confirmed_ma:.4f} mA, "
           f"loads {result.loads.outp_ohm:.2f} and {result.loads.outn_ohm:.2f} ohm, "
-          f"residual {result.line.residual_steps:.3f} steps")
+          f"residual {result.line.residual_steps:.3f} steps, zero at code {result.line.zero:.2f}")
     return 0
 
 
