@@ -466,6 +466,18 @@ Design failures
   Cause: The sequential gate edges coupled about 100 mV into node C, see the section on the step overshoot below.
   Fix: The output PMOS is 0.8 um a unit, with the pad copies matched, the slave's PMOS side 5 um and its NMOS side 2.5 um, and XCN stays at 0.5 um. A 6 um PMOS side stopped the operating point of the shipped trim code at ss_hot. GN now starts to rise about 80 ps after GP starts to fall. Settling reads 2.014 ns at ss_hot, 1.611 at ff_cold, 1.741 at tt and 1.446 at ss_cold, the held output 0.1095 LSB at ff_cold against 0.133, the kick 7.2 to 11.8 mV against 2.3 to 4.4 mV, and the VDDA droop 38.4 mV at ff_cold against 26.5 mV. Glitch reads 0.311 pV s at ss_cold (glitch), headroom 54.2 mV at ss_hot as before (headroom) and power 2.988 mW at tt against 2.93 (sine). The latchdrv bench at ss_hot reads a delay mismatch of 26.5 ps against 13.3 ps and a static driver current of 0.56 uA against 0.23 uA.
 
+**model.** On the sine bench's tone the part of the third harmonic that the model adds to its corner's linear DAC read 74.2 to 78.8 dBc against 82.6 to 86.8 dBc on the transistors, 4 to 13 dB pessimistic (model bench block runs, no mismatch, against the tone bench, every corner, ``tools/model_check.py``).
+  Cause: The bias recovery was sized on the 240-unit step, sensed by the binary cells on OUTN. Their own output falls by 0.2 V there, and they read 118 to 169 ppm a unit moved, while the 15-unit step, sensed by the unary cells on OUTP whose output moves 13 mV, leaves an area of -18 to 38 ppm a unit over the same time constant. The tone moves at most 40 units a clock. Scaling the old term by 0.25 to 0.35 matched the transistors' third harmonic, and no other term moved it by more than 2 dB.
+  Fix: beta is taken from the area of the 15-unit step's disturbance up to the masters' edge, divided by tau_bias from the 240-unit fit, with the kick of the rising CLK edge bridged. The part added then reads 83.3 to 90.6 dBc and the whole third harmonic agrees within 0.6 dB (``make model-check`` of commit a0519a4).
+
+**model check.** The transistors' second harmonic on the sine bench's record read 66.7 to 71.9 dBc, against 90.6 to 94.1 dBc on the model run periodically, which looked like a missing even-order mechanism (sine, every corner, clean-clone CI run of commit 6302f4c).
+  Cause: The sine bench records one pass of the 64 codes, which starts from the reset code 128 and not from the tone's last code. The first transition puts about -70 dBc into every bin, and the ideal model on the same single pass reads 69.4 dBc at the second harmonic.
+  Fix: The check runs its own tone bench, the sine bench led by the tone's last 8 codes, and the model on the same codes. The transistors' second harmonic then reads 91.4 to 100.5 dBc.
+
+**trim.** A tester whose TRIM writes are all offset by one code, confirmation included, still ships the part one code off (``tests/test_trim.py``, strict expected failures).
+  Cause: The ladder's ratio fixes where the fitted 1/FS line reaches zero (code 92.84), and a constant write offset moves it by exactly the offset. The circuit's own zero sits 0.37 to 0.58 codes above the law (switch resistance 0.03 to 0.16 codes, the compression of the reference mirrors the rest) and spreads by 0.55 codes, one sigma of 20 mismatch draws at tt, mostly from the reference mirrors (trim reading decks at 27 C and 1.2 V, tt, ss and ff, outside the repository).
+  Fix: Partly. The fit refuses a zero outside 90.51 to 95.78, which holds four sigma of mismatch and the meter. Of 1,000 modelled tt parts with that spread, it refuses 55 to 89% with a three-code offset, 5 to 29% with two and at most 1% with one, which cannot be told from mismatch. The pending row ``trim_offset_tester`` keeps the rest.
+
 Full-scale step overshoot
 -------------------------
 

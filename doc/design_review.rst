@@ -196,6 +196,12 @@ taken up, and stand in the pending list with R37.
      - The n-wells of the switches and kick dummies are tied to VDDA, which takes the junction off node C. No well of the macro sits on a signal node now: every PMOS bulk is VDDA or VDDD (``cells/``), so no well junction needs adding.
      - ``step`` and ``glitch`` benches; the bulk connections of every PMOS in ``cells/``
      - yes
+   * - R31
+     - A tester whose TRIM write is offset by a constant on every read, the confirmation included, gives readings on a valid ladder line and ships the part one code off.
+     - medium
+     - The fitted 1/FS line's zero is checked against the ladder's ratio (code 92.84), with 0.6 codes for the switch resistance and the mirrors' compression and 2.2 codes either side for four sigma of mismatch (``zero_window`` in ``yerix/trim.py``).
+     - ``tests/test_trim.py`` (offsets of 1 to 4 codes on every write, the zero's independence of sheet and gain, parts at both edges of the window); ``trim`` bench
+     - partly: offsets of three codes or more are refused; one code cannot be told from the circuit's own spread of 0.55 codes (one sigma, 20 draws at tt) and stays in the tests as strict expected failures and pending as trim_offset_tester
    * - R32
      - Finding the shipped code with the procedure's five readings in each of about 105 runs of CI would have taken the run past 200 CPU minutes.
      - high
@@ -220,6 +226,12 @@ taken up, and stand in the pending list with R37.
      - The datasheet states the supply order, VDDD with or before VDDA, and what happens otherwise.
      - ``startup`` bench, one run with VDDD 3 us late (``signoff sim signoff/yerix.toml startup --corner ss_hot --at vdddlate=3u``)
      - yes: before VDDD the output sum read 0.10 mV and node C 1,080 mV above VSSA; after VDDD began to rise, full scale was within 1% in 0.98 us, node C within 5 mV in 0.74 us and VBC within 1 mV in 1.12 us (that run)
+   * - R36
+     - The model makes the SFDR rows but was compared with the transistors only on the static transfer, and on a tone its third harmonic was pessimistic.
+     - medium
+     - ``make model-check`` runs the model and the transistors on the sine bench's codes at every corner, no mismatch, on a periodic record (``benches/tone.sp``), and writes ``doc/model_check.txt``. The bias recovery is sized on the 15-unit step, whose area the tone's small steps see, instead of the 240-unit step.
+     - ``make model-check`` record
+     - partly: the third harmonic agrees within 0.6 dB at every corner; the second harmonic, 91.4 to 100.5 dBc on the transistors, misses by 8.4 dB at ss_hot and 7.1 dB at ff_cold, within 5 to 15 dB of both records' even-order floor (``make model-check`` of commit a0519a4); pending as model_tone
    * - R37
      - Yerix's sign-off took 241.5 CPU minutes, with no room left for a second macro within 200.
      - high
@@ -261,7 +273,7 @@ taken up, and stand in the pending list with R37.
      - medium
      - Find the even-order term and bring H2 and H3 within 2 dB before the model judges the 10-bit version.
      - ``make model-check``
-     - no: with R36, pending as model_tone
+     - partly: the transistors' second harmonic of 66.7 to 71.9 dBc was the start of the sine bench's single-pass record (the ideal model on the same pass reads 69.4 dBc); on the periodic tone it reads 91.4 to 100.5 dBc and the model 93.4 to 99.8 dBc, and the third harmonic agrees within 0.6 dB (``make model-check`` of commit a0519a4); the second harmonic's miss stays pending as model_tone
    * - R44
      - The 10-bit version stands nowhere in the pending list.
      - low

@@ -138,6 +138,45 @@ other bin up to 100 MHz.
 The model is compiled once by Verilator (``make model``) and runs in about
 0.3 s. Icarus runs the same source in the logic testbench.
 
+Check on a tone
+---------------
+
+``make model-check`` runs the model and the transistors on the sine bench's
+64 codes at tt, ss_cold, ss_hot and ff_cold, with no mismatch in either and
+each at the trim code that the tester ships at its corner, and writes
+``doc/model_check.txt``. The transistor run (``benches/tone.sp``) is the sine
+bench led by the tone's last 8 codes, so that the 64 periods it records are
+one period of a periodic output. The model runs on the same codes with the
+parameters of the model bench's block run at the same corner. The record
+gives the second to fifth harmonics of the output, the harmonics that each
+adds to its corner's linear DAC, and those of the settled output. The check
+takes about 12 minutes of wall time on four cores.
+
+The sine bench's own record is one pass of the codes that starts from the
+reset code 128, so its first transition differs from the periodic tone's.
+That start puts about -70 dBc into every bin: the ideal model on the same
+single pass reads a second harmonic of 69.4 dBc, against none on the periodic
+tone. The sine bench judges the settled levels, which it does not touch, but
+a spectrum of that record shows the start and not the circuit.
+
+In the record of commit a0519a4, the third harmonic, which the quantization
+of the 64 codes sets near 60.3 dBc, agrees within 0.6 dB at every corner
+(transistors 60.7 to 60.8 dBc, model 60.2 to 60.9 dBc). The part of it that
+the circuit adds reads 82.6 to 86.8 dBc on the transistors and 83.3 to 90.6
+dBc on the model. The second harmonic sits 91.4 to 100.5 dBc below the tone
+on the transistors and 93.4 to 99.8 dBc on the model, within 0.6 dB at tt and
+ss_cold but 8.4 dB apart at ss_hot and 7.1 dB at ff_cold. At that level it is
+within 5 to 15 dB of the even-order floor of both records (the median of the
+even bins off the harmonics, 100.4 to 108.2 dBc), which the quantization
+leaves empty, so the second harmonic of either is a residue of terms that
+cancel to about 1e-5 of the tone. The miss stands in the pending list as
+``model_tone``.
+
+Before the bias recovery was sized on the 15-unit step, the model's third
+harmonic read 59.1 to 59.6 dBc and the part it adds 74.2 to 78.8 dBc, 4 to 13
+dB above the transistors' (model bench block runs of the same circuit, no
+mismatch, against the same tone runs).
+
 Results
 -------
 
