@@ -478,6 +478,10 @@ Design failures
   Cause: The ladder's ratio fixes where the fitted 1/FS line reaches zero (code 92.84), and a constant write offset moves it by exactly the offset. The circuit's own zero sits 0.37 to 0.58 codes above the law (switch resistance 0.03 to 0.16 codes, the compression of the reference mirrors the rest) and spreads by 0.55 codes, one sigma of 20 mismatch draws at tt, mostly from the reference mirrors (trim reading decks at 27 C and 1.2 V, tt, ss and ff, outside the repository).
   Fix: Partly. The fit refuses a zero outside 90.51 to 95.78, which holds four sigma of mismatch and the meter. Of 1,000 modelled tt parts with that spread, it refuses 55 to 89% with a three-code offset, 5 to 29% with two and at most 1% with one, which cannot be told from mismatch. The pending row ``trim_offset_tester`` keeps the rest.
 
+**latchdrv.** The masters need 0.937 ns of select setup before the falling CLK pin edge at ss_cold and 0.744 ns at ss_hot, against the plan's 0.5 ns (setup_hold, no mismatch, one ``signoff sim`` run a corner).
+  Cause: A falling select pulls the master node up through two 0.5 um PMOS in series against the keeper, kept small for the VDDD current that moves the held output. The earlier entry that records 200 ps at ss_hot names no bench or criterion; this bench reads the present cell with the package and a 10% push-out of the gate crossing.
+  Fix: None yet. The routed logic's latest output leaves 1.16 ns at the flow's slow corner, so the part as routed keeps 0.22 ns. The row ``master_setup`` stands in the pending list.
+
 Full-scale step overshoot
 -------------------------
 
@@ -567,3 +571,72 @@ from the peak to its fall to 1/e of the peak (``overshoot_decay_ns``,
 ``overshoot_fall_decay_ns``), the worse of both logic delays. A step that
 never passes its final level reads 0, and an overshoot under 0.05 LSB reads a
 decay time of 0.
+
+Setup and hold
+--------------
+
+The ``setup_hold`` bench measures on transistors how far ahead of and behind a
+CLK pin edge the data must be stable. It covers the input register against
+the rising edge and the latch masters against the falling edge, and you run it
+like every other bench, for example
+``signoff sim signoff/yerix.toml setup_hold --corner ss_hot``.
+
+The stock flow maps the input register onto eight ``sg13g2_dfrbpq_1`` cells
+(``build/flow``, ``6_final.v``). Each D pin enters through ``sg13g2_buf_1``,
+and D[7] passes one more ``sg13g2_inv_1`` because its register resets to 1.
+The CLK pin drives one ``sg13g2_buf_2`` and two ``sg13g2_buf_2`` leaves of four
+registers each. The bench rebuilds two such trees from the kit's transistor
+netlists, with the wire loads of ``6_final.spef`` and the Liberty pin
+capacitance of each register's fanout on Q. The D[7] path sets the setup time
+and a plain path the hold time. The D pins are driven by 50 ps ramps, about
+the slew of the SDC's driving cell, and the CLK pin by 50 ps edges through
+50 ohm.
+
+For the latch masters, all 19 drivers on CLKD are probes of weight 16, each
+with its select through ``sg13g2_buf_2`` on the logic supply, its switch pair,
+node C and gate wires, and its 16 array units. The supplies come through the
+package estimate with the macro's own decoupling, and ``refgen`` at trim code
+16 and ``biasgen`` set the bias.
+
+A capture passes when the output reaches the right level with one crossing,
+and its delay from the CLK pin (Q at half VDDD for the register, the GP and GN
+crossing for the latch driver) is at most 10% longer than with the data
+settled. Setup is the least lead of the data edge (half VDDD at the pin)
+before the clock edge at which the capture passes, and hold the least lag
+after it. Both are taken for a captured 1 and a captured 0, and the worse is
+printed. Each part runs one transient in which every probe has its own data
+offset on a fixed grid. Where the next smaller offset is still captured, only
+late, the figure is interpolated on the delay, which errs on the long side.
+Where it is not captured, the figure is the last passing offset, and where
+every offset passes it is the grid's least, an upper bound. The register's
+grid has a step of about 40 ps, the masters' setup 100 to 200 ps.
+
+=========  ==============  =============  ===================  ==================
+Corner     ``d_setup_ns``  ``d_hold_ns``  ``master_setup_ns``  ``master_hold_ns``
+=========  ==============  =============  ===================  ==================
+tt         0.050           0.085          0.478                -0.019
+ss_cold    0.081           0.132          0.937                -0.008
+ss_hot     0.074           0.125          0.744                -0.006
+ff_cold    0.035           0.056          0.313                -0.011
+=========  ==============  =============  ===================  ==================
+
+The table comes from one ``signoff sim`` run a corner with no mismatch
+(setup_hold, schematic). The four runs took 100 CPU s in all, 94 s of it in
+ngspice.
+
+The input register keeps wide margins. D arrives 1.0 ns after an edge (SDC
+input delay) and is captured 5.0 ns later, so the rows ``register_setup`` and
+``register_hold`` allow 4.0 ns and 1.0 ns.
+
+The latch masters miss the plan's budget. With ON and BIN settled 2.0 ns after
+the rising edge, the select leads the falling edge by 0.5 ns, and the row
+``master_setup`` fails at ss_cold (0.94 ns) and ss_hot (0.74 ns). A falling
+select is the slow case at every corner: at ss_cold a captured 1 needs 0.48 ns
+and a captured 0 0.94 ns. A falling select must pull M up through two 0.5 um
+PMOS in series against the keeper, and the cell gives its master's small
+devices as chosen for less VDDD droop. That is read from the netlist, and M
+was not probed. The design failures record 200 ps at ss_hot for the fully
+clocked master, and this bench, with its push-out criterion and the package,
+reads 0.74 ns for the present cell. The routed logic's latest output, 1.340 ns
+after the rising edge at the flow's slow corner (flow), still leaves 1.16 ns
+before the falling edge, 0.22 ns more than the worst figure.
