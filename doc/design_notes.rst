@@ -480,7 +480,7 @@ Design failures
 
 **latchdrv.** The masters need 0.937 ns of select setup before the falling CLK pin edge at ss_cold and 0.744 ns at ss_hot, against the plan's 0.5 ns (setup_hold, no mismatch, one ``signoff sim`` run a corner).
   Cause: A falling select pulls the master node up through two 0.5 um PMOS in series against the keeper, kept small for the VDDD current that moves the held output. The earlier entry that records 200 ps at ss_hot names no bench or criterion; this bench reads the present cell with the package and a 10% push-out of the gate crossing.
-  Fix: None yet. The routed logic's latest output leaves 1.16 ns at the flow's slow corner, so the part as routed keeps 0.22 ns. The row ``master_setup`` stands in the pending list.
+  Fix: None yet. Widening the master's two PMOS from 0.5 to 1 um read 1.350 ns at ss_cold and 0.755 ns at ss_hot, with the master's hold up from -0.008 to 0.247 ns (setup_hold, one ``signoff sim`` run on a copy), so it was not kept. The routed logic's latest output leaves 1.16 ns at the flow's slow corner, so the part as routed keeps 0.22 ns. The row ``master_setup`` stands in the pending list.
 
 Full-scale step overshoot
 -------------------------
