@@ -13,16 +13,34 @@ MODEL_SOURCES := model/model_run.sv model/yerix_model.sv rtl/yerix_logic.sv rtl/
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIG := signoff/yerix.toml
 CONFIGS := signoff/csarray.toml signoff/yerix.toml
-BENCHES := loop refgen_dc latchdrv headroom startup trim linearity model ramp step sine glitch logic flow
+
+# Every bench of both configurations runs, these first and in this order, so a
+# bench added to a configuration is never left out of make.
+BENCHES := loop refgen_dc latchdrv setup_hold headroom startup trim linearity model ramp step sine glitch logic flow array
+RUNS := build/characterise
+PLOTS := build/plots
+# cores for each signoff sim, signoff's own choice when empty
+JOBS ?=
 
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs,ff_hot_vdda_high
 
-.PHONY: all logic model layout flow generated characterise crossings plots test clean
+.PHONY: all logic model layout flow generated characterise summary crossings plots doc-plots datasheet test clean model-check
 
-all: logic model characterise plots
+# A failed bench or plot does not stop make. The summary comes last, and make
+# then ends non-zero if a bench failed, a plot is missing, or a row missed that
+# is not pending. The bench list is written before the builds, so that a failed
+# build leaves every bench in the summary as failed.
+all:
+	@rm -rf $(RUNS)
+	@mkdir -p $(RUNS)
+	@$(PYTHON) tools/summary.py --list $(BENCHES) > $(RUNS)/benches.txt
+	@status=0; \
+	$(MAKE) --no-print-directory characterise || true; \
+	$(MAKE) --no-print-directory plots || status=1; \
+	$(MAKE) --no-print-directory summary || status=1; \
+	exit $$status
 
 # d_cosim library
 logic: $(LOGIC_LIBRARY)
@@ -36,8 +54,8 @@ $(LOGIC_LIBRARY): $(LOGIC_RTL)
 	cp rtl/$(LOGIC_TOP).sv $(LOGIC_DIR)/$(LOGIC_TOP).v
 	cd $(LOGIC_DIR) && $(NGSPICE) vlnggen -- +1800-2017ext+v --top-module $(LOGIC_TOP) \
 		--build-jobs 2 $(LOGIC_TOP).v $(addprefix $(CURDIR)/,$(filter-out rtl/$(LOGIC_TOP).sv,$(LOGIC_RTL))) \
-		< /dev/null
-	test -f $@
+		< /dev/null > vlnggen.log 2>&1 || { tail -20 $(CURDIR)/$(LOGIC_DIR)/vlnggen.log; exit 1; }
+	test -f $@ || { tail -20 $(LOGIC_DIR)/vlnggen.log; exit 1; }
 
 # real-number model, compiled once for the benches that run it
 model: $(MODEL_RUN)
@@ -56,8 +74,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csarray.tcl < /dev/null
-	test -f build/layout/csarray.mag && test -f build/layout/csarray.gds
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/csarray.tcl \
+		< /dev/null > magic.log 2>&1 || { tail -20 $(CURDIR)/build/layout/magic.log; exit 1; }
+	test -f build/layout/csarray.mag && test -f build/layout/csarray.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -h "^csarray: " build/layout/magic.log | sed 's/^/layout: /'; echo "layout: Magic's log is build/layout/magic.log"
 
 # logic through the stock OpenROAD flow, written to build/flow only
 flow:
@@ -72,9 +92,28 @@ generated:
 	$(PYTHON) tools/gen_shipped_trim.py benches
 	git diff --exit-code -- cells layout benches/ramp_codes.txt benches/sine_codes.txt benches/tone_codes.txt benches/shipped_trim.inc benches/array_trim.inc
 
-# typical characterisation, one bench after another
+# typical characterisation, one bench after another, each in its own folder
+# with its log and exit status; a failed bench is recorded and the next runs
 characterise: logic model layout
-	for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	@rm -rf $(RUNS)
+	@mkdir -p $(RUNS)
+	@$(PYTHON) tools/summary.py --list $(BENCHES) > $(RUNS)/benches.txt
+	@set -- $$(cat $(RUNS)/benches.txt); total=$$#; index=0; failed=0; \
+	for entry in "$$@"; do \
+		index=$$((index + 1)); config=$${entry%%:*}; bench=$${entry#*:}; \
+		echo "characterise: bench $$index of $$total, $$bench ($$config), started at $$(date +%H:%M:%S)"; \
+		$(SIGNOFF) sim $$config $$bench --corner tt --samples 0 $(if $(JOBS),-j $(JOBS)) --out $(RUNS)/$$bench \
+			> $(RUNS)/$$bench.log 2>&1; \
+		status=$$?; echo $$status > $(RUNS)/$$bench.status; \
+		sed 's/^/    /' $(RUNS)/$$bench.log; \
+		if [ $$status -ne 0 ]; then failed=$$((failed + 1)); echo "characterise: $$bench ended with status $$status, see $(RUNS)/$$bench.log"; fi; \
+	done; \
+	echo "characterise: $$total benches run, $$failed with a non-zero status"; \
+	[ $$failed -eq 0 ]
+
+# figures of the characterisation against the limits and the pending list
+summary:
+	@$(PYTHON) tools/summary.py $(RUNS)
 
 # each block's shortest bench at the crossing corners, failures kept in the record
 crossings: logic layout
@@ -94,7 +133,6 @@ probe-step: logic layout
 # model and transistors on the sine bench's tone at every corner, no mismatch, record in doc/model_check.txt
 MODEL_CHECK_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: model-check
 model-check: logic model layout
 	$(SIGNOFF) sim benches/model_check.toml model tone --corner $(MODEL_CHECK_CORNERS) --samples 0 -j 4 --out build/model_check \
 		> build/model_check.log 2>&1; echo "signoff sim exit status $$?" >> build/model_check.log
@@ -102,12 +140,21 @@ model-check: logic model layout
 	$(PYTHON) tools/model_check.py build/model_check doc/model_check.txt \
 		--name "make model-check of commit $$(git rev-parse --short HEAD)"
 
+# plots of the characterisation, under build/ only, titled with the commit
 plots:
-	$(PYTHON) tools/plots.py doc/plots
+	@$(PYTHON) tools/plots.py $(RUNS) $(PLOTS) "make at tt, no mismatch, commit $$(git describe --always --dirty 2>/dev/null)"
 
-# datasheet from the figures of the last sign-off run, which RUN names
+# The datasheet's plots and figures come from one named sign-off run, for
+# example make doc-plots datasheet SIGNOFF_RUN=build/signoff RUN="the CI run of commit abc1234".
+SIGNOFF_RUN ?= build/signoff
+
+doc-plots:
+	@test -n "$(RUN)" || { echo "doc-plots: name the sign-off run with RUN=\"...\""; exit 1; }
+	$(PYTHON) tools/plots.py $(SIGNOFF_RUN) doc/plots "$(RUN)"
+
 datasheet:
-	$(PYTHON) tools/datasheet.py build/signoff "$(RUN)"
+	@test -n "$(RUN)" || { echo "datasheet: name the sign-off run with RUN=\"...\""; exit 1; }
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUN) "$(RUN)"
 
 # tests, then the whole sign-off of every configuration
 test: logic model layout
@@ -117,4 +164,4 @@ test: logic model layout
 	exit $$status
 
 clean:
-	rm -rf $(LOGIC_DIR) $(MODEL_DIR) build/signoff build/layout build/flow
+	rm -rf $(LOGIC_DIR) $(MODEL_DIR) build/signoff build/layout build/flow $(RUNS) $(PLOTS)

@@ -30,7 +30,10 @@ def read_codes(path):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     codes = read_codes(ROOT / "benches" / "sine_codes.txt")
-    time, (vdiff, power_a, power_d) = measure.read_wrdata(folder / "sine.txt", vectors=3)
+    time, vectors = measure.read_wrdata(folder / "sine.txt")
+    if len(vectors) not in (3, 4):
+        sys.exit("sine record holds %d vectors, expected vdiff, pa, pd and an optional pl" % len(vectors))
+    vdiff, power_a, power_d = vectors[:3]
     print("sine: %d codes, %d points" % (len(codes), len(time)), file=sys.stderr)
 
     # sample each code just before the next latch edge
@@ -45,6 +48,13 @@ def main():
     power = measure.supply_power(time[window], np.ones(window.sum()), power_a[window] + power_d[window])
     print("level_error_lsb = %.4f" % error)
     print("power_mw = %.4f" % (power * 1e3))
+
+    # print each supply on its own, VDDL only where the deck records it
+    for name, trace in zip(("vdda", "vddd", "vddl"), vectors[1:]):
+        share = measure.supply_power(time[window], np.ones(window.sum()), trace[window])
+        print("power_%s_mw = %.4f" % (name, share * 1e3))
+    if len(vectors) == 3:
+        print("sine: VDDL is not in the record, so its power is not printed", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet plots from the typical characterisation runs."""
+"""Draw the datasheet plots from a characterisation or sign-off run."""
 import sys
 from pathlib import Path
 
@@ -12,21 +12,31 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from yerix import measure, model  # noqa: E402
 
-RUNS = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "build" / "signoff"
+
+class PlotError(Exception):
+    pass
 
 
-def run_folder(bench):
-    # take the typical run of signoff sim, else that of the last signoff run
-    for config in ("yerix.sim.%s" % bench, "yerix"):
+def spec_folders(runs):
+    # make's characterisation keeps one signoff sim folder a bench, a sign-off run one a configuration
+    return sorted(runs.glob("*/spec"))
+
+
+def run_folder(runs, bench):
+    for spec in spec_folders(runs):
         for corner in ("tt", "tt_sample_1"):
-            folder = RUNS / config / "spec" / bench / corner
+            folder = spec / bench / corner
             if folder.is_dir():
                 return folder
-    sys.exit("no typical run of %s in %s; run make characterise first" % (bench, RUNS))
+    raise PlotError("no typical run of %s in %s" % (bench, runs))
 
 
-def linearity(out):
-    folder = run_folder("linearity")
+def titled(axis, text, run):
+    axis.set_title("%s\n%s" % (text, run), fontsize=9)
+
+
+def linearity(runs, out, run):
+    folder = run_folder(runs, "linearity")
     levels = np.loadtxt(folder / "linearity_levels.txt")
     inl, dnl = measure.inl_dnl(levels)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -35,15 +45,15 @@ def linearity(out):
     bottom.plot(np.arange(255), dnl, lw=1)
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title("Static transfer, %s, extracted array" % folder.name.replace("_", " "))
+    titled(top, "Static transfer, %s, extracted array" % folder.name.replace("_", " "), run)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "linearity_inl_dnl.png", dpi=90)
 
 
-def step(out):
-    record = measure.read_wrdata(run_folder("step") / "step_nominal.txt", vectors=9)
+def step(runs, out, run):
+    record = measure.read_wrdata(run_folder(runs, "step") / "step_nominal.txt", vectors=9)
     time, vdiff = record[0], record[1][0]
 
     # the step from code 0 to 255 with code 0 registered in its period (step_post.JUDGED)
@@ -53,31 +63,31 @@ def step(out):
     axis.plot((time[window] - launch) * 1e9, vdiff[window] * 1e3, lw=1)
     axis.set_xlabel("time from the falling CLK edge (ns)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    axis.set_title("Full-scale step, code 0 to 255, next code 0, tt, extracted array")
+    titled(axis, "Full-scale step, code 0 to 255, next code 0, tt, extracted array", run)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "step.png", dpi=90)
 
 
-def startup(out):
-    time, (vsum, vdiff, *_) = measure.read_wrdata(run_folder("startup") / "startup.txt", vectors=6)
+def startup(runs, out, run):
+    time, (vsum, vdiff, *_) = measure.read_wrdata(run_folder(runs, "startup") / "startup.txt", vectors=6)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time * 1e6, vsum * 10, lw=1, label="full scale, (OUTP + OUTN) / 100 ohm")
     axis.plot(time * 1e6, vdiff * 10, lw=1, label="(OUTP - OUTN) / 100 ohm")
     axis.set_xlabel("time from the start of the supply ramp (us)")
     axis.set_ylabel("current (mA)")
-    axis.set_title("Start-up, supplies ramped in 1 us, tt, extracted array")
+    titled(axis, "Start-up, supplies ramped in 1 us, tt, extracted array", run)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "startup.png", dpi=90)
 
 
-def spectrum(out):
+def spectrum(runs, out, run):
     # the model's tone at the worst corner and sample of the run
-    records = sorted((RUNS / "yerix").glob("spec/model/*/model_tone.txt")) + sorted(RUNS.glob("yerix.sim.model/spec/model/*/model_tone.txt"))
+    records = [path for spec in spec_folders(runs) for path in sorted(spec.glob("model/*/model_tone.txt"))]
     if not records:
-        sys.exit("no model tone in %s; run the model bench first" % RUNS)
+        raise PlotError("no model tone in %s" % runs)
     worst = None
     for path in records:
         signal = np.loadtxt(path)[:, 1]
@@ -93,19 +103,31 @@ def spectrum(out):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-100, 5)
-    axis.set_title("Model, 10.0098 MHz tone, %s, SFDR %.1f dBc" % (path.parent.name.replace("_", " "), sfdr), fontsize=10)
+    titled(axis, "Model, 10.0098 MHz tone, %s, SFDR %.1f dBc" % (path.parent.name.replace("_", " "), sfdr), run)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "model_spectrum.png", dpi=90)
 
 
-def main(out):
-    out = Path(out)
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: tools/plots.py RUNS OUT RUN, where RUN names the run in each title")
+    runs, out, run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     out.mkdir(parents=True, exist_ok=True)
+
+    # draw what the run holds, and fail at the end for any plot left out
+    missing = []
     for plot in (linearity, step, startup, spectrum):
-        plot(out)
-        print("plots: %s drawn" % plot.__name__)
+        try:
+            plot(runs, out, run)
+        except (PlotError, OSError, ValueError, model.ModelError) as error:
+            missing.append(plot.__name__)
+            print("plots: %s not drawn: %s" % (plot.__name__, error))
+            continue
+        print("plots: %s drawn in %s" % (plot.__name__, out))
+    if missing:
+        sys.exit("plots: %d of 4 not drawn" % len(missing))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "doc/plots")
+    main()

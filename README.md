@@ -86,20 +86,126 @@ Against the clean-clone run of commit 974174c (240.4 minutes by the same table),
 
 ## Using it
 
-These commands do all the set-up on a fresh machine:
+### Set-up
+
+The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`, and for the model), Icarus Verilog (the logic testbenches), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3.11 or later, and `signoff`, the sign-off command of this workplace. Install the Python packages of `requirements.txt` (numpy, scipy, matplotlib and pytest) with
+
+```
+$ python3 -m pip install -r requirements.txt
+```
+
+The datasheet reads the size of the drawn array with KLayout's own Python module (`klayout`), which comes with KLayout, and falls back on the size that Magic prints.
+
+### First run
+
+Run `make` in a fresh clone. It builds the logic for d_cosim (`build/logic/`), the real-number model (`build/model/`) and the array layout (`build/layout/`), and writes the output of the compilers and of Magic to a log in each folder (`build/layout/magic.log` for Magic). It then runs every bench of `signoff/yerix.toml` and `signoff/csarray.toml` once at tt with no mismatch, one bench after another, each with `signoff sim` into its own folder `build/characterise/BENCH/`, beside its log `BENCH.log` and exit status `BENCH.status`. It draws the plots into `build/plots/` and ends with a summary of every row's figure against its limit.
+
+A whole `make` takes about an hour. In this clone a `make characterise` with `JOBS=1` ran the 15 benches one run at a time in 45 minutes, beside other simulations, and the builds take about 20 s. Of the tt runs of the clean-clone CI run of commit 6302f4c (each run's time from its folder, with up to eight runs sharing the machine), the 256-code ramp took 18 minutes, the sine 8 and the trim bench's five operating points 2. Set `JOBS=N` to give each `signoff sim` N cores, where a bench has more than one run.
+
+Each bench prints one line when it starts, then the lines of `signoff sim`: the figures of each run, each row's verdict, and the netlists simulated. These are the first benches of a run in this clone:
+
+```
+characterise: bench 1 of 15, loop (signoff/yerix.toml), started at 22:56:22
+    loop tt: pm_code0_deg=85.556, pm_code31_deg=87.844, gm_code0_db=22.401, gm_code31_db=22.212, phase_margin_deg=85.556, gain_margin_db=22.212
+    row loop_phase_margin, met on the schematic: 85.5557 deg (at least 60) at tt
+    row loop_gain_margin, met on the schematic: 22.2118 dB (at least 10) at tt
+    Not a sign-off. Schematic of opamp, refpass, trimladder, biasgen; runs in build/characterise/loop/spec
+characterise: bench 2 of 15, refgen_dc (signoff/yerix.toml), started at 22:56:24
+    refgen_dc tt: iref0_ua=13.337, iref16_ua=16.093, iref31_ua=19.976, top_error_mv=0.55161, supply16_ua=42.082, turnaround_margin_mv=59.921
+    Not a sign-off. Schematic of biasgen, opamp, refpass, trimladder; runs in build/characterise/refgen_dc/spec
+characterise: bench 3 of 15, latchdrv (signoff/yerix.toml), started at 22:56:28
+```
+
+The summary follows the plots. This one is from that run in this clone, in which `BENCHES` started with `nosuch`, a name that no configuration holds (rows left out at the dots):
+
+```
+Summary of build/hC_char (characterisation)
+Benches: 16, of which 1 failed or did not run, in 45 minutes
+  failed nosuch: SIGNOFF ERROR: there is no bench nosuch; there are: loop, startup, trim, linearity, model, ramp, step, sine, glitch, headroom, refgen_dc, latchdrv, logic, flow
+  Row                Limit                Figure            Where                                      Status
+  fs_trimmed         2.0094 to 2.0706 mA  2.049 mA          tt temp=27 vdd=1.2                         met
+  fs_held            1.9584 to 2.1216 mA  2.036 to 2.06 mA  tt temp=85 vdd=1.08, tt temp=-40 vdd=1.32  met
+  inl                at most 0.75 LSB     0.004 LSB         tt (no mismatch)                           met
+  dnl                at most 0.5 LSB      0.00317 LSB       tt (no mismatch)                           met
+  ...
+  headroom           at least 50 mV       76.56 mV          tt                                         met
+  kick               at most 200 mV       8.41 mV           tt                                         met
+  array_dnl          at most 0.5 LSB      1.138e-09 LSB     tt (no mismatch)                           met
+  held_output        at most 0.1 LSB      0.0691 LSB        tt                                         met
+Pending in signoff/pending: latch_setup, held_output, model_tone, first_run, trim_offset_tester, cpu_budget, yerix10
+summary: 1 of 16 benches failed, 0 rows missed or without a value (none)
+```
+
+A failed bench does not stop `make`. Its log stays in `build/characterise/`, the next bench runs, and the summary lists the failure. The summary has one line a row, with the limit, the worst figure at tt, where it was read and its status: met, missed, pending (the row stands in `signoff/pending`), reported (no limit) or no value. Rows that the sign-off judges over mismatch samples are shown at tt without mismatch, marked "(no mismatch)". The held output follows, against the plan's limit, which no locked row holds yet (pending as held_output), and then the keys of `signoff/pending`. `make` ends with status 0 when every bench ran and every row is met, reported, a stretch goal or pending. It ends non-zero, after the summary, when a bench could not run or one of its runs failed, a row missed that is not pending, a row got no value, or a plot could not be drawn. A bench that cannot start at all, such as a name in `BENCHES` that no configuration holds, or one that a failed build left without a run, is counted as failed.
+
+### Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, the model and the array layout, runs every bench once at tt (`signoff sim`), and draws the plots in `doc/plots/` |
-| `make model` | compiles the real-number model with Verilator into `build/model/` |
+| `make` | builds the logic, the model and the layout, runs every bench at tt, draws the plots in `build/plots/` and prints the summary |
+| `make logic` | builds the logic's d_cosim library into `build/logic/`, with the compiler's output in `build/logic/vlnggen.log` |
+| `make model` | compiles the real-number model with Verilator into `build/model/`, with its output in `build/model/verilator.log` |
+| `make layout` | draws the source array with Magic into `build/layout/` (`layout/csarray.tcl`) and prints its size; Magic's output goes to `build/layout/magic.log` |
+| `make characterise` | runs every bench at tt into `build/characterise/`, as `make` does, without the plots and the summary |
+| `make summary` | prints the summary of `build/characterise/` again |
+| `make plots` | draws the plots of `build/characterise/` into `build/plots/` |
+| `make doc-plots RUN="..." SIGNOFF_RUN=FOLDER` | draws the plots of a sign-off run folder (default `build/signoff`) into `doc/plots/`, each titled with the run's name |
+| `make datasheet RUN="..." SIGNOFF_RUN=FOLDER` | writes `doc/datasheet.rst` from `doc/datasheet.rst.in` and the figures of that sign-off run |
 | `make flow` | takes the logic through the OpenROAD flow into `build/flow/` |
-| `make datasheet` | writes `doc/datasheet.rst` from the last sign-off run; name that run with `RUN="..."` |
 | `make test` | runs the Python tests, then the whole sign-off of both configurations, `signoff/csarray.toml` and `signoff/yerix.toml` |
-| `make layout` | draws the source array with Magic into `build/layout/` (`layout/csarray.tcl`) |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes the record, failures included, to `doc/crossings.txt` |
+| `make probe-step` | runs the full-scale step with the switch nodes probed at ss_hot and ff_cold into `build/probe_step/` |
 | `make generated` | rewrites the generated netlists, the layout script, the stimulus and the shipped-trim control lines (`benches/shipped_trim.inc`, `benches/array_trim.inc`) from `tools/` and fails if they differ from the committed files |
+| `make clean` | removes the builds, the characterisation, the plots and `build/signoff/` |
 
-The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (for d_cosim through ngspice's `vlnggen`, and for the model), Icarus Verilog (the logic testbenches), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this workplace. `signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The plots in `doc/plots/` and the figures of the datasheet come from one sign-off run, whose name you give. After `make test`, or after the two sign-off runs alone, write them with
+
+```
+$ make doc-plots datasheet RUN="the sign-off run of commit $(git describe --always --dirty)"
+```
+
+These commands serve while you work on one block:
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/yerix.toml BENCH --corner tt --samples 0 --out build/NAME` | runs one bench at one corner with no mismatch and prints its figures |
+| `signoff run signoff/yerix.toml` | runs the whole sign-off of one configuration into `build/signoff/yerix/` |
+| `python3 tools/summary.py FOLDER` | prints the summary of `build/characterise/` or of a sign-off run folder such as `build/signoff` |
+| `python3 tools/cpu_table.py build/signoff` | prints the CPU table of a sign-off run |
+| `python3 -m yerix.trim` | picks the trim code from the tester's readings (see Trim) |
+| `build/model/model_run` | runs the real-number model on a code file (see below) |
+
+`signoff run` judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+### Model run
+
+`build/model/model_run` runs the real-number model (`model/model_run.sv` around `model/yerix_model.sv` and the logic) on a list of codes. It takes these arguments:
+
+| Argument | Meaning |
+|---|---|
+| `+model_parameters=FILE` | the model's parameters, as the model bench writes them to `model_parameters.txt` in each run folder (default: `model_parameters.txt` in the working folder) |
+| `+codes=FILE` | the codes, 0 to 255, one a line; the list repeats until the run ends |
+| `+periods=N` | clock periods to run, at 5 ns each |
+| `+output=FILE` | the output, one line every sixteenth of a period: time in ns, OUTP and OUTN in V |
+| `+skip=N` | periods left out at the start of the output (default 0) |
+
+This run takes the ideal parameters of the tests and four codes:
+
+```
+$ make model
+$ printf '0\n255\n128\n127\n' > codes.txt
+$ build/model/model_run +model_parameters=tests/cases/model_ideal.txt +codes=codes.txt +output=output.txt +periods=8
+$ awk 'NR % 16 == 8' output.txt
+12.343750 2.040000000e-01 0.000000000e+00
+17.343750 1.024000000e-01 1.016000000e-01
+22.343750 1.016000000e-01 1.024000000e-01
+27.343750 2.760010609e-39 2.040000000e-01
+32.343750 2.040000000e-01 0.000000000e+00
+37.343750 1.024000000e-01 1.016000000e-01
+42.343750 1.016000000e-01 1.024000000e-01
+```
+
+The awk line prints the middle of each period: code 255 puts 2.04 mA into the 100 ohm of OUTP, codes 128 and 127 put OUTP 0.8 mV above and below OUTN, and code 0 puts the whole current into OUTN. After `make`, the model bench's parameters at tt are in `build/characterise/model/spec/model/tt/model_parameters.txt`. Verilator prints its own four lines of statistics at the end of every run.
 
 ## Layout of the tree
 
@@ -112,7 +218,7 @@ The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 PDK un
 | `flow/` | the OpenROAD flow script of the logic, its configuration and constraints |
 | `benches/` | ngspice decks, their Python post scripts, the command benches (trim, linearity, model, logic, flow), the logic testbenches, the package estimate and the crossing corners |
 | `yerix/` | measurement code, the trim procedure (`yerix/trim.py`) and the model's parameters, runs and spectrum (`yerix/model.py`) |
-| `tools/` | generators of the netlists, layout script and stimulus, the plots, the datasheet and the CPU table |
+| `tools/` | generators of the netlists, layout script and stimulus, the summary of a run, the plots, the datasheet and the CPU table |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design notes, the design review, the logic, the model, the crossing record and the plots |
@@ -157,6 +263,7 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 | 1/FS slope not negative, or outside its window | readings in the wrong unit, a swapped bit order |
 | 1/FS residual above 0.25 steps | garbled readings, a noisy meter, swapped TRIM bits |
 | fitted line with a non-positive full scale | garbled readings |
+| fitted line whose 1/FS reaches zero outside codes 90.51 to 95.78 (the ladder's ratio puts it at 92.84, the circuit at 93.2 to 93.4) | a constant offset of three codes or more on every TRIM write; one code cannot be told from mismatch (pending as trim_offset_tester) |
 | confirmation more than 0.5% from the prediction | the chosen code misread, a swapped bit order |
 | confirmation outside the limit less the guard band | the part cannot be trimmed into the window |
 | end code (0 or 31) outside the limit less the guard band | the target lies outside the trim range |
@@ -176,10 +283,18 @@ You then read OUTP at code 16 and run it again with that reading added:
 ```
 $ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.201678 \
       5=0.180074 18=0.211100 25=0.232715 16=0.205661
-code 16, predicted 2.0486 mA, read 2.0486 mA, loads 100.39 and 100.39 ohm, residual 0.003 steps
+code 16, predicted 2.0486 mA, read 2.0486 mA, loads 100.39 and 100.39 ohm, residual 0.003 steps, zero at code 93.42
 ```
 
-For a part of another full scale, give `--target` (mA) and `--load` (nominal load in ohm). The forced currents follow the target unless you set them with `--force`.
+The command ends with status 0 when it has chosen and confirmed a code. Otherwise it prints the reason on standard error and ends with status 1, as here, where the OUTN load reads 2 mV high at the second forced current:
+
+```
+$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.203678 \
+      5=0.180074 18=0.211100 25=0.232715 16=0.205661
+trim: loads read 100.39 ohm on OUTP and 102.39 ohm on OUTN, 1.97% apart, more than 0.5%, part of the forced current lost
+```
+
+For a part of another full scale, give `--target` (mA) and `--load` (nominal load in ohm). The forced currents follow the target unless you set them with `--force`. `python3 -m yerix.trim --help` lists every option.
 
 ### Trim bench
 
@@ -187,10 +302,10 @@ The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every read
 
 ## Documents
 
-- `doc/datasheet.rst`: the integrator's guide with every row's figure, written by `tools/datasheet.py` from the template `doc/datasheet.rst.in` and the sign-off run's `spec/values.csv`.
+- `doc/datasheet.rst`: the integrator's guide with every row's figure, the pins and their sides, the size, the power of each supply, the output compliance, setup and hold and the held output, written by `make datasheet` (`tools/datasheet.py`) from the template `doc/datasheet.rst.in` and the figures of a named sign-off run.
 - `doc/model.rst`: the real-number model, its equations, parameters and block runs.
 - `doc/design_notes.rst`: departures from the block plan, and every design failure with its cause and fix.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/logic.rst`: the logic, the switching order, the latch drivers and the clock buffer.
 - `doc/crossings.txt`: the record of `make crossings`.
-- `doc/plots/`: INL and DNL of the static transfer, the full-scale step and the start-up, at tt on the extracted array, and the model's spectrum at its worst corner and sample, drawn by `tools/plots.py` from the run folders of the sign-off run named in the results, and the array layout (`tools/plot_csarray.py`).
+- `doc/plots/`: INL and DNL of the static transfer, the full-scale step and the start-up, at tt on the extracted array, and the model's spectrum at its worst corner and sample, drawn by `make doc-plots` (`tools/plots.py`) from a named sign-off run, whose name each title carries, and the array layout (`tools/plot_csarray.py`).
