@@ -169,7 +169,12 @@ ss_cold but 8.4 dB apart at ss_hot and 7.1 dB at ff_cold. At that level it is
 within 5 to 15 dB of the even-order floor of both records (the median of the
 even bins off the harmonics, 100.4 to 108.2 dBc), which the quantization
 leaves empty, so the second harmonic of either is a residue of terms that
-cancel to about 1e-5 of the tone. The miss stands in the pending list as
+cancel to about 1e-5 of the tone. The transistors' figure is not tolerance
+noise: at reltol 1e-4 in place of 1e-3 it read 92.8 dBc at ss_hot and 98.9 dBc
+at ff_cold (tone bench, one run each). The model's moves by 2 to 14 dB when the
+up and down steps or kicks of each cell type are averaged, so its second
+harmonic rests on small differences between the fitted up and down terms that
+the fits do not resolve. The miss stands in the pending list as
 ``model_tone``.
 
 Before the bias recovery was sized on the 15-unit step, the model's third
