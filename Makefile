@@ -156,11 +156,17 @@ datasheet:
 	@test -n "$(RUN)" || { echo "datasheet: name the sign-off run with RUN=\"...\""; exit 1; }
 	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUN) "$(RUN)"
 
+# Run at most four simulations at once, fewer on a smaller machine. With eight at once on an 8-core
+# machine each ngspice run took about 30% more CPU time for the same iterations
+# (linearity, tt, sample 1: 171.7 s in a CI run, 128.1 s alone), and CPU time is
+# the sign-off's budget.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 # tests, then the whole sign-off of every configuration
 test: logic model layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	for config in $(CONFIGS); do echo "sign-off of $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	for config in $(CONFIGS); do echo "sign-off of $$config"; $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || status=1; done; \
 	exit $$status
 
 clean:
