@@ -482,6 +482,10 @@ Design failures
   Cause: A falling select pulls the master node up through two 0.5 um PMOS in series against the keeper, kept small for the VDDD current that moves the held output. The earlier entry that records 200 ps at ss_hot names no bench or criterion; this bench reads the present cell with the package and a 10% push-out of the gate crossing.
   Fix: None yet. Widening the master's two PMOS from 0.5 to 1 um read 1.350 ns at ss_cold and 0.755 ns at ss_hot, with the master's hold up from -0.008 to 0.247 ns (setup_hold, one ``signoff sim`` run on a copy), so it was not kept. The routed logic's latest output leaves 1.16 ns at the flow's slow corner, so the part as routed keeps 0.22 ns. The row ``master_setup`` stands in the pending list.
 
+**ci.** The clean-clone CI run of commit 9657eb7 took 203.0 CPU minutes, past the 200 for both macros, against 188.2 for the same benches less setup_hold on commit 6302f4c.
+  Cause: The machine's load, not the work. Each linearity run took the same 23,226 Newton iterations and 6,729 time points as alone, but 155 to 188 s of analysis time in the run against 123 to 128 s alone (linearity, tt, samples 1 and 2, one ``signoff sim`` run). ``signoff run`` had eight simulations at once on the 8-core machine.
+  Fix: ``make test`` runs the sign-off with at most four at once (``SIGNOFF_JOBS``). The CI run of commit acd91c1 then took 186.3 CPU minutes and 3,907 s of wall time, against 2,678 s.
+
 Full-scale step overshoot
 -------------------------
 

@@ -9,8 +9,8 @@ Findings R13 to R20 come from a review of the built first cut, R21 to R25
 from a review of the revised plan, R26 to R29 from a review of the corners,
 the drawn array and the model, and R32 to R35 from a review of the plan as
 revised after them. R37 to R44 come from a review of the signed-off macro
-and the plan of the 10-bit version. R30, R31, R36 and R44 are not yet
-taken up, and stand in the pending list with R37.
+and the plan of the 10-bit version. R31, R36 and R43 are taken up in part,
+and stand in the pending list with R37 and R44. R30 is taken up.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,12 @@ taken up, and stand in the pending list with R37.
      - The n-wells of the switches and kick dummies are tied to VDDA, which takes the junction off node C. No well of the macro sits on a signal node now: every PMOS bulk is VDDA or VDDD (``cells/``), so no well junction needs adding.
      - ``step`` and ``glitch`` benches; the bulk connections of every PMOS in ``cells/``
      - yes
+   * - R30
+     - ``make`` on a fresh clone stopped at the step bench with a Python traceback, printed Magic's reports on the terminal, overwrote the committed plots with an untitled local run, and the datasheet lacked VDDL, setup and hold, the output compliance and the power per supply, with a wrong source column.
+     - medium
+     - ``make`` runs every bench of both configurations at tt, prints each bench as it starts, keeps going past a failure and ends with ``tools/summary.py``, the figures against the limits and the pending list. Magic and the compilers write logs under ``build/``. Plots go to ``build/plots/``; ``make doc-plots`` writes ``doc/plots/`` from a named sign-off run and titles each plot with it. The datasheet's source column says model, extracted, schematic, Icarus or the STA corner, and it gains the pins with their planned sides, the size, setup and hold measured on the transistors (``setup_hold`` bench), the compliance, the power of each supply at every corner and the held output.
+     - ``make`` on a fresh clone; ``setup_hold`` bench at every corner
+     - yes: ``make`` on a fresh clone of commit acd91c1 ran all 16 benches at tt, drew the four plots into ``build/plots/``, left ``doc/plots/`` untouched and ended with its summary and status 0 in 42 minutes (43.8 CPU minutes); the datasheet is written from the clean-clone CI run of the same commit, and ``master_setup`` of the setup_hold bench misses at the ss corners (pending)
    * - R31
      - A tester whose TRIM write is offset by a constant on every read, the confirmation included, gives readings on a valid ladder line and ships the part one code off.
      - medium
@@ -237,7 +243,7 @@ taken up, and stand in the pending list with R37.
      - high
      - Cheaper fault_model, operating points without gmin stepping, fewer rejected time points of the step, Gear only where the sine needs it.
      - CPU table of the README, from the clean-clone run; design notes
-     - partly: 196.4 CPU minutes for both macros' sign-off (clean-clone CI run of commit 4390430), within 200 but past the 120 aimed at for Yerix; the fault reruns 10 linearity runs (24.3 minutes against 42.4) and the step integrates at a truncation tolerance of 30 (19.1 minutes against 28.7); the cause of the gmin stepping is found but the guess that avoids it is not built; pending as cpu_budget
+     - partly: 186.3 CPU minutes for both macros' sign-off (clean-clone CI run of commit acd91c1, at most four simulations at once; 203.0 with eight at once on commit 9657eb7), within 200 but past the 120 aimed at for Yerix; the fault reruns 10 linearity runs in place of 40 model runs and the step integrates at a truncation tolerance of 30; the cause of the gmin stepping is found but the guess that avoids it is not built; pending as cpu_budget
    * - R38
      - A resistance that the two loads share inside the sense loop adds I_FS x R to a load read with one forced current: 0.5 ohm ships Yerix 0.5% high and a 25 ohm part 2% high.
      - medium

@@ -186,28 +186,25 @@ Results
 -------
 
 The table gives the spread over the ten mismatch samples of each corner in
-the clean-clone CI run of commit 974174c (model bench, samples 1 to 10), at
+the clean-clone CI run of commit acd91c1 (model bench, samples 1 to 10), at
 the trim code that the tester ships for each corner and sample (7 to 25).
 
 =========  ==============  =========================================
 Corner     sfdr_dbc        Worst spur of the worst sample
 =========  ==============  =========================================
-tt         67.9 to 68.1    20.0 MHz (second harmonic), sample 9
-ss_cold    66.0 to 68.1    20.0 MHz (second harmonic), sample 8
-ss_hot     67.9 to 68.1    42.2 MHz, sample 1
-ff_cold    67.4 to 68.1    20.0 MHz (second harmonic), sample 8
+tt         68.0 to 68.1    42.2 MHz, sample 1
+ss_cold    67.2 to 68.1    20.0 MHz (second harmonic), sample 8
+ss_hot     68.0 to 68.1    42.2 MHz, sample 1
+ff_cold    67.1 to 68.1    20.0 MHz (second harmonic), sample 8
 =========  ==============  =========================================
 
 An ideal 8-bit DAC reads 68.0 dBc on this tone, so at most corners the model
-now finds the quantization error alone. In the same run the linearity bench
-read ``model_error_lsb`` of 0.0086 to 0.0119 LSB (tt, samples 1 to 10).
-
-The previous clean-clone run (commit c923895, code 16 at every corner, the
-first cut's extraction) read 53.5 to 68.1 dBc, 53.5 to 56.6 at the slow
-corners. The model has been compared with the transistors only on the static
-transfer; on a tone it is not yet checked (design review R36, pending as
-model_tone), so the rise from about 54 to 66 dBc and more is not yet shown to
-be the circuit's and not the extraction's.
+finds the quantization error alone. In the same run the linearity bench read
+``model_error_lsb`` of at most 0.0120 LSB (tt, samples 1 to 10). The bias
+recovery sized on the 15-unit step scatters from -52 to 92 ppm a unit over
+the samples of the four corners, against 118 to 169 ppm a unit on the
+240-unit step with no mismatch. The clean-clone run of commit 974174c, with
+the bias sized on the 240-unit step, read 66.0 to 68.1 dBc.
 
 The block run costs 47 to 127 CPU s, as the bench's own logs read, most of it
 the 33 ns block run and the two operating points, and the model itself 0.3 s.

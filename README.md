@@ -15,7 +15,7 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 4390430 (named CI run below), whose spec check passed every row of `signoff/csarray.toml` and `signoff/yerix.toml`, and is the worst over the corners and samples of the row.
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit acd91c1 (named CI run below) and is the worst over the corners and samples of the row. Its spec check passed every row of `signoff/csarray.toml` (SIGNOFF PASS) and every row of `signoff/yerix.toml` but master_setup, which stands in `signoff/pending` (SIGNOFF OPEN).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 | inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, CI run, tt, samples 1 to 10 |
 | dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.105 LSB (sample 2) | as inl |
 | settling: full-scale step with a different code registered | at most 3 ns | 2.015 ns (ss_hot); 1.742 tt, 1.445 ss_cold, 1.614 ff_cold; the minimum logic delay within 1.3 ps of the nominal | step, CI run, both logic delays |
-| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 66.8 dBc (ss_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
+| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 67.1 dBc (ff_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
 | power: analog blocks and latch drivers | at most 6 mW | 2.99 mW | sine, CI run, tt |
 | function_typical: 256-code ramp | at most 1 LSB | 0.021 LSB | ramp, CI run, tt |
 | function_corners: clocked sine | at most 1 LSB | 0.011 LSB (ss_cold) | sine, CI run |
@@ -40,13 +40,18 @@ The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and 
 | array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.092 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
 | headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 54.2 mV (ss_hot, source; cascode 56.0 mV) | headroom, CI run |
 | kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 11.5 mV (ss_cold); 8.41 tt, 6.99 ss_hot, 7.29 ff_cold | step, CI run |
-| sfdr_stretch | at least 56 dBc | 66.8 dBc (ss_cold, sample 8) | model, CI run |
+| register_setup (project row): D before the rising CLK pin edge at the input register, transistors | at most 4.0 ns | 0.081 ns (ss_cold); 0.050 tt, 0.074 ss_hot, 0.035 ff_cold | setup_hold, CI run |
+| register_hold (project row): D after the rising CLK pin edge | at most 1.0 ns | 0.132 ns (ss_cold); 0.085 tt, 0.125 ss_hot, 0.056 ff_cold | setup_hold, CI run |
+| master_setup (project row): ON and BIN before the falling CLK pin edge at the latch masters | at most 0.5 ns | **0.937 ns (ss_cold), 0.744 ss_hot, missed and pending**; 0.478 tt, 0.313 ff_cold | setup_hold, CI run |
+| sfdr_stretch | at least 56 dBc | 67.1 dBc (ff_cold, sample 8) | model, CI run |
 | glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.31 pV s (ss_cold) | glitch, CI run, every corner |
 | logic_power (reported): OpenROAD estimate | | 0.156 mW, fast corner only | flow, CI run |
 
 The step bench of the same run also reads the overshoot of the full-scale step, 0.395 to 0.698 LSB on the rise and 0.403 to 0.706 LSB on the fall with a decay of 0.50 to 0.59 ns (4.56 LSB at ss_hot before the latch driver overlapped its gate edges, see the design notes); the held-output disturbance when the latch masters follow a different next code, 0.105 LSB at ff_cold, 0.069 LSB at tt and 0.034 to 0.037 LSB at the ss corners, against the plan's 0.1 LSB (pending as held_output); the droop of VDDA - VSSA at the array, 18.4 to 38.4 mV, and of VDDD - VSSD at the latches, 8.1 to 20.8 mV; and the recovery of VBC and VBP to 0.1 LSB of full scale after the last step, 0.79 to 1.09 ns. The shipped trim codes of that run are 16 at tt, 22 at ss_cold and ss_hot and 8 at ff_cold, and 7 to 25 over the model's mismatch samples.
 
-The model's SFDR figures stand on its agreement with the transistors on the static transfer (model_agreement) and have not yet been compared with the transistors on a tone (design review R36, pending as model_tone). They moved from 53.5 dBc at worst in an earlier clean-clone run to 66.0 dBc (commit 974174c) and 66.8 dBc now, after the model bench's new extraction, which reads each cell at both ends of the transfer and adds each cell's own output capacitance back to its channel current.
+The model's SFDR figures stand on its agreement with the transistors on the static transfer (model_agreement) and on a tone: `make model-check` runs both on the sine bench's 64 codes at every corner with no mismatch, and its record `doc/model_check.txt` (commit a0519a4) puts the model's third harmonic within 0.6 dB of the transistors' at every corner. The second harmonic, 91.4 to 100.5 dBc below the tone on the transistors, misses by up to 8.4 dB (pending as model_tone, see `doc/model.rst`). The model's bias recovery is now sized on a 15-unit step, because the 240-unit step over-read the disturbance of the tone's small steps and made the model's third harmonic 4 to 13 dB pessimistic.
+
+The latch masters need 0.937 ns of select setup at ss_cold against the plan's 0.5 ns (master_setup, pending). The routed logic's latest output comes 1.340 ns after the rising edge at the flow's slow corner, so the part as routed keeps 0.22 ns before the falling edge.
 
 The settling row was the open design problem of the previous circuit: the two supply domains rang against each other through their package leads, and a switch gate held on VSSD carried the ring into node C and out of the output current (design review R26). The latch drivers' output stages now run on VDDA and VSSA, and the leaf block `decap` (209 pF of thin-oxide MOS damped by 2.06 ohm of rppd) returns the gate charge inside the analog domain. Every macro-level bench runs at the trim code that the tester ships for its corner and sample (code 16 at tt, 22 at the ss corners, 8 at ff_cold with no mismatch) and prints it as `trim_code`; each run finds it from one operating point at 27 C and 1.2 V and the ladder's ratio law, and the trim bench fails where that pick differs from the whole procedure's. `signoff/pending` lists every row and part that is not met or not built.
 
@@ -56,33 +61,38 @@ A start-up with VDDD 3 us late is run once by `signoff sim signoff/yerix.toml st
 
 ## CPU time
 
-The CI run of commit 4390430 took 2,800 s of wall time on 8 cores, from the package installation to the verdict, and 196.4 CPU minutes (195.3 minutes of user and 1.1 of system time of `.ci/run` and every process it waited for, as its last lines print). Other simulations ran on the same machine for part of that time. That is within the 200 CPU minutes for both macros, and on a 2-core machine the run would take about 100 minutes, within the 120 that CI allows. It is still past the 120 CPU minutes aimed at for Yerix alone, and `signoff/pending` holds that as cpu_budget. The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but up to eight runs shared the machine, so these are wall times of loaded runs and an upper bound on their CPU time. A fault's runs are counted one by one.
+The CI run of commit acd91c1 took 3,907 s of wall time on 8 cores, from the package installation to the verdict, and 186.3 CPU minutes (185.0 minutes of user and 1.2 of system time of `.ci/run` and every process it waited for, as its last lines print). That is within the 200 CPU minutes for both macros, and on a 2-core machine the run would take about 95 minutes, within the 120 that CI allows. It is still past the 120 CPU minutes aimed at for Yerix alone, and `signoff/pending` holds that as cpu_budget.
+
+`make test` runs the sign-off with at most four simulations at once (`SIGNOFF_JOBS`). The run of commit 9657eb7 ran eight at once and took 203.0 CPU minutes, past the 200: each linearity run took the same 23,226 Newton iterations as alone, but 155 to 188 s of analysis time against 123 to 128 s alone (linearity, tt, samples 1 and 2). With four at once the ten linearity runs took 20.7 minutes of analysis time in all.
+
+The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but up to four runs shared the machine, so these are wall times and an upper bound on their CPU time. A fault's runs are counted one by one; the ten linearity runs of fault_model count 44.9 minutes by this table, while ngspice's own analysis time in their logs adds up to 23.0 minutes; the difference was not traced.
 
 | Configuration | Bench or check | Runs | CPU minutes |
 |---|---|---|---|
-| csarray | array | 10 | 3.0 |
+| csarray | array | 10 | 2.8 |
 | csarray | drc | 1 | 0.2 |
 | csarray | fault fault_layout | 1 | 0.1 |
 | csarray | lvs | 1 | 0.1 |
 | csarray | pex | 1 | 0.1 |
 | yerix | fault fault_logic | 1 | 0.1 |
-| yerix | fault fault_loop | 4 | 0.2 |
-| yerix | fault fault_model | 10 | 24.3 |
-| yerix | flow | 1 | 1.7 |
-| yerix | glitch | 4 | 9.8 |
-| yerix | headroom | 4 | 4.7 |
-| yerix | linearity | 10 | 27.9 |
+| yerix | fault fault_loop | 4 | 0.4 |
+| yerix | fault fault_model | 10 | 44.9 |
+| yerix | flow | 1 | 1.5 |
+| yerix | glitch | 4 | 7.4 |
+| yerix | headroom | 4 | 4.3 |
+| yerix | linearity | 10 | 21.3 |
 | yerix | logic | 1 | 0.1 |
 | yerix | loop | 4 | 0.2 |
-| yerix | model | 40 | 42.9 |
-| yerix | ramp | 1 | 20.5 |
-| yerix | sine | 4 | 38.4 |
-| yerix | startup | 4 | 9.1 |
-| yerix | step | 4 | 19.1 |
-| yerix | trim | 20 | 12.3 |
-| all | | | 214.8 |
+| yerix | model | 40 | 32.4 |
+| yerix | ramp | 1 | 19.2 |
+| yerix | setup_hold | 4 | 1.8 |
+| yerix | sine | 4 | 35.5 |
+| yerix | startup | 4 | 7.8 |
+| yerix | step | 4 | 16.0 |
+| yerix | trim | 20 | 9.8 |
+| all | | | 205.8 |
 
-Against the clean-clone run of commit 974174c (240.4 minutes by the same table), the planted model fault now reruns the 10 linearity runs of model_agreement in place of the 40 model runs of the SFDR row (24.3 minutes against 42.4), and the step and headroom decks integrate at a truncation tolerance of 30 (step 19.1 minutes against 28.7). The model bench costs about 64 s a run by this table. Its two operating points, at 27 C and 1.2 V for the shipped trim code and at the corner, both go through gmin stepping and took about 22 CPU s of each run in the run of commit 974174c. The sine (about 10 minutes a run) keeps Gear, because a looser tolerance stopped it at ff_cold. The design notes record each attempt and its before and after figures.
+The model bench costs about 49 s a run by this table, and most of it is the 33 ns block run and two operating points, both in gmin stepping. The sine (about 9 minutes a run) keeps Gear, because a looser tolerance stopped it at ff_cold. The setup_hold bench adds 1.8 minutes. The design notes record each attempt at the CPU time and its before and after figures.
 
 ## Using it
 
@@ -100,28 +110,27 @@ The datasheet reads the size of the drawn array with KLayout's own Python module
 
 Run `make` in a fresh clone. It builds the logic for d_cosim (`build/logic/`), the real-number model (`build/model/`) and the array layout (`build/layout/`), and writes the output of the compilers and of Magic to a log in each folder (`build/layout/magic.log` for Magic). It then runs every bench of `signoff/yerix.toml` and `signoff/csarray.toml` once at tt with no mismatch, one bench after another, each with `signoff sim` into its own folder `build/characterise/BENCH/`, beside its log `BENCH.log` and exit status `BENCH.status`. It draws the plots into `build/plots/` and ends with a summary of every row's figure against its limit.
 
-A whole `make` takes about an hour. In this clone a `make characterise` with `JOBS=1` ran the 15 benches one run at a time in 45 minutes, beside other simulations, and the builds take about 20 s. Of the tt runs of the clean-clone CI run of commit 6302f4c (each run's time from its folder, with up to eight runs sharing the machine), the 256-code ramp took 18 minutes, the sine 8 and the trim bench's five operating points 2. Set `JOBS=N` to give each `signoff sim` N cores, where a bench has more than one run.
+A whole `make` on a fresh clone of commit acd91c1 took 42 minutes of wall time and 43.8 CPU minutes on an 8-core machine, beside a CI run; the 256-code ramp took 18 of those minutes, the sine 8 and the step 4. Set `JOBS=N` to give each `signoff sim` N cores, where a bench has more than one run.
 
-Each bench prints one line when it starts, then the lines of `signoff sim`: the figures of each run, each row's verdict, and the netlists simulated. These are the first benches of a run in this clone:
+Each bench prints one line when it starts, then the lines of `signoff sim`: the figures of each run, each row's verdict, and the netlists simulated. These are the first benches of the `make` of that fresh clone:
 
 ```
-characterise: bench 1 of 15, loop (signoff/yerix.toml), started at 22:56:22
+characterise: bench 1 of 16, loop (signoff/yerix.toml), started at 00:41:32
     loop tt: pm_code0_deg=85.556, pm_code31_deg=87.844, gm_code0_db=22.401, gm_code31_db=22.212, phase_margin_deg=85.556, gain_margin_db=22.212
     row loop_phase_margin, met on the schematic: 85.5557 deg (at least 60) at tt
     row loop_gain_margin, met on the schematic: 22.2118 dB (at least 10) at tt
     Not a sign-off. Schematic of opamp, refpass, trimladder, biasgen; runs in build/characterise/loop/spec
-characterise: bench 2 of 15, refgen_dc (signoff/yerix.toml), started at 22:56:24
+characterise: bench 2 of 16, refgen_dc (signoff/yerix.toml), started at 00:41:34
     refgen_dc tt: iref0_ua=13.337, iref16_ua=16.093, iref31_ua=19.976, top_error_mv=0.55161, supply16_ua=42.082, turnaround_margin_mv=59.921
     Not a sign-off. Schematic of biasgen, opamp, refpass, trimladder; runs in build/characterise/refgen_dc/spec
-characterise: bench 3 of 15, latchdrv (signoff/yerix.toml), started at 22:56:28
+characterise: bench 3 of 16, latchdrv (signoff/yerix.toml), started at 00:41:39
 ```
 
-The summary follows the plots. This one is from that run in this clone, in which `BENCHES` started with `nosuch`, a name that no configuration holds (rows left out at the dots):
+The summary follows the plots. This one ended the `make` of that fresh clone (rows left out at the dots):
 
 ```
-Summary of build/hC_char (characterisation)
-Benches: 16, of which 1 failed or did not run, in 45 minutes
-  failed nosuch: SIGNOFF ERROR: there is no bench nosuch; there are: loop, startup, trim, linearity, model, ramp, step, sine, glitch, headroom, refgen_dc, latchdrv, logic, flow
+Summary of build/characterise (characterisation)
+Benches: 16, of which 0 failed or did not run, in 42 minutes
   Row                Limit                Figure            Where                                      Status
   fs_trimmed         2.0094 to 2.0706 mA  2.049 mA          tt temp=27 vdd=1.2                         met
   fs_held            1.9584 to 2.1216 mA  2.036 to 2.06 mA  tt temp=85 vdd=1.08, tt temp=-40 vdd=1.32  met
@@ -130,10 +139,13 @@ Benches: 16, of which 1 failed or did not run, in 45 minutes
   ...
   headroom           at least 50 mV       76.56 mV          tt                                         met
   kick               at most 200 mV       8.41 mV           tt                                         met
+  register_setup     at most 4 ns         0.0503 ns         tt                                         met
+  register_hold      at most 1 ns         0.0847 ns         tt                                         met
+  master_setup       at most 0.5 ns       0.4783 ns         tt                                         met
   array_dnl          at most 0.5 LSB      1.138e-09 LSB     tt (no mismatch)                           met
   held_output        at most 0.1 LSB      0.0691 LSB        tt                                         met
-Pending in signoff/pending: latch_setup, held_output, model_tone, first_run, trim_offset_tester, cpu_budget, yerix10
-summary: 1 of 16 benches failed, 0 rows missed or without a value (none)
+Pending in signoff/pending: held_output, model_tone, first_run, trim_offset_tester, cpu_budget, yerix10
+summary: every bench ran, and every row is met, reported or pending
 ```
 
 A failed bench does not stop `make`. Its log stays in `build/characterise/`, the next bench runs, and the summary lists the failure. The summary has one line a row, with the limit, the worst figure at tt, where it was read and its status: met, missed, pending (the row stands in `signoff/pending`), reported (no limit) or no value. Rows that the sign-off judges over mismatch samples are shown at tt without mismatch, marked "(no mismatch)". The held output follows, against the plan's limit, which no locked row holds yet (pending as held_output), and then the keys of `signoff/pending`. `make` ends with status 0 when every bench ran and every row is met, reported, a stretch goal or pending. It ends non-zero, after the summary, when a bench could not run or one of its runs failed, a row missed that is not pending, a row got no value, or a plot could not be drawn. A bench that cannot start at all, such as a name in `BENCHES` that no configuration holds, or one that a failed build left without a run, is counted as failed.
@@ -154,6 +166,7 @@ A failed bench does not stop `make`. Its log stays in `build/characterise/`, the
 | `make flow` | takes the logic through the OpenROAD flow into `build/flow/` |
 | `make test` | runs the Python tests, then the whole sign-off of both configurations, `signoff/csarray.toml` and `signoff/yerix.toml` |
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes the record, failures included, to `doc/crossings.txt` |
+| `make model-check` | runs the model bench and the tone bench (`benches/tone.sp`) at tt, ss_cold, ss_hot and ff_cold with no mismatch, four runs at once (about 12 minutes), and writes the harmonics of the model and the transistors side by side to `doc/model_check.txt` |
 | `make probe-step` | runs the full-scale step with the switch nodes probed at ss_hot and ff_cold into `build/probe_step/` |
 | `make generated` | rewrites the generated netlists, the layout script, the stimulus and the shipped-trim control lines (`benches/shipped_trim.inc`, `benches/array_trim.inc`) from `tools/` and fails if they differ from the committed files |
 | `make clean` | removes the builds, the characterisation, the plots and `build/signoff/` |
