@@ -26,16 +26,12 @@ JOBS ?=
 CROSSING_BENCHES := loop refgen_dc latchdrv headroom
 CROSSING_CORNERS := ss_cold_vddd_high,ff_hot_low,ss_res_bcs,ff_res_wcs,ff_hot_vdda_high
 
-.PHONY: all logic model layout flow generated characterise summary crossings plots doc-plots datasheet test clean model-check
+.PHONY: all logic model layout flow generated bench-list characterise summary crossings plots doc-plots datasheet test clean model-check
 
 # A failed bench or plot does not stop make. The summary comes last, and make
 # then ends non-zero if a bench failed, a plot is missing, or a row missed that
-# is not pending. The bench list is written before the builds, so that a failed
-# build leaves every bench in the summary as failed.
+# is not pending.
 all:
-	@rm -rf $(RUNS)
-	@mkdir -p $(RUNS)
-	@$(PYTHON) tools/summary.py --list $(BENCHES) > $(RUNS)/benches.txt
 	@status=0; \
 	$(MAKE) --no-print-directory characterise || true; \
 	$(MAKE) --no-print-directory plots || status=1; \
@@ -94,10 +90,9 @@ generated:
 
 # typical characterisation, one bench after another, each in its own folder
 # with its log and exit status; a failed bench is recorded and the next runs
-characterise: logic model layout
-	@rm -rf $(RUNS)
-	@mkdir -p $(RUNS)
-	@$(PYTHON) tools/summary.py --list $(BENCHES) > $(RUNS)/benches.txt
+# The bench list is written before the builds, so that a failed build leaves
+# every bench in the summary as failed.
+characterise: bench-list logic model layout
 	@set -- $$(cat $(RUNS)/benches.txt); total=$$#; index=0; failed=0; \
 	for entry in "$$@"; do \
 		index=$$((index + 1)); config=$${entry%%:*}; bench=$${entry#*:}; \
@@ -110,6 +105,11 @@ characterise: logic model layout
 	done; \
 	echo "characterise: $$total benches run, $$failed with a non-zero status"; \
 	[ $$failed -eq 0 ]
+
+bench-list:
+	@rm -rf $(RUNS)
+	@mkdir -p $(RUNS)
+	@$(PYTHON) tools/summary.py --list $(BENCHES) > $(RUNS)/benches.txt
 
 # figures of the characterisation against the limits and the pending list
 summary:

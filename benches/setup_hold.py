@@ -338,6 +338,14 @@ def run(folder, name, lines):
         sys.exit("setup_hold: ngspice failed on %s, see %s.log" % (name, name))
 
 
+def simulate(folder, name, label, deck):
+    """Run one deck and read back its record, name.txt."""
+    lines, vectors = deck
+    print("setup_hold: %s, %d vectors" % (label, len(vectors)), file=sys.stderr)
+    run(folder, name, lines)
+    return measure.read_wrdata(folder / (name + ".txt"), vectors=len(vectors))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -348,10 +356,7 @@ def main():
 
     # Simulate the input register
     probes = register_probes()
-    lines, vectors = register_deck(header, netlist, probes, vddd, "register.txt")
-    print("setup_hold: input register, %d probes" % len(probes), file=sys.stderr)
-    run(folder, "register", lines)
-    time, values = measure.read_wrdata(folder / "register.txt", vectors=len(vectors))
+    time, values = simulate(folder, "register", "input register", register_deck(header, netlist, probes, vddd, "register.txt"))
     count = len(probes)
     data = {probe.name: values[1 + number] for number, probe in enumerate(probes)}
     outputs = {probe.name: values[1 + count + number] for number, probe in enumerate(probes)}
@@ -370,10 +375,7 @@ def main():
 
     # Simulate the latch masters
     probes = master_probes()
-    lines, vectors = master_deck(header, netlist, probes, vddd, "master.txt")
-    print("setup_hold: latch masters, %d probes" % len(probes), file=sys.stderr)
-    run(folder, "master", lines)
-    time, values = measure.read_wrdata(folder / "master.txt", vectors=len(vectors))
+    time, values = simulate(folder, "master", "latch masters", master_deck(header, netlist, probes, vddd, "master.txt"))
     count = len(probes)
     ground = values[1]
     data = {probe.name: values[2 + number] - ground for number, probe in enumerate(probes)}

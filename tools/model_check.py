@@ -20,7 +20,6 @@ SAMPLES = 64
 POINTS = model.POINTS
 RESET_CODE = 128                    # held by the input register from reset until the first code
 RESET_PERIODS = 4
-LEAD = 8                            # the tone's last codes ahead of its first, as benches/tone_codes.txt
 TOLERANCE_DB = 2.0
 
 
@@ -38,10 +37,7 @@ def harmonics_dbc(record):
     spectrum = np.abs(np.fft.rfft(record - np.mean(record)))
     tone = spectrum[TONE_BIN]
     figures = {order: 20 * np.log10(tone / spectrum[order * TONE_BIN]) for order in HARMONICS}
-    spurs = spectrum[1:SAMPLES // 2].copy()
-    spurs[TONE_BIN - 1] = 0.0
-    figures["sfdr"] = 20 * np.log10(tone / spurs.max())
-    figures["worst_bin"] = int(np.argmax(spurs)) + 1
+    figures["sfdr"], figures["worst_bin"] = model.sfdr_dbc(record, cycles=TONE_BIN, samples=SAMPLES)
 
     # The 64 codes change sign over 32 samples, so their quantization leaves every
     # even bin empty, and the even bins off the harmonics show the even-order floor.
@@ -50,25 +46,26 @@ def harmonics_dbc(record):
     return figures
 
 
-def transistor_records(tone_folder):
+def transistor_records(tone_folder, lead):
     """Continuous record (16 means a period) and end-of-period samples of one tone run."""
     time, (difference,) = measure.read_wrdata(tone_folder / "tone.txt", vectors=1)
-    start = sine_post.FIRST_LAUNCH + LEAD * model.PERIOD
+    start = sine_post.FIRST_LAUNCH + lead * model.PERIOD
     continuous = interval_means(time, difference, start, SAMPLES * POINTS, model.PERIOD / POINTS)
     settled = continuous.reshape(SAMPLES, POINTS)[:, -1]
     return continuous, settled
 
 
-def model_records(parameters, codes, folder):
-    """The same two records from the model, on the same stimulus as the tone bench."""
-    sequence = [RESET_CODE] * RESET_PERIODS + list(codes[-LEAD:]) + list(codes) + [codes[-1]] * 2
+def model_records(parameters, stimulus, folder):
+    """The same two records from the model, on the tone bench's codes."""
+    lead = len(stimulus) - SAMPLES
+    sequence = [RESET_CODE] * RESET_PERIODS + list(stimulus) + [stimulus[-1]] * 2
     time, outp, outn = model.run(parameters, sequence, len(sequence), folder)
     difference = outp - outn
     count = SAMPLES * POINTS
 
     # model_run launches code k at the falling edge (k + 1) periods in, and
     # each point is the mean of the sixteenth of a period that it centres
-    start = (RESET_PERIODS + LEAD + 1) * model.PERIOD
+    start = (RESET_PERIODS + lead + 1) * model.PERIOD
     inside = np.nonzero((time > start) & (time < start + SAMPLES * model.PERIOD))[0]
     if inside.size != count:
         raise model.ModelError("model output holds %d points of the tone, expected %d" % (inside.size, count))
@@ -113,9 +110,12 @@ def main():
     parser.add_argument("--name", default=None, help="name of the run, for the record")
     arguments = parser.parse_args()
 
-    codes = sine_post.read_codes(ROOT / "benches" / "sine_codes.txt")
-    if codes.size != SAMPLES:
-        sys.exit("model-check: expected %d codes, read %d" % (SAMPLES, codes.size))
+    # the tone bench's codes, its last 64 those of the sine bench
+    codes = sine_post.read_codes(ROOT / "benches" / "tone_codes.txt")
+    sine = sine_post.read_codes(ROOT / "benches" / "sine_codes.txt")
+    if sine.size != SAMPLES or codes.size <= SAMPLES or not np.array_equal(codes[-SAMPLES:], sine):
+        sys.exit("model-check: benches/tone_codes.txt does not end in the %d codes of the sine bench" % SAMPLES)
+    lead = codes.size - SAMPLES
     work = arguments.run / "model_check"
     work.mkdir(exist_ok=True)
 
@@ -133,7 +133,7 @@ def main():
         folder = work / corner
         folder.mkdir(exist_ok=True)
         try:
-            transistors = transistor_records(tone_folder)
+            transistors = transistor_records(tone_folder, lead)
             parameters = model.read(model_folder / "model_parameters.txt")
             modelled = model_records(model_folder / "model_parameters.txt", codes, folder)
             linear_path = folder / "linear.txt"
