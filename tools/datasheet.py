@@ -332,7 +332,7 @@ def unary_delay(run, name):
         raise DatasheetError("no typical run of the model bench under %s" % spec)
     parameters = model.read(folders[0] / "model_parameters.txt")
     step = parameters.step[("unary", "up")]
-    return "%.2f ns (delay and half the fast step of a unary cell, model bench, %s, %s)" % (
+    return "%.2f ns (model bench, %s, %s)" % (
         (step.delay + 0.693 * step.tau) * 1e9, folders[0].name.replace("_", " "), name)
 
 
