@@ -17,7 +17,7 @@ CONFIGS := signoff/csarray.toml signoff/yerix.toml
 
 # Every bench of both configurations runs, these first and in this order, so a
 # bench added to a configuration is never left out of make.
-BENCHES := loop refgen_dc latchdrv setup_hold headroom startup trim linearity model ramp step sine glitch logic flow array
+BENCHES := loop refgen_dc load_pair latchdrv setup_hold headroom startup trim linearity model ramp step sine glitch logic flow array
 RUNS := build/characterise
 PLOTS := build/plots
 # cores for each signoff sim, signoff's own choice when empty

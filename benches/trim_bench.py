@@ -19,6 +19,11 @@ TESTER_VDD = 1.2
 # each operating point then goes through gmin stepping anyway. Skipping the
 # first attempt takes about a tenth off the iterations.
 OPTIONS = "reltol=1e-4 noopiter"
+# The first point of a DC sweep starts with a plain Newton attempt whatever
+# noopiter says, and the ladder's floating nodes then make the matrix singular,
+# which stalled gmin stepping on one mismatch sample. A shunt of 1 Tohm on every
+# node clears it and moves no reading by more than a few pA.
+SWEEP_OPTIONS = OPTIONS + " gshunt=1e-12"
 
 # Tester's pin interface. Each output pad has a force and a sense contact, and
 # the meter's low side senses the VSSA pad, so no reading carries the drop of
@@ -76,45 +81,96 @@ class BenchTester:
                       "RSENSE%s %s %s_sense %g" % (pad.upper(), pad, pad, SENSE_CONTACT_OHM)]
         return lines + ["RSENSEVSSA vssa vssa_sense %g" % SENSE_CONTACT_OHM]
 
-    def run(self, steps, header_text=None):
-        """Operating points for trim.Reading steps; returns the sensed voltage and the delivered current of each."""
-        self.runs += 1
-        name = "reading%d" % self.runs
-        header_text = header_text or self.header_text
-        (self.folder / (name + ".header.spice")).write_text(header_text)
+    def body(self, name, steps, header_text):
+        """The deck up to its control block, every source that a reading sets a function of VSTEP.
+
+        Step number n is the operating point at VSTEP = n, so one DC sweep of
+        VSTEP takes every reading.
+        """
         vdd = static_path.header_value(header_text, "vdd")
         vddd = static_path.header_value(header_text, "vddd")
-        senses = ["v(outp_sense)", "v(outn_sense)", "v(vssa_sense)"]
 
-        deck = ["* Yerix trim reading"] + static_path.includes(name + ".header.spice", self.netlist) + self.top
-        deck += static_path.fixture(self.ports, steps[0].trim_code)
-        deck += ["VDATA data_s 0 0"] + ["R%s data_s %s 50" % (port, port.lower()) for port in static_path.data_ports(self.ports)]
-        deck += self.pins() + [".option %s" % OPTIONS, ".control"]
-        for number, step in enumerate(steps):
-            if step.dac_code not in (0, trim.FULL_SCALE_CODE) or step.pad not in ("OUTP", "OUTN"):
-                raise BenchError("the bench reads DAC codes 0 and %d on OUTP or OUTN, not %s" % (trim.FULL_SCALE_CODE, step))
-            deck += ["alter vt%d dc = %g" % (bit, vdd if step.trim_code >> bit & 1 else 0) for bit in range(5)]
-            deck += ["alter vdata dc = %g" % (vddd if step.dac_code else 0)]
-            deck += ["alter iforce%s dc = %gm" % (pad.lower(), step.force_ma if pad == step.pad else 0) for pad in ("OUTP", "OUTN")]
-            deck += ["op", "echo reading %d" % number] + ["print %s" % sense for sense in senses]
-            deck += ["print %s" % probe for probe in self.probes]
-        deck += [".endc", ".end"]
+        def sweep(values):
+            values = list(values) + [values[-1]]
+            return "pwl(v(step), %s)" % ", ".join("%d, %g" % point for point in enumerate(values))
+
+        # trim store, data inputs and forced currents
+        sources = {"VT%d" % bit: "BT%d trim%d_s 0 V = %s" % (bit, bit, sweep([vdd if step.trim_code >> bit & 1 else 0 for step in steps]))
+                   for bit in range(5)}
+        fixture = [sources.get(line.split()[0], line) if line.strip() else line
+                   for line in static_path.fixture(self.ports, steps[0].trim_code)]
+        if len([line for line in fixture if line.startswith("BT")]) != 5:
+            raise BenchError("the fixture has no trim-store sources VT0 to VT4")
+        deck = ["* Yerix trim reading"] + static_path.includes(name + ".header.spice", self.netlist) + self.top + fixture
+        deck += ["BDATA data_s 0 V = %s" % sweep([vddd if step.dac_code else 0 for step in steps])]
+        deck += ["R%s data_s %s 50" % (port, port.lower()) for port in static_path.data_ports(self.ports)]
+        deck += self.pins()
+        deck += ["BIFORCE%s 0 %s_force I = %s" % (pad, pad.lower(), sweep([step.force_ma * 1e-3 if pad == step.pad else 0 for step in steps]))
+                 for pad in ("OUTP", "OUTN")]
+        return deck + ["VSTEP step 0 0"]
+
+    def simulate(self, name, deck):
         (self.folder / (name + ".sp")).write_text("\n".join(deck) + "\n")
-        print("trim: %s, %d operating points" % (name, len(steps)), file=sys.stderr)
-
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.folder / (name + ".log")).write_text(log)
         if result.returncode != 0 or ERRORS.search(log):
             raise BenchError("ngspice failed on %s, see %s.log" % (name, name))
+        return log
 
-        # split the log at each reading's marker
-        parts = re.split(r"(?m)^reading (\d+)\s*$", log)
-        if len(parts) != 2 * len(steps) + 1 or [int(number) for number in parts[1::2]] != list(range(len(steps))):
-            raise BenchError("%s.log holds %d readings, expected %d" % (name, len(parts) // 2, len(steps)))
+    def run(self, steps, header_text=None):
+        """Operating points for trim.Reading steps; returns the sensed voltage and the delivered current of each.
+
+        The first step is an operating point of its own. The others are the
+        points of a DC sweep that starts there, with every node set to that
+        operating point, so each point starts from the one before. Separate
+        operating points each go through about 1,000 Newton iterations of gmin
+        stepping; the sweep takes a few tens a point.
+        """
+        self.runs += 1
+        name = "reading%d" % self.runs
+        header_text = header_text or self.header_text
+        (self.folder / (name + ".header.spice")).write_text(header_text)
+        for step in steps:
+            if step.dac_code not in (0, trim.FULL_SCALE_CODE) or step.pad not in ("OUTP", "OUTN"):
+                raise BenchError("the bench reads DAC codes 0 and %d on OUTP or OUTN, not %s" % (trim.FULL_SCALE_CODE, step))
+        body = self.body(name, steps, header_text)
+        vectors = ["outp_sense", "outn_sense", "vssa_sense"] + ["probe%d" % index for index in range(len(self.probes))]
+        saved = ["v(%s)" % sense for sense in vectors[:3]] + self.probes
+        print("trim: %s, %d operating points" % (name, len(steps)), file=sys.stderr)
+
+        # first step, and every node voltage for the sweep
+        deck = body + [".option %s" % OPTIONS, ".control", "op", "echo reading 0"]
+        deck += ["print %s" % vector for vector in saved] + ["print all > %s.nodes" % name, ".endc", ".end"]
+        logs = [(self.simulate(name, deck), saved)]
+        if len(steps) > 1:
+            nodes = []
+            for line in (self.folder / (name + ".nodes")).read_text().splitlines():
+                node, equals, value = line.partition("=")
+                if equals and "#" not in node:
+                    nodes.append("v(%s)=%s" % (node.strip(), value.split()[0]))
+            if not nodes:
+                raise BenchError("%s.nodes holds no node voltage" % name)
+
+            # sweep from the first step, printing each later point under its own marker
+            deck = body + [".nodeset " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8)]
+            deck += [".option %s" % SWEEP_OPTIONS, ".control", "save " + " ".join(saved), "dc vstep 0 %d 1" % (len(steps) - 1)]
+            deck += ["let %s = %s" % pair for pair in zip(vectors, saved)]
+            for number in range(1, len(steps)):
+                deck += ["echo reading %d" % number] + ["print %s[%d]" % (vector, number) for vector in vectors]
+            logs.append((self.simulate(name + "_sweep", deck + [".endc", ".end"]), None))
+
+        # split each log at the readings' markers
+        texts = {}
+        for log, names in logs:
+            parts = re.split(r"(?m)^reading (\d+)\s*$", log)
+            texts.update((int(number), (text, names)) for number, text in zip(parts[1::2], parts[2::2]))
+        if sorted(texts) != list(range(len(steps))):
+            raise BenchError("%s holds readings %s, expected 0 to %d" % (name, sorted(texts), len(steps) - 1))
         results = []
-        for step, text in zip(steps, parts[2::2]):
-            values = measure.read_printed(text, senses + self.probes)
+        for number, step in enumerate(steps):
+            text, names = texts[number]
+            values = measure.read_printed(text, names or ["%s[%d]" % (vector, number) for vector in vectors])
             outp, outn, vssa = values[:3]
             volts = (outp if step.pad == "OUTP" else outn) - vssa
             current = measure.branch_current(values[3:]) * 1e3 if step.dac_code else None
@@ -190,6 +246,50 @@ def hold_run(folder, header_text, netlist, tester):
           file=sys.stderr)
 
 
+def tester_plan(force_ma):
+    """The procedure's planned readings, then the full scale at every other trim code.
+
+    The sweep reaches each further code in a few Newton iterations, so the
+    confirmation at the chosen code needs no run of its own, and the code
+    nearest the target is known for every part.
+    """
+    plan = list(trim.planned_readings(force_ma))
+    done = {step.trim_code for step in plan if step == trim.full_scale_reading(step.trim_code)}
+    last = plan[-1].trim_code
+    rest = [code for code in trim.CODES if code > last] + [code for code in reversed(trim.CODES) if code < last]
+    return plan + [trim.full_scale_reading(code) for code in rest if code not in done]
+
+
+def nearest_code(tester):
+    """The trim code whose delivered current is nearest the target, and that current."""
+    missing = [code for code in trim.CODES if code not in tester.delivered]
+    if missing:
+        sys.exit("trim: no delivered current at trim codes %s" % missing)
+    code = min(trim.CODES, key=lambda code: abs(tester.delivered[code] - trim.TARGET_MA))
+    return code, tester.delivered[code]
+
+
+def refused(tester):
+    """Figures of a part that the procedure refuses: whether a code would have shipped it in limit.
+
+    A refused part prints no fs_trim_ma, so every row on the trimmed current
+    fails for it. refused_good is 1 where the code nearest the target delivers
+    inside the limit less the guard band, which a correct procedure ships.
+    """
+    code, current = nearest_code(tester)
+    window = trim.LIMIT - TESTER_ACCURACY
+    good = abs(current / trim.TARGET_MA - 1) <= window
+    print("trim: code %d is nearest %.2f mA and delivers %.4f mA, %s %.2f mA +- %.2f%%"
+          % (code, trim.TARGET_MA, current, "inside" if good else "outside", trim.TARGET_MA, window * 100),
+          file=sys.stderr)
+    print("refused = 1")
+    print("refused_good = %d" % good)
+    print("nearest_code = %d" % code)
+    print("nearest_fs_ma = %.5f" % current)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("trim: %d reading runs, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime), file=sys.stderr)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -198,7 +298,7 @@ def main():
     # trim as the tester does, at 27 C and 1.2 V, each load read between two forced currents
     tester_header = header_at(header_text, TESTER_TEMP, TESTER_VDD)
     force_ma = trim.forced_currents()
-    tester = BenchTester(folder, tester_header, netlist, trim.planned_readings(force_ma))
+    tester = BenchTester(folder, tester_header, netlist, tester_plan(force_ma))
     at_tester = (static_path.header_temp(header_text) == TESTER_TEMP
                  and static_path.header_value(header_text, "vdd") == TESTER_VDD)
     if not at_tester:
@@ -206,9 +306,15 @@ def main():
         return
     try:
         result = trim.trim_at_pins(tester, TESTER_ACCURACY, force_ma=force_ma)
-    except (BenchError, trim.TrimError) as error:
+    except trim.TrimError as error:
+        print("trim: the procedure refuses the part: %s" % error, file=sys.stderr)
+        refused(tester)
+        return
+    except BenchError as error:
         sys.exit("trim: %s" % error)
     delivered = tester.delivered[result.code]
+    print("refused = 0")
+    print("refused_good = 0")
     print("trim: loads read as the slope between %g and %g mA forced" % force_ma, file=sys.stderr)
     print("trim: code %d chosen, loads %.3f and %.3f ohm, %.4f mA predicted, %.4f mA at the pins, %.4f mA delivered"
           % (result.code, result.loads.outp_ohm, result.loads.outn_ohm, result.predicted_ma, result.confirmed_ma,
@@ -227,6 +333,7 @@ def main():
         except BenchError as error:
             sys.exit("trim: %s" % error)
     print("trim_code = %d" % result.code)
+    print("nearest_code = %d" % nearest_code(tester)[0])
     print("fs_trim_ma = %.5f" % delivered)
     print("tester_fs_ma = %.5f" % result.confirmed_ma)
     print("fs_hold_ma = %.5f" % held)
@@ -247,7 +354,7 @@ def main():
     print("one_point_code = %d" % code)
     print("one_point_fs16_ma = %.5f" % fs16_ma)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("trim: %d ngspice runs and the one-point run, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime),
+    print("trim: %d reading runs and the one-point run, %.1f CPU s" % (tester.runs, usage.ru_utime + usage.ru_stime),
           file=sys.stderr)
     if python_code != code:
         sys.exit("trim: the one-point control lines pick code %d and yerix.trim.one_point_code %d from %.5f mA"
