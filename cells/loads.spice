@@ -2,8 +2,8 @@
 .subckt loads OUTP OUTN VDDA VSSA
 
 * on-chip loads
-XRP OUTP RETURN VSSA rppd w=6u l=2.04u b=0 ; 99.9 ohm at tt, 6 um wide for 2 mA
-XRN OUTN RETURN VSSA rppd w=6u l=2.04u b=0 ; matched to XRP
+XRP OUTP RETURN VSSA rppd w=30u l=11.26u b=0 ; 99.9 ohm at tt, 338 um2 so the pair differs by 0.12% rms
+XRN OUTN RETURN VSSA rppd w=30u l=11.26u b=0 ; matched to XRP
 
 * shared return to the VSSA pad
 * The whole full-scale current flows here, whichever load carries it. It is a

@@ -486,6 +486,10 @@ Design failures
   Cause: The machine's load, not the work. Each linearity run took the same 23,226 Newton iterations and 6,729 time points as alone, but 155 to 188 s of analysis time in the run against 123 to 128 s alone (linearity, tt, samples 1 and 2, one ``signoff sim`` run). ``signoff run`` had eight simulations at once on the 8-core machine.
   Fix: ``make test`` runs the sign-off with at most four at once (``SIGNOFF_JOBS``). The CI run of commit acd91c1 then took 186.3 CPU minutes and 3,907 s of wall time, against 2,678 s.
 
+**loads.** The trim procedure refused 4 of the 10 mismatch samples at tt (6, 8, 9 and 10) for loads 0.51 to 0.88% apart, although the code nearest 2.04 mA delivered 2.0304 to 2.0521 mA on each (trim, tt, 27 C and 1.2 V, samples 1 to 10, one ``signoff sim`` run on commit 4c0a811).
+  Cause: The loads were rppd of 6 by 2.04 um, 12 um2 each. The kit's sheet, width and length mismatch gave each 0.45% and the pair 0.640% rms (load_pair, tt, 200 samples), and the 0.5% pair tolerance lay inside that spread. The trim bench had run the procedure only on the corners with no mismatch, where the two loads are equal.
+  Fix: The loads are 30 by 11.26 um, 338 um2 each, with the same 99.9 ohm at tt. The pair differs by 0.120% rms (load_pair, tt, 200 samples), so the 0.5% tolerance lies 4.2 sigma out, and the procedure accepts all 10 samples, which ship 2.0303 to 2.0524 mA (trim, tt, samples 1 to 10). Each load adds about 16 fF at its pad to the 200 fF of the pad estimate. The rows ``trim_refuses_good``, ``fs_trimmed_mismatch`` and ``load_pair_spread`` keep it.
+
 Full-scale step overshoot
 -------------------------
 

@@ -10,7 +10,8 @@ from a review of the revised plan, R26 to R29 from a review of the corners,
 the drawn array and the model, and R32 to R35 from a review of the plan as
 revised after them. R37 to R44 come from a review of the signed-off macro
 and the plan of the 10-bit version. R31, R36 and R43 are taken up in part,
-and stand in the pending list with R37 and R44. R30 is taken up.
+and stand in the pending list with R37 and R44. R30 is taken up. R45 comes
+from the trim procedure run on mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +158,8 @@ and stand in the pending list with R37 and R44. R30 is taken up.
    * - R23
      - A contact resistance in the force path or a part of the forced current lost ships a part 5% high or 15% low, and a guard band above 0.69% rejects good parts.
      - high
-     - Separate force and sense contacts, both loads read, a 0.5% pair check and a tester accuracy of 0.69% or better.
-     - ``tests/test_trim.py`` (5 ohm force contacts, 15% of the forced current lost at either pad, load pair in both orders, meter within and beyond its stated accuracy, stated accuracy above 0.69%), ``trim`` bench with 3 ohm force and sense contacts
+     - Separate force and sense contacts, both loads read, a 0.5% pair check on loads 0.12% rms apart and a tester accuracy of 0.69% or better.
+     - ``tests/test_trim.py`` (5 ohm force contacts, 15% and 1% of the forced current lost at either pad, load pair in both orders and at its own spread, meter within and beyond its stated accuracy, stated accuracy above 0.69%), ``trim`` bench with 3 ohm force and sense contacts at every corner and on 10 mismatch samples at tt
      - yes
    * - R24
      - A model fault aimed at ``model_agreement`` cannot fail it, because the model takes its parameters from the same patched netlist.
@@ -286,3 +287,9 @@ and stand in the pending list with R37 and R44. R30 is taken up.
      - A pending row ``yerix10`` until its configuration is met.
      - ``signoff/pending``
      - yes: row ``yerix10``
+   * - R45
+     - The pair check refused 4 of 10 mismatch samples at tt whose nearest code was in limit, because the loads differed by 0.64% rms.
+     - high
+     - Loads of 30 by 11.26 um, 0.12% rms apart.
+     - rows ``trim_refuses_good``, ``fs_trimmed_mismatch``, ``load_pair_spread``
+     - yes

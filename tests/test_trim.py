@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from yerix.trim import (CODES, CONFIRM_TOLERANCE, FULL_SCALE_CODE, LAW_ZERO, LIMIT, MAX_ACCURACY, MEASURE_CODES,
-                        NOMINAL_CODE, PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, YERIX, ZERO_RISE, ZERO_SPREAD, Design,
+                        NOMINAL_CODE, PAIR_SPREAD, PAIR_TOLERANCE, RESIDUAL_STEPS, TARGET_MA, YERIX, ZERO_RISE, ZERO_SPREAD, Design,
                         Reading, TrimError, TrimLine, fit_line, forced_currents, guard_band, ladder_fs, law_line,
                         load_window, main, measure_loads, one_point_code, pick_code, planned_readings, slope_window, trim,
                         trim_at_pins, zero_window)
@@ -394,6 +394,73 @@ def test_load_pair_in_both_orders(outp, outn):
             trim_at_pins(Part(260.0), ACCURACY)
     else:
         assert trim_at_pins(Part(260.0), ACCURACY).loads.mismatch == pytest.approx(0.004 / 1.002, rel=1e-9)
+
+
+class PairPart(LadderPart):
+    """A part whose OUTP and OUTN loads differ by their own mismatch."""
+
+    def __init__(self, sheet, outp=1.0, outn=1.0, **kwargs):
+        super().__init__(sheet, **kwargs)
+        self.nominal_kohm = self.load_kohm
+        self.factors = {"OUTP": outp, "OUTN": outn}
+
+    def read(self, reading):
+        self.load_kohm = self.nominal_kohm * self.factors[reading.pad]
+        return super().read(reading)
+
+
+def pair_refusals(spread, parts=2000, seed=5):
+    # Share of good parts over the sheet range that the pair check refuses
+    random = np.random.default_rng(seed)
+    refused = 0
+    for sheet, outp, outn in zip(random.uniform(235.0, 285.0, parts),
+                                 1 + spread / np.sqrt(2) * random.standard_normal(parts),
+                                 1 + spread / np.sqrt(2) * random.standard_normal(parts)):
+        try:
+            trim_at_pins(PairPart(sheet, outp, outn), ACCURACY)
+        except TrimError as error:
+            assert "apart" in str(error)
+            refused += 1
+    return refused / parts
+
+
+@pytest.mark.parametrize("spread, low, high", [(PAIR_SPREAD, 0.0, 0.001), (0.0064, 0.35, 0.6)])
+def test_pair_check_against_the_load_spread(spread, low, high):
+    # The loads' own spread refuses almost no part; a spread of 0.64% (rppd 6 by 2.04 um) refuses about half
+    share = pair_refusals(spread)
+    print(f"loads {spread:.2%} rms apart: {share:.1%} of good parts refused")
+    assert low <= share <= high
+
+
+@pytest.mark.parametrize("pad", ["OUTP", "OUTN"])
+@pytest.mark.parametrize("edge", [-4, 4])
+def test_one_percent_lost_is_refused_at_the_edge_of_the_spread(pad, edge):
+    # Loads four sigma apart either way, and 1% of the forced current lost at one pad
+    factors = {"outp": 1 + edge * PAIR_SPREAD / 2, "outn": 1 - edge * PAIR_SPREAD / 2}
+    part = PairPart(260.0, contacts={pad: Contact(lost=0.01)}, **factors)
+    with pytest.raises(TrimError, match=r"loads read .* apart, more than 0.5%"):
+        trim_at_pins(part, ACCURACY)
+
+
+@pytest.mark.parametrize("sheet", [235.0, 260.0, 285.0])
+def test_small_loss_at_outp_ships_low_by_the_loss(sheet):
+    # 0.4% lost at OUTP passes the pair check, reads the OUTP load 0.4% low and ships 0.4% below the reading
+    part = PairPart(sheet, contacts={"OUTP": Contact(lost=0.004)})
+    result = trim_at_pins(part, ACCURACY)
+    delivered = part.delivered(result.code)
+    error = delivered / TARGET_MA - 1
+    print(f"{sheet} ohm/sq, 0.4% lost at OUTP: code {result.code}, reads {result.confirmed_ma / TARGET_MA - 1:+.2%}, "
+          f"ships {error:+.2%}")
+    assert result.loads.mismatch == pytest.approx(0.004, rel=0.01)
+    assert delivered / result.confirmed_ma == pytest.approx(0.996, rel=1e-9)
+    assert abs(error) <= LIMIT
+
+
+def test_loss_at_outn_ships_the_nearest_code():
+    # OUTN's load serves only the check, so a loss there that passes it changes nothing shipped
+    sheet = 270.0
+    result = trim_at_pins(PairPart(sheet, contacts={"OUTN": Contact(lost=0.004)}), ACCURACY)
+    assert result.code == brute_force_code(sheet)
 
 
 @pytest.mark.parametrize("pad, factor", [("OUTP", 0.8), ("OUTN", 0.8), ("OUTP", 1.3), ("OUTN", 1.3)])

@@ -23,6 +23,11 @@ SHEET_RANGE = (235.0, 285.0)
 # Loads, each read as the slope between two forced currents
 LOAD_NOMINAL_OHM = 100.0
 LOAD_MARGIN = 0.05
+
+# The two rppd loads differ by PAIR_SPREAD rms from their own mismatch, so the
+# pair tolerance lies 4.2 sigma out and refuses about 3 good parts in 100,000.
+# A loss of forced current at one pad shows as the same share of difference.
+PAIR_SPREAD = 0.0012
 PAIR_TOLERANCE = 0.005
 
 # Largest stated tester accuracy. The guard band takes it off the limit, and

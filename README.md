@@ -258,7 +258,7 @@ The tester takes these readings. The forced currents are the target full scale r
 | 3 | 5, 18, 25 | 255 | none | OUTP | full scale at each code, over the OUTP load |
 | 4 | chosen | 255 | none | OUTP | confirmation, over the OUTP load |
 
-In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The two loads return to the VSSA pad through a shared Metal4 strap (0.5 ohm estimated, in the schematic of `loads`), and the whole full-scale current flows in it during every reading. A load is therefore read as the slope of the pad voltage between the two forced currents, which gives the load plus the shared return and leaves out the drop of the DAC current. The full-scale reading at code 255 is the full scale times the same sum, so the shared return cancels. A load read from one forced current equal to the full scale would read 101 ohm with 0.5 ohm shared and ship Yerix about 0.5% high, and a part with 25 ohm loads and 8.184 mA about 2% high. The pair check cannot see this offset, because both loads carry it. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%, because the rppd range alone allows plus or minus 10% and a contact that loses 15% of the forced current at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low.
+In each load reading the DAC's own current flows on the other side, so the pad carries the forced current alone. The two loads return to the VSSA pad through a shared Metal4 strap (0.5 ohm estimated, in the schematic of `loads`), and the whole full-scale current flows in it during every reading. A load is therefore read as the slope of the pad voltage between the two forced currents, which gives the load plus the shared return and leaves out the drop of the DAC current. The full-scale reading at code 255 is the full scale times the same sum, so the shared return cancels. A load read from one forced current equal to the full scale would read 101 ohm with 0.5 ohm shared and ship Yerix about 0.5% high, and a part with 25 ohm loads and 8.184 mA about 2% high. The pair check cannot see this offset, because both loads carry it. The loads are rppd like the ladder, so dividing by the measured load takes the sheet resistance out of the full-scale reading. Every full-scale reading is divided by the OUTP load, the load of its own side, and the OUTN load serves only to check it. The two loads must agree within 0.5%. A contact that loses part of the forced current reads its pad's load low by the share lost, and the rppd range alone allows plus or minus 10%, so a contact that loses 15% at 286 ohm/sq reads 93.5 ohm, inside that range, and would ship the part 15% low. The loads' own mismatch makes them differ by 0.120% rms (rppd of 30 by 11.26 um each, load_pair bench, tt, 200 samples), which puts the tolerance 4.2 sigma out and refuses about 3 good parts in 100,000. The check refuses a loss of 1% at either pad on every part whose loads lie within four sigma of each other, and a loss of 0.5% on about half of the parts. A smaller loss at OUTP passes and ships the part low by the share lost, on top of its trim error: 0.4% lost at 285 ohm/sq reads -0.65% and ships -1.05% (`tests/test_trim.py`). A loss at OUTN that passes changes nothing shipped, because the OUTN load only serves the check.
 
 The law of the ladder makes 1/FS a straight line in the code, and that line is fitted through the three readings. Codes 5, 18 and 25 give every TRIM bit its own pattern, so a swapped bit order either breaks the rise of the readings with the code or leaves a residual of at least 1.1 steps. The chosen code is the one whose predicted full scale is nearest 2.04 mA, and where the target lies past either end of the range the end code (0 or 31) is chosen and judged like any other.
 
@@ -270,7 +270,7 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 | a reading, the forced current or the target missing, not a number, not finite or not positive | meter or handler fault |
 | a load outside 85.9 to 115.1 ohm (the rppd range and 5%, scaled with the nominal load) | open or lossy force contact |
 | forced currents not positive, or the second not above the first | tester set-up fault |
-| loads more than 0.5% apart | part of the forced current lost at one pad |
+| loads more than 0.5% apart (their own mismatch gives 0.120% rms) | part of the forced current lost at one pad, 1% or more on every part |
 | identical readings | meter stuck |
 | readings that do not rise with the code | TRIM not reaching the part, garbled readings |
 | 1/FS slope not negative, or outside its window | readings in the wrong unit, a swapped bit order |
@@ -283,35 +283,37 @@ You must state the tester's accuracy of a full-scale reading (`accuracy`, as a f
 
 ### Worked example
 
-These are the voltages of the trim bench at tt, 27 C and 1.2 V, whose loads carry 0.5 ohm of shared return (trim, tt, no mismatch, one `signoff sim` run). The loads read 101.287 mV at 1 mA and 201.678 mV at 2 mA on both pads, which is 100.39 ohm each. With the three full-scale readings alone, the command picks the code and asks for its confirmation:
+These are the voltages of the trim bench at tt, 27 C and 1.2 V, whose loads carry 0.5 ohm of shared return (trim, tt, no mismatch, one `signoff sim` run). The loads read 101.277 mV at 1 mA and 201.657 mV at 2 mA on OUTP and 201.658 mV at 2 mA on OUTN, which is 100.38 ohm each. With the three full-scale readings alone, the command picks the code and asks for its confirmation:
 
 ```
-$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.201678 \
-      5=0.180074 18=0.211100 25=0.232715
+$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101277 0.201657 --outn-load 0.101277 0.201658 \
+      5=0.180059 18=0.211081 25=0.232693
 trim: OUTP voltage at trim code 16: no reading
 ```
 
 You then read OUTP at code 16 and run it again with that reading added:
 
 ```
-$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.201678 \
-      5=0.180074 18=0.211100 25=0.232715 16=0.205661
-code 16, predicted 2.0486 mA, read 2.0486 mA, loads 100.39 and 100.39 ohm, residual 0.003 steps, zero at code 93.42
+$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101277 0.201657 --outn-load 0.101277 0.201658 \
+      5=0.180059 18=0.211081 25=0.232693 16=0.205643
+code 16, predicted 2.0486 mA, read 2.0486 mA, loads 100.38 and 100.38 ohm, residual 0.003 steps, zero at code 93.42
 ```
 
 The command ends with status 0 when it has chosen and confirmed a code. Otherwise it prints the reason on standard error and ends with status 1, as here, where the OUTN load reads 2 mV high at the second forced current:
 
 ```
-$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101287 0.201678 --outn-load 0.101287 0.203678 \
-      5=0.180074 18=0.211100 25=0.232715 16=0.205661
-trim: loads read 100.39 ohm on OUTP and 102.39 ohm on OUTN, 1.97% apart, more than 0.5%, part of the forced current lost
+$ python3 -m yerix.trim --accuracy 0.005 --outp-load 0.101277 0.201657 --outn-load 0.101277 0.203658 \
+      5=0.180059 18=0.211081 25=0.232693 16=0.205643
+trim: loads read 100.38 ohm on OUTP and 102.38 ohm on OUTN, 1.97% apart, more than 0.5%, part of the forced current lost
 ```
 
 For a part of another full scale, give `--target` (mA) and `--load` (nominal load in ohm). The forced currents follow the target unless you set them with `--force`. `python3 -m yerix.trim --help` lists every option.
 
 ### Trim bench
 
-The trim bench runs this procedure through ngspice at 27 C and 1.2 V, every reading an operating point of the static signal path at its own trim and DAC code, with a stated accuracy of 0.5%. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there). The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`) and both loads (`load_outp_ohm`, `load_outn_ohm`) are printed beside it. At every corner the tester's reading matches the delivered current to 0.01 uA (trim, every corner, `signoff sim`, 20 runs of 32 to 46 CPU s, 805 CPU s in all). The previous procedure read against the bench ground, 0.44% low at tt and 0.37% low at ss_cold, where it picked code 23 and shipped 2.0589 mA against 2.0301 mA at code 22 now (trim, ss_cold, 27 C and 1.2 V). With the 0.5 ohm of shared return in the loads the procedure reads both loads at 100.391 ohm, the 99.89 ohm rppd and the return, picks code 16 and reads 2.0486 mA, the delivered current, as it did without the return (trim, tt, 27 C and 1.2 V).
+The trim bench runs this procedure through ngspice at 27 C and 1.2 V with a stated accuracy of 0.5%, every reading an operating point of the static signal path at its own trim and DAC code. The first reading is an operating point of its own. The others are the points of one DC sweep that starts there with every node set to its solution, and the sweep also reads the full scale at every other trim code, so the confirmation needs no run of its own and the code nearest 2.04 mA is known for every part. Its force and sense contacts are 3 ohm resistors in the deck, and the voltmeter's low side senses the die's VSSA node through a third. It then takes the operating point at each supply and temperature of the row with the code held, because TRIM is static and the part settles there after any power-up (the start-up bench covers the way there).
+
+The bench runs the procedure at every corner with no mismatch and on the ten mismatch samples of the linearity run at tt. The rows take the current that the part delivers, the summed drain current of the OUTP switches at code 255 (`fs_trim_ma`, `fs_hold_ma`), and the tester's reading (`tester_fs_ma`), both loads (`load_outp_ohm`, `load_outn_ohm`) and the nearest code (`nearest_code`) are printed beside it. A part that the procedure refuses prints `refused = 1` and no `fs_trim_ma`, and `refused_good = 1` where its nearest code delivers within the limit less the guard band (row `trim_refuses_good`). The tester's reading matches the delivered current within 0.1 uA, and every mismatch sample ships its nearest code (trim, tt, samples 1 to 10, and every corner, `signoff sim`).
 
 ## Documents
 
