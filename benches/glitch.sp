@@ -1,6 +1,9 @@
 Yerix major-carry glitch
 .include $ROOT/benches/common.inc
-.option reltol=1e-3 method=gear itl4=100 klu
+* Step gmin in smaller steps. At the default factor of 10 the shipped trim's
+* operating point at tt failed through source stepping and the transient
+* operating point.
+.option reltol=1e-3 method=gear itl4=100 klu gminfactor=3
 
 * reset, then codes 127 and 128 alternating, two clocks each
 .param start={4*period-period/2}

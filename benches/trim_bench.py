@@ -19,10 +19,11 @@ TESTER_VDD = 1.2
 # each operating point then goes through gmin stepping anyway. Skipping the
 # first attempt takes about a tenth off the iterations.
 OPTIONS = "reltol=1e-4 noopiter"
-# The first point of a DC sweep starts with a plain Newton attempt whatever
-# noopiter says, and the ladder's floating nodes then make the matrix singular,
-# which stalled gmin stepping on one mismatch sample. A shunt of 1 Tohm on every
-# node clears it and moves no reading by more than a few pA.
+# A point of a DC sweep that does not converge from the point before gets a
+# plain Newton attempt and then gmin stepping, whatever noopiter says. Without a
+# shunt the ladder's floating nodes made that matrix singular, and gmin stepping
+# stalled at the first point of a sweep (tt, sample 8). A shunt of 1 Tohm on
+# every node moves no reading by more than a few pA.
 SWEEP_OPTIONS = OPTIONS + " gshunt=1e-12"
 
 # Tester's pin interface. Each output pad has a force and a sense contact, and
@@ -125,7 +126,8 @@ class BenchTester:
         points of a DC sweep that starts there, with every node set to that
         operating point, so each point starts from the one before. Separate
         operating points each go through about 1,000 Newton iterations of gmin
-        stepping; the sweep takes a few tens a point.
+        stepping. The sweep takes a few a point, and about 900 where the DAC
+        code changes, because every switch changes side there at once.
         """
         self.runs += 1
         name = "reading%d" % self.runs

@@ -490,6 +490,10 @@ Design failures
   Cause: The loads were rppd of 6 by 2.04 um, 12 um2 each. The kit's sheet, width and length mismatch gave each 0.45% and the pair 0.640% rms (load_pair, tt, 200 samples), and the 0.5% pair tolerance lay inside that spread. The trim bench had run the procedure only on the corners with no mismatch, where the two loads are equal.
   Fix: The loads are 30 by 11.26 um, 338 um2 each, with the same 99.9 ohm at tt. The pair differs by 0.120% rms (load_pair, tt, 200 samples), so the 0.5% tolerance lies 4.2 sigma out, and the procedure accepts all 10 samples, which ship 2.0303 to 2.0524 mA (trim, tt, samples 1 to 10). Each load adds about 16 fF at its pad to the 200 fF of the pad estimate. The rows ``trim_refuses_good``, ``fs_trimmed_mismatch`` and ``load_pair_spread`` keep it.
 
+**benches.** With the 30 um loads the glitch bench at tt stopped before its transient: the shipped trim's operating point at 27 C, 1.2 V and code 16 failed dynamic and true gmin stepping, source stepping and the transient operating point (clean-clone CI run of commit 4d96711). The other macro benches at tt, with the same control lines and other stimulus levels at time zero, converged.
+  Cause: Not found. Gmin stepping in this circuit starts from the latches' and the logic's state at time zero, and a small change of the output nodes moved the glitch deck's start onto a path that does not converge. A shunt of 1 Tohm on every node did not help.
+  Fix: The glitch deck steps gmin by a factor of 3 in place of 10. It then converged at every corner and read 0.186 pV s at tt, 0.308 at ss_cold, 0.302 at ss_hot and 0.160 at ff_cold (glitch, one ``signoff sim`` run a corner).
+
 Full-scale step overshoot
 -------------------------
 
