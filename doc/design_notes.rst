@@ -128,6 +128,19 @@ figures read lower: VDDD droop 189 mV against 204 mV and VBP excursion 169 mV
 against 185 mV (step, tt). The step and headroom decks raise xtrtol to 30, as
 the design failures below record, and the ramp, start-up and sine keep 7.
 
+The trim bench reads one part in two ngspice runs. The first reading is an
+operating point, which goes through about 1,000 Newton iterations of gmin
+stepping. Its node voltages become the ``.nodeset`` of a DC sweep over the
+other readings and the full scale at every trim code, each point a function
+of the swept source, so each point starts from the one before. The sweep
+takes a few iterations a point and about 900 where the DAC code changes
+side, against about 1,000 for each separate operating point. A tester run at
+tt takes about 45 CPU s against 95 s for eight operating points, with
+readings within 0.03 uA of theirs (trim, tt, sample 3). A DC sweep without
+the node set stalled in gmin stepping at its first point on two runs (tt,
+and tt sample 8), because each sweep point starts with a plain Newton
+attempt whatever ``noopiter`` says.
+
 Open observations
 -----------------
 

@@ -15,39 +15,42 @@ Yerix is an 8-bit, 200 MS/s current-steering transmit DAC for the I and Q baseba
 
 ## Results
 
-The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit acd91c1 (named CI run below) and is the worst over the corners and samples of the row. Its spec check passed every row of `signoff/csarray.toml` (SIGNOFF PASS) and every row of `signoff/yerix.toml` but master_setup, which stands in `signoff/pending` (SIGNOFF OPEN).
+The source and cascode array is drawn (`layout/csarray.tcl`) and passes DRC and LVS, and every bench of `signoff/yerix.toml` simulates its extracted netlist (capacitance only). All other blocks, the decoupling included, are schematic with estimated wire loads. Every supply and ground pin reaches its bench source through the package estimate of `benches/package.inc`. The SFDR rows come from the real-number model (`doc/model.rst`), whose parameters the model bench takes from the transistors at the same corner and sample. Every macro-level bench runs at the trim code that the tester ships for its corner and sample. Each figure comes from the clean-clone run of `.ci/run` on commit 31ede20 (named CI run below) and is the worst over the corners and samples of the row. Its spec check passed every row of `signoff/csarray.toml` (SIGNOFF PASS) and every row of `signoff/yerix.toml` but master_setup, which stands in `signoff/pending` (SIGNOFF OPEN).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0298 to 2.0494 mA | trim, CI run, every corner at 27 C and 1.2 V |
+| fs_trimmed: full scale after trim, delivered current | 2.0094 to 2.0706 mA | 2.0298 to 2.0495 mA | trim, CI run, every corner at 27 C and 1.2 V |
 | fs_held: trim code held over supply and temperature | 1.9584 to 2.1216 mA | 2.0126 to 2.0603 mA | trim, CI run, every corner at -40 and 85 C, 1.08 and 1.32 V |
 | inl: static transfer, 10 mismatch samples | at most 0.75 LSB | 0.133 LSB (sample 5) | linearity, CI run, tt, samples 1 to 10 |
 | dnl: static transfer, 10 mismatch samples | at most 0.5 LSB | 0.105 LSB (sample 2) | as inl |
-| settling: full-scale step with a different code registered | at most 3 ns | 2.015 ns (ss_hot); 1.742 tt, 1.445 ss_cold, 1.614 ff_cold; the minimum logic delay within 1.3 ps of the nominal | step, CI run, both logic delays |
-| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 67.1 dBc (ff_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
+| settling: full-scale step with a different code registered | at most 3 ns | 1.981 ns (ss_hot); 1.734 tt, 1.464 ss_cold, 1.616 ff_cold; the minimum logic delay within 0.6 ps of the nominal | step, CI run, both logic delays |
+| sfdr: 10.0098 MHz full-scale tone, model | at least 50 dBc | 66.9 dBc (ff_cold, sample 8) | model, CI run, every corner, samples 1 to 10 |
 | power: analog blocks and latch drivers | at most 6 mW | 2.99 mW | sine, CI run, tt |
 | function_typical: 256-code ramp | at most 1 LSB | 0.021 LSB | ramp, CI run, tt |
 | function_corners: clocked sine | at most 1 LSB | 0.011 LSB (ss_cold) | sine, CI run |
 | loop_phase_margin, codes 0 and 31 | at least 60 deg | 84.5 deg (ss_hot) | loop, CI run |
 | loop_gain_margin | at least 10 dB | 15.4 dB (ff_cold) | loop, CI run |
 | startup | at most 10 us | 2.84 us (ss_hot) | startup, CI run, every corner |
-| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0120 LSB (sample 6) | linearity, CI run, tt, samples 1 to 10 |
+| model_agreement: model against transistors, 256 codes | at most 0.25 LSB | 0.0119 LSB (sample 6) | linearity, CI run, tt, samples 1 to 10 |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 of 3697 checks | logic, CI run |
 | logic_reset: unknown outputs after reset in Icarus | 0 | 0 of 23 checks | logic, CI run |
 | logic_setup_slack, slow and fast, 5% derate | at least 0 ns | 0.660 ns (slow) | flow, CI run |
 | logic_hold_slack, slow and fast, 5% derate | at least 0 ns | 0.265 ns (fast, minimum output delay) | flow, CI run |
 | logic_routed: route and DRC violations | 0 | 0 (the 15 chip-wide density and fill rules are counted apart) | flow, CI run |
 | array_dnl: drawn array's cell currents | at most 0.5 LSB | 0.092 LSB (sample 1) | array, CI run, tt samples 1 to 10, extracted |
-| headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 54.2 mV (ss_hot, source; cascode 56.0 mV) | headroom, CI run |
-| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 11.5 mV (ss_cold); 8.41 tt, 6.99 ss_hot, 7.29 ff_cold | step, CI run |
+| headroom (project row): least VSD - VDSAT at full scale | at least 50 mV | 54.2 mV (ss_hot, source; cascode 55.9 mV) | headroom, CI run |
+| kick (project row): wrong-way excursion of a full-scale step | at most 200 mV | 11.3 mV (ss_cold); 8.34 tt, 6.93 ss_hot, 7.22 ff_cold | step, CI run |
 | register_setup (project row): D before the rising CLK pin edge at the input register, transistors | at most 4.0 ns | 0.081 ns (ss_cold); 0.050 tt, 0.074 ss_hot, 0.035 ff_cold | setup_hold, CI run |
 | register_hold (project row): D after the rising CLK pin edge | at most 1.0 ns | 0.132 ns (ss_cold); 0.085 tt, 0.125 ss_hot, 0.056 ff_cold | setup_hold, CI run |
 | master_setup (project row): ON and BIN before the falling CLK pin edge at the latch masters | at most 0.5 ns | **0.937 ns (ss_cold), 0.744 ss_hot, missed and pending**; 0.478 tt, 0.313 ff_cold | setup_hold, CI run |
-| sfdr_stretch | at least 56 dBc | 67.1 dBc (ff_cold, sample 8) | model, CI run |
+| sfdr_stretch | at least 56 dBc | 66.9 dBc (ff_cold, sample 8) | model, CI run |
 | glitch (stretch): 127 to 128 differential area | at most 5 pV s | 0.31 pV s (ss_cold) | glitch, CI run, every corner |
 | logic_power (reported): OpenROAD estimate | | 0.156 mW, fast corner only | flow, CI run |
+| trim_refuses_good (project row): mismatch samples refused although their nearest code is in limit | 0 | 0 of 10 | trim, CI run, tt samples 1 to 10 |
+| fs_trimmed_mismatch (project row): full scale that the procedure ships on each mismatch sample | 2.0094 to 2.0706 mA | 2.0303 to 2.0524 mA, every sample at its nearest code | trim, CI run, tt samples 1 to 10 |
+| load_pair_spread (project row): difference of the OUTP and OUTN loads, rms | at most 0.125% | 0.120% | load_pair, CI run, tt samples 1 to 200 |
 
-The step bench of the same run also reads the overshoot of the full-scale step, 0.395 to 0.698 LSB on the rise and 0.403 to 0.706 LSB on the fall with a decay of 0.50 to 0.59 ns (4.56 LSB at ss_hot before the latch driver overlapped its gate edges, see the design notes); the held-output disturbance when the latch masters follow a different next code, 0.105 LSB at ff_cold, 0.069 LSB at tt and 0.034 to 0.037 LSB at the ss corners, against the plan's 0.1 LSB (pending as held_output); the droop of VDDA - VSSA at the array, 18.4 to 38.4 mV, and of VDDD - VSSD at the latches, 8.1 to 20.8 mV; and the recovery of VBC and VBP to 0.1 LSB of full scale after the last step, 0.79 to 1.09 ns. The shipped trim codes of that run are 16 at tt, 22 at ss_cold and ss_hot and 8 at ff_cold, and 7 to 25 over the model's mismatch samples.
+The step bench of the same run also reads the overshoot of the full-scale step, 0.370 to 0.720 LSB on the rise and 0.377 to 0.728 LSB on the fall with a decay of 0.46 to 0.61 ns (4.56 LSB at ss_hot before the latch driver overlapped its gate edges, see the design notes); the held-output disturbance when the latch masters follow a different next code, 0.105 LSB at ff_cold, 0.068 LSB at tt and 0.033 to 0.037 LSB at the ss corners, against the plan's 0.1 LSB (pending as held_output); the droop of VDDA - VSSA at the array, 18.5 to 38.4 mV, and of VDDD - VSSD at the latches, 8.1 to 20.8 mV; and the recovery of VBC and VBP to 0.1 LSB of full scale after the last step, 0.79 to 1.09 ns. The shipped trim codes of that run are 16 at tt, 22 at ss_cold and ss_hot and 8 at ff_cold, and 7 to 25 over the model's mismatch samples.
 
 The model's SFDR figures stand on its agreement with the transistors on the static transfer (model_agreement) and on a tone: `make model-check` runs both on the sine bench's 64 codes at every corner with no mismatch, and its record `doc/model_check.txt` (commit a0519a4) puts the model's third harmonic within 0.6 dB of the transistors' at every corner. The second harmonic, 91.4 to 100.5 dBc below the tone on the transistors, misses by up to 8.4 dB (pending as model_tone, see `doc/model.rst`). The model's bias recovery is now sized on a 15-unit step, because the 240-unit step over-read the disturbance of the tone's small steps and made the model's third harmonic 4 to 13 dB pessimistic.
 
@@ -61,38 +64,41 @@ A start-up with VDDD 3 us late is run once by `signoff sim signoff/yerix.toml st
 
 ## CPU time
 
-The CI run of commit acd91c1 took 3,907 s of wall time on 8 cores, from the package installation to the verdict, and 186.3 CPU minutes (185.0 minutes of user and 1.2 of system time of `.ci/run` and every process it waited for, as its last lines print). That is within the 200 CPU minutes for both macros, and on a 2-core machine the run would take about 95 minutes, within the 120 that CI allows. It is still past the 120 CPU minutes aimed at for Yerix alone, and `signoff/pending` holds that as cpu_budget.
+The CI run of commit 31ede20 took 6,224 s of wall time on 8 cores, from the package installation to the verdict, and 306.1 CPU minutes (304.3 minutes of user and 1.8 of system time of `.ci/run` and every process it waited for, as its last lines print). That is past the 200 CPU minutes for both macros, and `signoff/pending` holds it as cpu_budget. On a 2-core machine of the same speed the run would take about 155 minutes, past the 120 that CI allows.
 
-`make test` runs the sign-off with at most four simulations at once (`SIGNOFF_JOBS`). The run of commit 9657eb7 ran eight at once and took 203.0 CPU minutes, past the 200: each linearity run took the same 23,226 Newton iterations as alone, but 155 to 188 s of analysis time against 123 to 128 s alone (linearity, tt, samples 1 and 2). With four at once the ten linearity runs took 20.7 minutes of analysis time in all.
+The machine of this run is slower than that of the earlier runs. Its ten linearity runs took 23,210 Newton iterations each, as before (23,226 in the run of commit 9657eb7), but 33.9 minutes of analysis time in all against 20.7 in the CI run of commit acd91c1, and sample 1 took 176.5 s alone on this machine against 123 to 128 s alone on the earlier one. Scaled by the linearity runs (34.8 against 21.3 minutes), the 335.4 minutes of the table below are about 205 minutes of the earlier machine, against 205.8 for commit acd91c1. The trim bench's ten mismatch samples and the load_pair bench add about 3 of them, net of the trim bench's tester runs, which now take one operating point and one DC sweep in place of eight operating points, and the glitch deck's smaller gmin steps about 1.
 
-The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but up to four runs shared the machine, so these are wall times and an upper bound on their CPU time. A fault's runs are counted one by one; the ten linearity runs of fault_model count 44.9 minutes by this table, while ngspice's own analysis time in their logs adds up to 23.0 minutes; the difference was not traced.
+`make test` runs the sign-off with at most four simulations at once (`SIGNOFF_JOBS`). The run of commit 9657eb7 ran eight at once and took 203.0 CPU minutes, past the 200: each linearity run took the same Newton iterations as alone, but 155 to 188 s of analysis time against 123 to 128 s alone (linearity, tt, samples 1 and 2).
+
+The table below is read from the run's sign-off folders by `tools/cpu_table.py`: each run's time runs from its command file to the last file it wrote. Every run is one ngspice thread, but up to four runs shared the machine, so these are wall times and an upper bound on their CPU time. A fault's runs are counted one by one; the ten linearity runs of fault_model count 66.8 minutes by this table, while ngspice's own analysis time in their logs adds up to 34.1 minutes; the difference was not traced.
 
 | Configuration | Bench or check | Runs | CPU minutes |
 |---|---|---|---|
-| csarray | array | 10 | 2.8 |
-| csarray | drc | 1 | 0.2 |
+| csarray | array | 10 | 3.4 |
+| csarray | drc | 1 | 0.3 |
 | csarray | fault fault_layout | 1 | 0.1 |
-| csarray | lvs | 1 | 0.1 |
-| csarray | pex | 1 | 0.1 |
+| csarray | lvs | 1 | 0.2 |
+| csarray | pex | 1 | 0.2 |
 | yerix | fault fault_logic | 1 | 0.1 |
-| yerix | fault fault_loop | 4 | 0.4 |
-| yerix | fault fault_model | 10 | 44.9 |
-| yerix | flow | 1 | 1.5 |
-| yerix | glitch | 4 | 7.4 |
-| yerix | headroom | 4 | 4.3 |
-| yerix | linearity | 10 | 21.3 |
+| yerix | fault fault_loop | 4 | 0.5 |
+| yerix | fault fault_model | 10 | 66.8 |
+| yerix | flow | 1 | 2.5 |
+| yerix | glitch | 4 | 13.6 |
+| yerix | headroom | 4 | 7.6 |
+| yerix | linearity | 10 | 34.8 |
+| yerix | load_pair | 200 | 1.0 |
 | yerix | logic | 1 | 0.1 |
-| yerix | loop | 4 | 0.2 |
-| yerix | model | 40 | 32.4 |
-| yerix | ramp | 1 | 19.2 |
-| yerix | setup_hold | 4 | 1.8 |
-| yerix | sine | 4 | 35.5 |
-| yerix | startup | 4 | 7.8 |
-| yerix | step | 4 | 16.0 |
-| yerix | trim | 20 | 9.8 |
-| all | | | 205.8 |
+| yerix | loop | 4 | 0.3 |
+| yerix | model | 40 | 55.2 |
+| yerix | ramp | 1 | 31.3 |
+| yerix | setup_hold | 4 | 3.2 |
+| yerix | sine | 4 | 54.0 |
+| yerix | startup | 4 | 13.1 |
+| yerix | step | 4 | 26.9 |
+| yerix | trim | 30 | 20.2 |
+| all | | | 335.4 |
 
-The model bench costs about 49 s a run by this table, and most of it is the 33 ns block run and two operating points, both in gmin stepping. The sine (about 9 minutes a run) keeps Gear, because a looser tolerance stopped it at ff_cold. The setup_hold bench adds 1.8 minutes. The design notes record each attempt at the CPU time and its before and after figures.
+The model bench costs about 83 s a run by this table, and most of it is the 33 ns block run and two operating points, both in gmin stepping. The sine (about 13 minutes a run) keeps Gear, because a looser tolerance stopped it at ff_cold. The trim bench's 30 runs are 16 hold runs of about 26 s, ten mismatch samples of 35 to 42 s and four tester runs of 52 to 72 s (CPU time that the bench prints). The design notes record each attempt at the CPU time and its before and after figures.
 
 ## Using it
 
